@@ -1,0 +1,29 @@
+delay_ac: delay of both tap spacings at 20 MHz for every bank code, with the line in the receiver
+.include cells/delay_line.spice
+.include cells/coife.spice
+.include benches/fixture.spice
+.include benches/dut.spice
+
+ipd pdb inp dc {idc} ac 1
+
+.control
+set num_threads=1
+save xdut.x0p xdut.x0n xdut.x1p xdut.x1n xdut.x2p xdut.x2n
+let code = 0
+while code < 8
+  alterparam bank = $&code
+  reset
+  ac lin 1 20meg 20meg
+  let x0 = v(xdut.x0p) - v(xdut.x0n)
+  let x1 = v(xdut.x1p) - v(xdut.x1n)
+  let x2 = v(xdut.x2p) - v(xdut.x2n)
+  let first = -cph(x1 / x0) / (2 * pi * 20e6) * 1e9
+  let second = -cph(x2 / x1) / (2 * pi * 20e6) * 1e9
+  let gain_first = db(x1 / x0)
+  echo "delay_code{$&code}_ns = $&first"
+  echo "delay12_code{$&code}_ns = $&second"
+  echo "gain01_code{$&code}_db = $&gain_first"
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,14 @@
+"""Eye opening of the eye testbench, read from the run folder."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import eye  # noqa: E402
+
+# pattern from 5 ns, second period from 163.75 ns
+sys.exit(eye.main([os.path.join(os.environ["SIGNOFF_DIR"], "eye.txt"),
+                   "--seed", "0x5A", "--mbps", "800",
+                   "--start-ns", "5", "--first-ns", "162", "--last-ns", "322"]))

@@ -1,0 +1,63 @@
+* common testbench around coife: supply, code drivers, photodiode and comparator load
+.include benches/codes.spice
+
+.param rng=1
+.param idc=20u
+.func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
+
+.subckt drive_tap b6 b5 b4 b3 b2 b1 b0 params: code=0
+* sign and magnitude through 1 kohm
+vs s6 0 {vdd * (code < 0 ? 1 : 0)}
+v5 s5 0 {vdd * bit(abs(code), 5)}
+v4 s4 0 {vdd * bit(abs(code), 4)}
+v3 s3 0 {vdd * bit(abs(code), 3)}
+v2 s2 0 {vdd * bit(abs(code), 2)}
+v1 s1 0 {vdd * bit(abs(code), 1)}
+v0 s0 0 {vdd * bit(abs(code), 0)}
+r6 s6 b6 1k
+r5 s5 b5 1k
+r4 s4 b4 1k
+r3 s3 b3 1k
+r2 s2 b2 1k
+r1 s1 b1 1k
+r0 s0 b0 1k
+.ends
+
+vdd vdd 0 {vdd}
+.csparam supply={vdd}
+
+* static codes
+vrng srng 0 {vdd * rng}
+rrng srng rng 1k
+xtap0 tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0 drive_tap code={rng > 0.5 ? tap0 : 0}
+xtap1 tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 drive_tap code={rng > 0.5 ? tap1 : tap1_200}
+xtap2 tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 drive_tap code={rng > 0.5 ? tap2 : 0}
+vbank2 sbank2 0 {vdd * bit(bank, 2)}
+vbank1 sbank1 0 {vdd * bit(bank, 1)}
+vbank0 sbank0 0 {vdd * bit(bank, 0)}
+rbank2 sbank2 bank_2 1k
+rbank1 sbank1 bank_1 1k
+rbank0 sbank0 bank_0 1k
+vtrim4 strim4 0 {vdd * bit(trim, 4)}
+vtrim3 strim3 0 {vdd * bit(trim, 3)}
+vtrim2 strim2 0 {vdd * bit(trim, 2)}
+vtrim1 strim1 0 {vdd * bit(trim, 1)}
+vtrim0 strim0 0 {vdd * bit(trim, 0)}
+rtrim4 strim4 trim_4 1k
+rtrim3 strim3 trim_3 1k
+rtrim2 strim2 trim_2 1k
+rtrim1 strim1 trim_1 1k
+rtrim0 strim0 trim_0 1k
+
+* photodiode bias and capacitance, dummy restore current
+vpdb pdb 0 {vdd + 0.7}
+cpd inp pdb 200f
+idum pdb inn dc {idc}
+
+* comparator input pair and wire
+vcmp cmp_vdd 0 {vdd}
+icmp cmp_vdd cmp_tail 40u
+xcmpp 0 outp cmp_tail cmp_vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcmpn 0 outn cmp_tail cmp_vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+cwoutp outp 0 10f
+cwoutn outn 0 10f

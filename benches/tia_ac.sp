@@ -1,0 +1,40 @@
+tia_ac: transimpedance and bandwidth of the input stage in both ranges
+.include cells/delay_line.spice
+.include cells/coife.spice
+.include benches/fixture.spice
+.include benches/dut.spice
+
+* photocurrent at its mean, ac into inp
+ipd pdb inp dc {idc} ac 1
+
+.control
+set num_threads=1
+save xdut.x0p xdut.x0n
+
+* 800 mb/s range
+alterparam rng=1
+alterparam idc=20u
+reset
+ac dec 50 1meg 10g
+let zt = db(v(xdut.x0p) - v(xdut.x0n))
+meas ac zt800_db find zt at=10meg
+let edge = zt800_db - 3
+meas ac bw800 when zt=edge fall=1
+let bw800_mhz = bw800 / 1e6
+echo "zt800_db = $&zt800_db"
+echo "bw800_mhz = $&bw800_mhz"
+
+* 200 mb/s range
+alterparam rng=0
+alterparam idc=5u
+reset
+ac dec 50 1meg 10g
+let zt = db(v(xdut.x0p) - v(xdut.x0n))
+meas ac zt200_db find zt at=10meg
+let edge = zt200_db - 3
+meas ac bw200 when zt=edge fall=1
+let bw200_mhz = bw200 / 1e6
+echo "zt200_db = $&zt200_db"
+echo "bw200_mhz = $&bw200_mhz"
+.endc
+.end

@@ -1,0 +1,49 @@
+* coife top level: the loop-break pairs of coife_core are joined here
+.subckt coife vdd vss inp inn outp outn rng
++ tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
++ tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
++ tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0
+xcore vdd vss inp inn outp outn rng
++ tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
++ tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
++ tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0
++ x0p x0p x0n x0n vr vr pg pg ref ref coife_core
+.ends coife
+
+.subckt coife_core vdd vss inp inn outp outn rng
++ tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
++ tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
++ tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0
++ x0p fbp x0n fbn vr_o vr_i pg_o pg_i ref_o ref_i
+
+* reference
+xbias vdd vss ib_tia ib_dl ib_tap0 ib_tap1 ib_tap2 ib_sum ref_o ref_i bias
+
+* input stage
+xtia inp inn x0p x0n fbp fbn vr_o vr_i rng vdd vss ib_tia tia
+
+* delay line
+xline x0p x0n x1p x1n x2p x2n bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 vdd vss ib_dl delay_line
+
+* taps, pre-cursor on x0, main on x1, post-cursor on x2
+xtap0 x0p x0n sump sumn tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0 vdd vss ib_tap0 tap_half
+xtap1 x1p x1n sump sumn tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 vdd vss ib_tap1 tap
+xtap2 x2p x2n sump sumn tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 vdd vss ib_tap2 tap_half
+
+* summing load and follower
+xsum sump sumn outp outn pg_o pg_i vdd vss ib_sum sum_sf
+
+* wire estimates, tap feeds and sum bus
+cwx0p x0p vss 15f
+cwx0n x0n vss 15f
+cwx1p x1p vss 25f
+cwx1n x1n vss 25f
+cwx2p x2p vss 25f
+cwx2n x2n vss 25f
+cwsump sump vss 30f
+cwsumn sumn vss 30f
+cwbias ib_dl vss 20f
+.ends coife_core
