@@ -8,15 +8,15 @@ ipd pdb inp dc {idc} ac 1
 
 .control
 set num_threads=1
-save xdut.x0p xdut.x0n xdut.x1p xdut.x1n xdut.x2p xdut.x2n
+save xdut.x0p xdut.x0n xdut.xcore.x1p xdut.xcore.x1n xdut.xcore.x2p xdut.xcore.x2n
 let code = 0
 while code < 8
   alterparam bank = $&code
   reset
   ac lin 1 20meg 20meg
   let x0 = v(xdut.x0p) - v(xdut.x0n)
-  let x1 = v(xdut.x1p) - v(xdut.x1n)
-  let x2 = v(xdut.x2p) - v(xdut.x2n)
+  let x1 = v(xdut.xcore.x1p) - v(xdut.xcore.x1n)
+  let x2 = v(xdut.xcore.x2p) - v(xdut.xcore.x2n)
   let first = -cph(x1 / x0) / (2 * pi * 20e6) * 1e9
   let second = -cph(x2 / x1) / (2 * pi * 20e6) * 1e9
   let gain_first = db(x1 / x0)

@@ -3,6 +3,7 @@
 
 .param rng=1
 .param idc=20u
+.param supply_start={vdd}
 .func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
 
 .subckt drive_tap b6 b5 b4 b3 b2 b1 b0 params: code=0
@@ -23,7 +24,8 @@ r1 s1 b1 1k
 r0 s0 b0 1k
 .ends
 
-vdd vdd 0 {vdd}
+* supply, steady unless supply_start is altered
+vdd vdd 0 dc {vdd} pwl(0 {supply_start} 1u {vdd})
 .csparam supply={vdd}
 
 * static codes

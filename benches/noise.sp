@@ -16,11 +16,11 @@ let inoise_na = inoise_total * 1e9
 echo "inoise_na = $&inoise_na"
 
 * to x1 and the sum node, for the budget
-noise v(xdut.x1p, xdut.x1n) ipd dec 40 1meg 600meg
+noise v(xdut.xcore.x1p, xdut.xcore.x1n) ipd dec 40 1meg 600meg
 setplot noise4
 let inoise_x1_na = inoise_total * 1e9
 echo "inoise_x1_na = $&inoise_x1_na"
-noise v(xdut.sump, xdut.sumn) ipd dec 40 1meg 600meg
+noise v(xdut.xcore.sump, xdut.xcore.sumn) ipd dec 40 1meg 600meg
 setplot noise6
 let inoise_sum_na = inoise_total * 1e9
 echo "inoise_sum_na = $&inoise_sum_na"

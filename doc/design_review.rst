@@ -1,0 +1,129 @@
+Design review of the plan
+=========================
+
+The plan was broken by working concrete cases through it before any circuit
+was drawn. Each finding below gives the failing case, its severity, the fix
+that the design carries and the testbench or test that shows it. Findings R14
+to R16 came from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A constant-gm bias holds gm R but not I R. Between -20 C and 85 C a load
+       drop grows by 1.4 to 1.6 times, so V_CM falls to about 1.06 V at ss_hot
+       and the cell tails lose their headroom.
+     - high
+     - A V/R reference sets every load current to V_D/R_load with
+       V_D = 0.185 VDD, so every drop is 0.30 V at 1.62 V.
+     - ``levels`` (min_margin_mv at every corner and range), ``eye`` at ss_hot
+   * - R2
+     - A dark-offset run with 20 uA on the dummy input only puts 40 mV (800
+       Mb/s) or 159 mV (200 Mb/s) at the tia, beyond any trim.
+     - high
+     - The dummy current equals the mean photocurrent, so a dark input is 0 A
+       on both inputs. Data testbenches keep the mean on inn.
+     - ``offset`` (both inputs at 0 A)
+   * - R3
+     - The noise budget left out the delay cells, which add 205 to 230 nA at
+       ss_hot.
+     - high
+     - apc1 and apc2 run at R_c of about 400 ohm, apc3, apc4, tap0 and tap2 are
+       half scale, and the budget is 170 nA for the whole receiver.
+     - ``noise`` (also prints the noise referred from x1 and the sum node)
+   * - R4
+     - In a configuration of kind models the extracted tap-spacing row would
+       pass on the schematic, and nothing would gate DRC or LVS.
+     - high
+     - The drawn delay line gets its own configuration of kind analog with
+       tap_spacing at the four corners. Until it exists the row stays pending.
+     - ``signoff/pending`` (tap_spacing, delay line layout)
+   * - R5
+     - Each cell's output pole adds about 53 ps to a spacing, so ss_hot reads
+       about 1.0 ns once extracted.
+     - medium
+     - Spacing = 4 tau + 2 tau_p, with the bank range set on that sum.
+     - ``delay_ac`` at ss_hot
+   * - R6
+     - Bank pfets with the gate on the bank node sit near threshold at
+       ss_cold, so their on capacitance moves with the corner.
+     - high
+     - Well and source-drain on the node, gate on the code bit: VDD gives
+       accumulation, the tail node gives the depletion minimum. L is 0.5 um or
+       less.
+     - ``delay_ac``, bank codes 0 and 7
+   * - R7
+     - With Rf of 10.6 kohm and a pair sized for noise, the 200 Mb/s range
+       reaches only 106 MHz at ss_hot.
+     - medium
+     - The pair is sized for Cf + Cin/(1 + A) of 95 fF or less at ss_hot.
+     - ``tia_ac`` at ss_hot
+   * - R8
+     - 40 uApp in the 200 Mb/s range gives 318 mVpp at a tia output and
+       overdrives apc1 and the sum node.
+     - medium
+     - The 200 Mb/s range takes inputs up to 10 uApp, and tap1 has its own
+       code there (tap1_200).
+     - not run yet: an eye at 200 Mb/s and 10 uApp is listed as pending
+   * - R9
+     - The untrimmed output sigma is 20 to 25 mV against a trim of +-40 mV, so
+       one seed in ten rails with high probability.
+     - high
+     - Pairs and loads are sized from the kit's mismatch coefficients, the trim
+       spans +-55 mV and is a mirror of the V/R reference.
+     - ``offset`` (prints trim_code, so 0 or 31 shows a range miss)
+   * - R10
+     - With V(15) = -3.05 mV and V(16) = +0.05 mV a search that keeps the
+       better of its last two codes keeps 15.
+     - medium
+     - After the binary search the best of C - 1, C and C + 1 is kept.
+     - ``tests/test_trim.py``
+   * - R11
+     - Eight spacings printed under the judged name fail at every corner.
+     - medium
+     - Per-code delays are printed as delay_codeN_ns and delay12_codeN_ns,
+       and spacing_ns only at the chosen code.
+     - ``delay_ac``
+   * - R12
+     - A sum node set by a current difference moves 76 mV for a 5% current
+       error, and the output common mode falls to 0.16 V.
+     - medium
+     - A loop holds the sum node at VDD - V_D, and the follower runs at low
+       density.
+     - ``levels``, ``loops`` (cm_pm_deg)
+   * - R13
+     - One tail per tap pair puts its DC through Rs and starves the DAC at
+       ss_hot.
+     - medium
+     - Split tail sources with Rs between the sources.
+     - ``levels``
+   * - R14
+     - With tau = C/gm and the plan's bank of 175 to 255 ps at tt, ss_hot
+       gives a shortest spacing of about 1.03 ns and ff_cold a longest of
+       about 0.87 ns, so no code meets 0.94 ns within 5% at either corner.
+     - high
+     - The bank spans about 155 to 280 ps at tt, decoded to seven graded
+       units so that each step moves the spacing by less than 8%.
+     - ``delay_ac`` at every corner
+   * - R15
+     - If trimmed_mv is signed, a sample left at -20 mV passes a row that has
+       only a maximum. If both offsets are magnitudes, the sigma row reads
+       low. model_error_pct has the same gap.
+     - medium
+     - trimmed_mv is a magnitude and untrimmed_mv is signed. model_error_pct
+       will be a magnitude.
+     - ``model/offset.py``, ``tests/test_trim.py``
+   * - R16
+     - The line has two spacings (x0 to x1 through full cells, x1 to x2 through
+       half cells) with one bank code, and wiring does not halve with the
+       cells. One figure for x0 to x1 hides a second spacing out of limits.
+     - medium
+     - Both spacings are measured at every code, the code with the smaller
+       worst error is chosen, and both are printed as spacing_ns.
+     - ``delay_ac``, ``tests/test_bank.py``

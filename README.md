@@ -1,0 +1,83 @@
+# COIFE
+
+COIFE is the receiver front end of a short-reach optical link in SKY130. It
+turns the current of a 200 fF photodiode into a differential voltage,
+equalizes the 250 MHz transmitter channel with a three-tap continuous-time FIR
+filter, and drives the input pair of the following comparator. At 800 Mb/s it
+is designed to open an eye of at least 50 mV from 40 uApp. It runs from one
+supply of 1.62 to 1.98 V over -20 to 85 C and uses only nfet_01v8, pfet_01v8,
+res_high_po and cap_mim_m3_1.
+
+```
+            rng                bank[2:0] to every cell, trim[4:0] to apc1
+             |                          |
+ inp (PD) --[tia]--x0--[apc1]--[apc2]--x1--[apc3]--[apc4]--x2--[dummy input]
+ inn (DC) --'       |                    |                    |
+                  [tap0]               [tap1]               [tap2]
+                    '--------------------+--------------------'
+                                     sum (R_L)--[sf]--outp/outn--> comparator
+ [bias] beta-multiplier core and a V/R reference that sets every load drop
+```
+
+The input stage is a pseudo-differential shunt-feedback TIA whose dummy half
+carries a copy of the photodiode capacitance and the DC-restore current. Its
+common-mode loop holds the dummy output at VDD - V_D, where V_D = 0.185 VDD is
+the drop of every resistor load. The delay line is four first-order all-pass
+cells, two for each tap spacing of 0.94 ns, each with a switched pfet
+accumulation bank at its slow-path cascode. apc1 carries the 5-bit offset trim.
+Three degenerated tap transconductors with 6-bit plus sign current DACs sum
+into a resistive load, and source followers drive the comparator.
+
+## Results
+
+Figures come from `signoff run signoff/coife.toml` on the schematic (no block
+is drawn yet). The table is filled from the run named beside it.
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp | input | photodiode anode, photocurrent flows in |
+| inn | input | dummy input, DC-restore current equal to the mean photocurrent |
+| outp, outn | output | differential output to a PMOS-input comparator |
+| rng | input | 1 selects 800 Mb/s (66 dBohm), 0 selects 200 Mb/s (78 dBohm) |
+| tap0_6..0, tap1_6..0, tap2_6..0 | input | tap codes, bit 6 sign, bits 5 to 0 magnitude |
+| bank_2..0 | input | delay bank code, common to the four cells |
+| trim_4..0 | input | offset trim code, mid code 16 |
+
+Codes are static CMOS levels. At 200 Mb/s only tap1 runs, with its own code.
+
+## Use
+
+The sign-off command `signoff` is a tool that this project needs; it is
+installed on the design machines and is not part of this repository. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item stands in `signoff/pending`, which lists every figure
+not yet met and every part not yet built.
+
+On a fresh machine with the PDK, ngspice and signoff installed, run the eye at
+the typical corner with
+
+    make eye
+
+and the unit tests of the measurement and calibration scripts with
+
+    make test
+
+Each command first makes a Python environment in `build/venv` from
+`requirements.txt`. `make BENCH CORNER=ss_hot` runs any testbench at one
+corner, and `bash .ci/run` runs the whole check that CI runs.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | one SPICE subcircuit a block, `coife.spice` is the top |
+| benches | ngspice testbenches and their post scripts |
+| model | measurement, calibration and trim search scripts |
+| signoff | sign-off configuration, locked limits, pending list |
+| tests | unit tests, with their inputs in tests/cases |
+| doc | design review and design notes |
