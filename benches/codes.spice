@@ -1,2 +1,3 @@
 * codes of both ranges, chosen at tt
-.param bank=4 tap0=0 tap1=63 tap2=0 tap1_200=32 trim=16
+.param bank_code=4 trim_code=16
+.param tap0_code=0 tap1_code=63 tap2_code=0 tap1_200_code=32

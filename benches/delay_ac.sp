@@ -11,7 +11,7 @@ set num_threads=1
 save xdut.x0p xdut.x0n xdut.xcore.x1p xdut.xcore.x1n xdut.xcore.x2p xdut.xcore.x2n
 let code = 0
 while code < 8
-  alterparam bank = $&code
+  alterparam bank_code = $&code
   reset
   ac lin 1 20meg 20meg
   let x0 = v(xdut.x0p) - v(xdut.x0n)

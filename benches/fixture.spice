@@ -31,20 +31,20 @@ vdd vdd 0 dc {vdd} pwl(0 {supply_start} 1u {vdd})
 * static codes
 vrng srng 0 {vdd * rng}
 rrng srng rng 1k
-xtap0 tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0 drive_tap code={rng > 0.5 ? tap0 : 0}
-xtap1 tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 drive_tap code={rng > 0.5 ? tap1 : tap1_200}
-xtap2 tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 drive_tap code={rng > 0.5 ? tap2 : 0}
-vbank2 sbank2 0 {vdd * bit(bank, 2)}
-vbank1 sbank1 0 {vdd * bit(bank, 1)}
-vbank0 sbank0 0 {vdd * bit(bank, 0)}
+xtap0 tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0 drive_tap code={rng > 0.5 ? tap0_code : 0}
+xtap1 tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 drive_tap code={rng > 0.5 ? tap1_code : tap1_200_code}
+xtap2 tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 drive_tap code={rng > 0.5 ? tap2_code : 0}
+vbank2 sbank2 0 {vdd * bit(bank_code, 2)}
+vbank1 sbank1 0 {vdd * bit(bank_code, 1)}
+vbank0 sbank0 0 {vdd * bit(bank_code, 0)}
 rbank2 sbank2 bank_2 1k
 rbank1 sbank1 bank_1 1k
 rbank0 sbank0 bank_0 1k
-vtrim4 strim4 0 {vdd * bit(trim, 4)}
-vtrim3 strim3 0 {vdd * bit(trim, 3)}
-vtrim2 strim2 0 {vdd * bit(trim, 2)}
-vtrim1 strim1 0 {vdd * bit(trim, 1)}
-vtrim0 strim0 0 {vdd * bit(trim, 0)}
+vtrim4 strim4 0 {vdd * bit(trim_code, 4)}
+vtrim3 strim3 0 {vdd * bit(trim_code, 3)}
+vtrim2 strim2 0 {vdd * bit(trim_code, 2)}
+vtrim1 strim1 0 {vdd * bit(trim_code, 1)}
+vtrim0 strim0 0 {vdd * bit(trim_code, 0)}
 rtrim4 strim4 trim_4 1k
 rtrim3 strim3 trim_3 1k
 rtrim2 strim2 trim_2 1k

@@ -17,11 +17,11 @@ alterparam idc=20u
 reset
 ac dec 50 1meg 10g
 let zt = db(v(xdut.x0p) - v(xdut.x0n))
-meas ac zt800_db find zt at=10meg
-let edge = zt800_db - 3
+meas ac zt800 find zt at=10meg
+let edge = zt800 - 3
 meas ac bw800 when zt=edge fall=1
 let bw800_mhz = bw800 / 1e6
-echo "zt800_db = $&zt800_db"
+echo "zt800_db = $&zt800"
 echo "bw800_mhz = $&bw800_mhz"
 
 * 200 mb/s range
@@ -30,11 +30,11 @@ alterparam idc=5u
 reset
 ac dec 50 1meg 10g
 let zt = db(v(xdut.x0p) - v(xdut.x0n))
-meas ac zt200_db find zt at=10meg
-let edge = zt200_db - 3
+meas ac zt200 find zt at=10meg
+let edge = zt200 - 3
 meas ac bw200 when zt=edge fall=1
 let bw200_mhz = bw200 / 1e6
-echo "zt200_db = $&zt200_db"
+echo "zt200_db = $&zt200"
 echo "bw200_mhz = $&bw200_mhz"
 .endc
 .end

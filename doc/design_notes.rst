@@ -58,3 +58,46 @@ Transimpedance feed-through
    The input current also reaches the output through Rf into the amplifier's
    output resistance, so Z = (A Rf - R_o)/(1 + A), and the first cut read
    0.6 dB low. R_a was lengthened to 7.1 um.
+
+Delay line
+----------
+
+Mirror ratios off by up to 24%
+   The kit selects model bins by total width, so narrow or mixed-width devices
+   did not match their references. The diode is w = 8 um in four fingers,
+   every tail uses the same 2 um finger, every matched device is 7 um wide or
+   more (the half cell too), and trim units are separate w = 1 um, l = 2 um
+   devices.
+
+Bank range against the corners
+   The cascode gm is 1.55 times its tt value at ff_cold and 0.77 times at
+   ss_hot. That 2:1 spread is more than eight codes at under 8% a step can
+   cover. A resistor between each bank node and its cascode source (about
+   96 ohm full, 190 ohm half) makes tau = C (R_s + 1/gm) and cuts the spread
+   of the delay to 1.64:1.
+
+Cell magnitude droop
+   The cell's magnitude fell 3 dB by 1 GHz, because minimum-size unit drivers
+   put about 3 kohm in series with the units. The drivers are now a 16 um pfet
+   and a 4 um nfet.
+
+Gain centring
+   A bleed current into the bank nodes pulled the cell gain to -0.6 dB at tt.
+   The bleed was removed and the pairs were widened to 20 and 45 um (full) and
+   10 and 22.5 um (half).
+
+Trim step
+   The trim LSB came out 1.0 mV at apc1's output instead of 1.3 mV, because
+   part of the steered current flows into the slow pair's output conductance.
+   The unit was raised from I_u/26 to I_u/20.
+
+Second spacing long
+   The x1 to x2 spacing read up to 2.4% longer than x0 to x1, because the wire
+   estimates of the half cells were not scaled. They were halved and the dummy
+   input was set to 14 um a side. The balance must be set again after
+   extraction.
+
+Slow-pair headroom at ss_hot
+   The drop across the series resistor left the slow pair 70 mV above Vdsat at
+   ss_hot. The cascode gates moved from V_CM + 0.2 V to VDD, which gives 97 mV
+   and costs about 8% of output pole.

@@ -22,7 +22,14 @@ def loop_gain(v_o1, v_i1, i_p2):
 
 
 def phase_margin(freq, gain):
-    """Phase margin in degrees at the first unity crossing of |T| from above."""
+    """Worst phase margin in degrees over the crossings where |T| falls through 1.
+
+    The phase is unwrapped and counted from its value where |T| peaks, taken
+    within -270 to 90 degrees, so a loop that is positive there reads as a lag
+    of 180 degrees and its margin is negative.
+    A loop inside a slower one (the dummy tia half inside the cm loop) starts
+    below 1 and rises, so its low-frequency part is not a crossing.
+    """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if freq.size < 2 or np.any(np.diff(freq) <= 0):
@@ -30,22 +37,25 @@ def phase_margin(freq, gain):
     if not np.all(np.isfinite(gain)):
         raise WaveformError("loop gain has non-finite values")
     magnitude = np.abs(gain)
-    if magnitude[0] <= 1.0:
-        raise WaveformError(f"loop gain {magnitude[0]:.3g} at {freq[0]:.3g} Hz is not above 1")
-    phase = np.unwrap(np.angle(gain))
-    if phase[0] > np.pi / 2:
-        # a loop that is positive at dc counts its phase from -180 degrees, so its margin is negative
-        phase -= 2 * np.pi
-    below = np.nonzero(magnitude <= 1.0)[0]
-    if below.size == 0:
+    peak = int(np.argmax(magnitude))
+    if magnitude[peak] <= 1.0:
+        raise WaveformError(f"loop gain never exceeds 1 (peak {magnitude[peak]:.3g})")
+    if magnitude[-1] > 1.0:
         raise WaveformError(f"loop gain stays above 1 up to {freq[-1]:.3g} Hz")
-    k = below[0]
-    x0, x1 = np.log(freq[k - 1]), np.log(freq[k])
-    y0, y1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
-    share = y0 / (y0 - y1)
-    crossing = np.exp(x0 + share * (x1 - x0))
-    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180.0 + np.degrees(phase_at), crossing
+    phase = np.unwrap(np.angle(gain))
+    phase -= 2 * np.pi * np.round(phase[peak] / (2 * np.pi))
+    if phase[peak] > np.pi / 2:
+        phase -= 2 * np.pi
+
+    margins = []
+    for k in np.nonzero((magnitude[:-1] > 1.0) & (magnitude[1:] <= 1.0))[0] + 1:
+        x0, x1 = np.log(freq[k - 1]), np.log(freq[k])
+        y0, y1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
+        share = y0 / (y0 - y1)
+        crossing = np.exp(x0 + share * (x1 - x0))
+        phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
+        margins.append((180.0 + np.degrees(phase_at), crossing))
+    return min(margins)
 
 
 def read_probe(path):
@@ -77,7 +87,7 @@ def main(argv=None):
             status = 1
             continue
         print(f"{name} = {margin:.2f}")
-        print(f"# {path}: dc gain {abs(gain[0]):.3g}, unity at {crossing / 1e6:.4g} MHz")
+        print(f"# {path}: peak gain {np.abs(gain).max():.3g}, unity at {crossing / 1e6:.4g} MHz")
     return status
 
 

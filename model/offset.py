@@ -25,7 +25,7 @@ def deck(header, netlist, mbps, code):
              f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
     lines += [".control", "set num_threads=1",
-              f"alterparam rng={rng}", "alterparam idc=0", f"alterparam trim={code}", "reset",
+              f"alterparam rng={rng}", "alterparam idc=0", f"alterparam trim_code={code}", "reset",
               "op", "let offset = v(outp) - v(outn)", 'echo "offset_v = $&offset"', ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -38,7 +38,10 @@ def simulate(workdir, header, netlist, mbps, code):
     found = OFFSET.findall(result.stdout)
     if result.returncode != 0 or len(found) != 1 or "error" in result.stderr.lower():
         raise TrimError(f"ngspice failed at trim code {code}, see {path.stem}.log")
-    return float(found[0])
+    try:
+        return float(found[0])
+    except ValueError:
+        raise TrimError(f"unreadable offset '{found[0]}' at trim code {code}") from None
 
 
 def main():

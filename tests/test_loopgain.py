@@ -49,6 +49,30 @@ def test_one_pole_gives_90_degrees_and_three_poles_less():
     assert phase_margin(freq, triple)[0] < 0
 
 
+def test_loop_that_rises_through_one_is_judged_at_its_falling_crossing():
+    freq = np.logspace(3, 11, 4001)
+    s = 2j * np.pi * freq
+    zero, pole = 2 * np.pi * 1e6, 2 * np.pi * 1e8
+    band = 10 * (s / zero) / (1 + s / zero) / (1 + s / pole)
+    margin, crossing = phase_margin(freq, band)
+    exact = 10 * (2j * np.pi * crossing / zero) / (1 + 2j * np.pi * crossing / zero) / (1 + 2j * np.pi * crossing / pole)
+    assert abs(exact) == pytest.approx(1.0, rel=0.01)
+    assert margin == pytest.approx(180 + np.degrees(np.angle(exact)), abs=0.3)
+    assert 90 < margin < 100
+
+
+def test_worst_of_two_falling_crossings_is_kept():
+    freq = np.logspace(3, 12, 6001)
+    s = 2j * np.pi * freq
+    loop = (1e3 / (1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * 5e7)) ** 2
+            / (1 + s / (2 * np.pi * 2e9)) ** 2 / (1 + s / (2 * np.pi * 5e9)))
+    low = freq < 1e8
+    first, first_at = phase_margin(freq[low], loop[low])
+    worst, worst_at = phase_margin(freq, loop)
+    assert first > 100 and first_at < 2e7
+    assert worst < 70 and worst_at > 1e9
+
+
 def test_gain_below_one_and_never_crossing_fail():
     freq = np.logspace(2, 6, 50)
     with pytest.raises(WaveformError):

@@ -61,5 +61,5 @@ def test_garbled_simulator_output_fails(run_folder, monkeypatch):
 
 def test_deck_sets_range_dark_input_and_code():
     text = offset.deck("h.spice", "n.spice", 200, 7)
-    assert "alterparam rng=0" in text and "alterparam idc=0" in text and "alterparam trim=7" in text
+    assert "alterparam rng=0" in text and "alterparam idc=0" in text and "alterparam trim_code=7" in text
     assert "alterparam rng=1" in offset.deck("h", "n", 800, 7)

@@ -1,0 +1,34 @@
+.subckt apc inp inn outp outn bsp bsn tail vcas vdd vss nbias
+
+* fast path, outputs crossed
+xfp outp inp fast vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9  $ about 11 ua/um for unity fast gain, half copy stays in the wide model bin
+xfn outn inn fast vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9  $ matched to xfp
+
+* slow path
+* tau is set by the bank through 1/gm of the cascode plus a series resistor. 1/gm alone moves 2x
+* from ss_hot to ff_cold, more than eight bank codes can cover.
+xsp bsn inp tail vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=18 ad=6.525 as=7.25 pd=50.22 ps=55.8  $ 2.25x fast pair, covers the loss in pair gds
+xsn bsp inn tail vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=18 ad=6.525 as=7.25 pd=50.22 ps=55.8  $ matched to xsp
+xrsp bsp csp vss sky130_fd_pr__res_high_po w=6 l=0.5  $ series part of tau, follows the resistor corner
+xrsn bsn csn vss sky130_fd_pr__res_high_po w=6 l=0.5  $ matched to xrsp
+xcp outp vcas csp vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ low density, light drain load on the output
+xcn outn vcas csn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matched to xcp
+
+* tails
+xtf fast nbias vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=96 ad=27.84 as=28.42 pd=219.84 ps=224.42  $ 24 i_u, finger of the bias diode
+xts tail nbias vss vss sky130_fd_pr__nfet_01v8 w=432 l=0.5 nf=216 ad=62.64 as=63.22 pd=494.64 ps=499.22  $ 54 i_u
+
+* loads
+xrp vdd outp vss sky130_fd_pr__res_high_po w=4 l=3.98  $ r_b/39, drops v_d
+xrn vdd outn vss sky130_fd_pr__res_high_po w=4 l=3.98  $ matched to xrp
+
+* wiring
+cwop outp vss 8f
+cwon outn vss 8f
+cwbp bsp vss 5f
+cwbn bsn vss 5f
+cwcp csp vss 2f
+cwcn csn vss 2f
+cwt tail vss 4f
+cwf fast vss 4f
+.ends

@@ -1,0 +1,34 @@
+.subckt apc_half inp inn outp outn bsp bsn tail vcas vdd vss nbias
+
+* fast path, outputs crossed
+xfp outp inp fast vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74  $ about 11 ua/um for unity fast gain, half copy stays in the wide model bin
+xfn outn inn fast vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74  $ matched to xfp
+
+* slow path
+* tau is set by the bank through 1/gm of the cascode plus a series resistor. 1/gm alone moves 2x
+* from ss_hot to ff_cold, more than eight bank codes can cover.
+xsp bsn inp tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9  $ 2.25x fast pair, covers the loss in pair gds
+xsn bsp inn tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9  $ matched to xsp
+xrsp bsp csp vss sky130_fd_pr__res_high_po w=3 l=0.5  $ series part of tau, follows the resistor corner
+xrsn bsn csn vss sky130_fd_pr__res_high_po w=3 l=0.5  $ matched to xrsp
+xcp outp vcas csp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ low density, light drain load on the output
+xcn outn vcas csn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ matched to xcp
+
+* tails
+xtf fast nbias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5  $ 12 i_u, finger of the bias diode
+xts tail nbias vss vss sky130_fd_pr__nfet_01v8 w=216 l=0.5 nf=108 ad=31.32 as=31.9 pd=247.32 ps=251.9  $ 27 i_u
+
+* loads
+xrp vdd outp vss sky130_fd_pr__res_high_po w=2 l=4.11  $ r_b/19.5, drops v_d
+xrn vdd outn vss sky130_fd_pr__res_high_po w=2 l=4.11  $ matched to xrp
+
+* wiring
+cwop outp vss 4f
+cwon outn vss 4f
+cwbp bsp vss 2.5f
+cwbn bsn vss 2.5f
+cwcp csp vss 1f
+cwcn csn vss 1f
+cwt tail vss 3f
+cwf fast vss 3f
+.ends

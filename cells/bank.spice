@@ -1,0 +1,76 @@
+.subckt bank node bit2 bit1 bit0 off vdd vss
+
+* thermometer decode, low selects a unit
+xd1a d1a bit0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ minimum, static
+xd1b d1b bit1 d1a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ minimum, static
+xd1c sel1 bit2 d1b vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ minimum, static
+xd1d sel1 bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd1e sel1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd1f sel1 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd2a d2a bit1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xd2b sel2 bit2 d2a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xd2c sel2 bit1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd2d sel2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd3a d3a bit2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xd3b sel3 bit1 d3a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xd3c sel3 bit0 d3a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xd3d sel3 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd3e sel3 bit1 d3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd3f d3b bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd4a sel4 bit2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xd4b sel4 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd5a sel5 bit2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xd5b d5a bit1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xd5c sel5 bit0 d5a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xd5d sel5 bit2 d5b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd5e d5b bit1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd5f d5b bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd6a sel6 bit2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xd6b sel6 bit1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xd6c sel6 bit2 d6a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd6d d6a bit1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd7a sel7 bit2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xd7b sel7 bit1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xd7c sel7 bit0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static
+xd7d sel7 bit2 d7a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd7e d7a bit1 d7b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xd7f d7b bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+
+* unit drivers
+* the low rail is the slow tail, about 0.23 v below the node, where an off unit sits near its
+* depletion minimum. ground would invert the units at 1.98 v.
+xgp1 gate1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ low on-resistance, the unit stays a capacitor past 5 ghz
+xgn1 gate1 sel1 off vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ off units carry a quarter of the charge
+xgp2 gate2 sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ low on-resistance, the unit stays a capacitor past 5 ghz
+xgn2 gate2 sel2 off vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ off units carry a quarter of the charge
+xgp3 gate3 sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ low on-resistance, the unit stays a capacitor past 5 ghz
+xgn3 gate3 sel3 off vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ off units carry a quarter of the charge
+xgp4 gate4 sel4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ low on-resistance, the unit stays a capacitor past 5 ghz
+xgn4 gate4 sel4 off vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ off units carry a quarter of the charge
+xgp5 gate5 sel5 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ low on-resistance, the unit stays a capacitor past 5 ghz
+xgn5 gate5 sel5 off vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ off units carry a quarter of the charge
+xgp6 gate6 sel6 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ low on-resistance, the unit stays a capacitor past 5 ghz
+xgn6 gate6 sel6 off vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ off units carry a quarter of the charge
+xgp7 gate7 sel7 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ low on-resistance, the unit stays a capacitor past 5 ghz
+xgn7 gate7 sel7 off vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ off units carry a quarter of the charge
+
+* units, n-well and source-drain on the node
+xu1 node gate1 node node sky130_fd_pr__pfet_01v8 w=10.51 l=0.5 nf=4 ad=1.5239 as=2.2859 pd=11.67 ps=17.505  $ graded, 7.3% spacing steps
+xu2 node gate2 node node sky130_fd_pr__pfet_01v8 w=11.24 l=0.5 nf=4 ad=1.6298 as=2.4447 pd=12.4 ps=18.6  $ graded, 7.3% spacing steps
+xu3 node gate3 node node sky130_fd_pr__pfet_01v8 w=12.08 l=0.5 nf=4 ad=1.7516 as=2.6274 pd=13.24 ps=19.86  $ graded, 7.3% spacing steps
+xu4 node gate4 node node sky130_fd_pr__pfet_01v8 w=13.01 l=0.5 nf=4 ad=1.8864 as=2.8297 pd=14.17 ps=21.255  $ graded, 7.3% spacing steps
+xu5 node gate5 node node sky130_fd_pr__pfet_01v8 w=13.94 l=0.5 nf=5 ad=2.4256 as=2.4256 pd=18.468 ps=18.468  $ graded, 7.3% spacing steps
+xu6 node gate6 node node sky130_fd_pr__pfet_01v8 w=14.96 l=0.5 nf=5 ad=2.603 as=2.603 pd=19.692 ps=19.692  $ graded, 7.3% spacing steps
+xu7 node gate7 node node sky130_fd_pr__pfet_01v8 w=16.09 l=0.5 nf=5 ad=2.7997 as=2.7997 pd=21.048 ps=21.048  $ graded, 7.3% spacing steps
+xub node vdd node node sky130_fd_pr__pfet_01v8 w=48.3 l=0.5 nf=16 ad=7.0035 as=7.8789 pd=52.94 ps=59.5575  $ sets code 0
+
+* wiring
+cwn node vss 10f
+cwg1 gate1 vss 2f
+cwg2 gate2 vss 2f
+cwg3 gate3 vss 2f
+cwg4 gate4 vss 2f
+cwg5 gate5 vss 2f
+cwg6 gate6 vss 2f
+cwg7 gate7 vss 2f
+.ends
