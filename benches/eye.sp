@@ -17,7 +17,7 @@ save outp outn
 alterparam rng=1
 alterparam idc=20u
 reset
-tran 10p 323n 0 10p
+tran 25p 200n
 let differential = v(outp) - v(outn)
 wrdata eye.txt differential
 .endc

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import eye  # noqa: E402
 
-# pattern from 5 ns, second period from 163.75 ns
+# pattern from 5 ns; the window is one period long and starts after the loops settle
 sys.exit(eye.main([os.path.join(os.environ["SIGNOFF_DIR"], "eye.txt"),
                    "--seed", "0x5A", "--mbps", "800",
-                   "--start-ns", "5", "--first-ns", "162", "--last-ns", "322"]))
+                   "--start-ns", "5", "--first-ns", "38", "--last-ns", "198"]))

@@ -9,14 +9,14 @@ ipd pdb inp dc {idc} ac 1
 
 .control
 set num_threads=1
-save xdut.x0p xdut.x0n
+save xdut.x0d xdut.x0s
 
 * 800 mb/s range
 alterparam rng=1
 alterparam idc=20u
 reset
 ac dec 50 1meg 10g
-let zt = db(v(xdut.x0p) - v(xdut.x0n))
+let zt = db(v(xdut.x0d) - v(xdut.x0s))
 meas ac zt800 find zt at=10meg
 let edge = zt800 - 3
 meas ac bw800 when zt=edge fall=1
@@ -29,7 +29,7 @@ alterparam rng=0
 alterparam idc=5u
 reset
 ac dec 50 1meg 10g
-let zt = db(v(xdut.x0p) - v(xdut.x0n))
+let zt = db(v(xdut.x0d) - v(xdut.x0s))
 meas ac zt200 find zt at=10meg
 let edge = zt200 - 3
 meas ac bw200 when zt=edge fall=1

@@ -1,47 +1,92 @@
 """Dark output offset of the transistor receiver, before and after the trim search.
 
 Runs as a command testbench: the corner, seed and cells come from the
-SIGNOFF_HEADER and SIGNOFF_NETLIST files, and one ngspice run is made for
-each trim code that the search asks for.
+SIGNOFF_HEADER and SIGNOFF_NETLIST files. One ngspice process in pipe mode
+holds the sample, and an operating point is solved for each trim code that
+the search asks for.
 """
 
 import os
+import queue
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from model.trim import MID, TrimError, search
 
 ROOT = Path(__file__).resolve().parent.parent
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+SPICEINIT = f"set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
 LEVELS = ["cells/delay_line.spice", "cells/coife.spice", "benches/fixture.spice", "benches/dut.spice"]
-OFFSET = re.compile(r"^offset_v\s*=\s*(\S+)\s*$", re.MULTILINE)
+OFFSET = re.compile(r"^offset_v\s*=\s*(\S+)$")
 
 
-def deck(header, netlist, mbps, code):
-    rng = 1 if mbps >= 400 else 0
-    lines = [f"dark offset at {mbps:g} Mb/s, trim code {code}",
+def deck(header, netlist, mbps):
+    lines = [f"dark offset at {mbps:g} Mb/s",
              f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
-    lines += [".control", "set num_threads=1",
-              f"alterparam rng={rng}", "alterparam idc=0", f"alterparam trim_code={code}", "reset",
-              "op", "let offset = v(outp) - v(outn)", 'echo "offset_v = $&offset"', ".endc", ".end", ""]
+    lines += [".end", ""]
     return "\n".join(lines)
 
 
-def simulate(workdir, header, netlist, mbps, code):
-    path = workdir / f"offset_{mbps:g}_{code:02d}.sp"
-    path.write_text(deck(header, netlist, mbps, code))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True, timeout=600)
-    (workdir / f"{path.stem}.log").write_text(result.stdout + result.stderr)
-    found = OFFSET.findall(result.stdout)
-    if result.returncode != 0 or len(found) != 1 or "error" in result.stderr.lower():
-        raise TrimError(f"ngspice failed at trim code {code}, see {path.stem}.log")
+def parse(line, code):
+    """The offset in a line of ngspice output, None for other lines."""
+    if re.search(r"error|not available", line, re.IGNORECASE):
+        raise TrimError(f"ngspice at trim code {code}: {line.strip()}")
+    found = OFFSET.match(line.strip())
+    if not found:
+        return None
     try:
-        return float(found[0])
+        return float(found.group(1))
     except ValueError:
-        raise TrimError(f"unreadable offset '{found[0]}' at trim code {code}") from None
+        raise TrimError(f"unreadable offset '{found.group(1)}' at trim code {code}") from None
+
+
+class Session:
+    """One ngspice process in pipe mode; the sample's mismatch holds across resets."""
+
+    def __init__(self, workdir, header, netlist, mbps, timeout=600):
+        self.timeout = timeout
+        self.rng = 1 if mbps >= 400 else 0
+        path = workdir / f"offset_{mbps:g}.sp"
+        path.write_text(deck(header, netlist, mbps))
+        self.log = open(workdir / f"offset_{mbps:g}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=workdir, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.log.write(line)
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def offset(self, code):
+        commands = [f"alterparam rng={self.rng}", "alterparam idc=0", f"alterparam trim_code={code}", "reset",
+                    "op", "let offset = v(outp) - v(outn)", 'echo "offset_v = $&offset"']
+        self.process.stdin.write("\n".join(commands) + "\n")
+        self.process.stdin.flush()
+        while True:
+            try:
+                line = self.lines.get(timeout=self.timeout)
+            except queue.Empty:
+                raise TrimError(f"ngspice gave no offset at trim code {code} in {self.timeout} s") from None
+            if line is None:
+                raise TrimError(f"ngspice ended before trim code {code}, see {self.log.name}")
+            value = parse(line, code)
+            if value is not None:
+                return value
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=30)
+        except (OSError, subprocess.TimeoutExpired):
+            self.process.kill()
+        self.log.close()
 
 
 def main():
@@ -55,12 +100,15 @@ def main():
     mbps = float(os.environ.get("SIGNOFF_MBPS", "800"))
     (workdir / ".spiceinit").write_text(SPICEINIT)
 
+    session = Session(workdir, header, netlist, mbps)
     try:
-        code, trimmed, seen = search(lambda c: simulate(workdir, header, netlist, mbps, c))
-        untrimmed = seen[MID] if MID in seen else simulate(workdir, header, netlist, mbps, MID)
+        code, trimmed, seen = search(session.offset)
+        untrimmed = seen[MID] if MID in seen else session.offset(MID)
     except TrimError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
+    finally:
+        session.close()
 
     print(f"trimmed_mv = {abs(trimmed) * 1e3:.4f}")
     print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")

@@ -1,5 +1,3 @@
-import subprocess
-
 import pytest
 
 from model import offset
@@ -15,13 +13,26 @@ def run_folder(tmp_path, monkeypatch):
     return tmp_path
 
 
+def table_session(values):
+    class Table:
+        def __init__(self, *args, **kwargs):
+            pass
+
+        def offset(self, code):
+            return values[code]
+
+        def close(self):
+            pass
+
+    return Table
+
+
 def figures(text):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
 
 
 def test_negative_residual_prints_as_a_magnitude(run_folder, monkeypatch, capsys):
-    values = [2.5e-3 * (code - 20.3) for code in range(32)]
-    monkeypatch.setattr(offset, "simulate", lambda folder, header, netlist, mbps, code: values[code])
+    monkeypatch.setattr(offset, "Session", table_session([2.5e-3 * (code - 20.3) for code in range(32)]))
     assert offset.main() == 0
     printed = figures(capsys.readouterr().out)
     assert printed["trim_code"] == 20
@@ -30,8 +41,7 @@ def test_negative_residual_prints_as_a_magnitude(run_folder, monkeypatch, capsys
 
 
 def test_range_miss_keeps_its_large_residual(run_folder, monkeypatch, capsys):
-    values = [1e-3 * (code + 20) for code in range(32)]
-    monkeypatch.setattr(offset, "simulate", lambda folder, header, netlist, mbps, code: values[code])
+    monkeypatch.setattr(offset, "Session", table_session([1e-3 * (code + 20) for code in range(32)]))
     assert offset.main() == 0
     printed = figures(capsys.readouterr().out)
     assert printed["trim_code"] == 0 and printed["trimmed_mv"] == pytest.approx(20.0)
@@ -42,24 +52,21 @@ def test_missing_environment_fails(monkeypatch):
     assert offset.main() == 2
 
 
-def test_garbled_simulator_output_fails(run_folder, monkeypatch):
-    def fake_run(*args, **kwargs):
-        return subprocess.CompletedProcess(args, 0, stdout="offset_v = nonsense\n", stderr="")
-
-    monkeypatch.setattr(offset.subprocess, "run", fake_run)
-    with pytest.raises(TrimError):
-        offset.simulate(run_folder, "h", "n", 800, 16)
-
-    def no_line(*args, **kwargs):
-        return subprocess.CompletedProcess(args, 0, stdout="", stderr="")
-
-    monkeypatch.setattr(offset.subprocess, "run", no_line)
-    with pytest.raises(TrimError):
-        offset.simulate(run_folder, "h", "n", 800, 16)
+def test_failed_simulation_fails_the_command(run_folder, monkeypatch):
+    monkeypatch.setattr(offset, "Session", table_session([float("nan")] * 32))
     assert offset.main() == 1
 
 
-def test_deck_sets_range_dark_input_and_code():
-    text = offset.deck("h.spice", "n.spice", 200, 7)
-    assert "alterparam rng=0" in text and "alterparam idc=0" in text and "alterparam trim_code=7" in text
-    assert "alterparam rng=1" in offset.deck("h", "n", 800, 7)
+def test_output_lines_are_read_strictly():
+    assert offset.parse("offset_v = -1.25e-03\n", 16) == pytest.approx(-1.25e-3)
+    assert offset.parse("ngspice 7 -> echo \"offset_v = $&offset\"\n", 16) is None
+    with pytest.raises(TrimError):
+        offset.parse("offset_v = nonsense\n", 16)
+    with pytest.raises(TrimError):
+        offset.parse("Error: no such vector outp\n", 16)
+
+
+def test_deck_includes_the_corner_and_the_receiver():
+    text = offset.deck("h.spice", "n.spice", 200)
+    assert ".include h.spice" in text and ".include n.spice" in text
+    assert text.count("coife.spice") == 1 and text.rstrip().endswith(".end")

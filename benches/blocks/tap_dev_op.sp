@@ -1,0 +1,172 @@
+operating point, vds - vdsat in mv and currents in ma
+.option num_threads=1
+
+.param m0=0 m1=0 m2=0 s0=0 s1=0 s2=0 a0=0 a1=0 a2=0 vid=0 vac=1 iac=0
+
+* supply, input common mode
+vdd vdd 0 {vdd}
+vcm vcm 0 {0.815*vdd}
+
+* unit currents, v_d across a copy of r_b
+vvd nvd 0 {0.185*vdd}
+xrb nvd nrb 0 sky130_fd_pr__res_high_po w=1 l=50
+vrb nrb 0 0
+fib0 vdd ib0 vrb 1
+fib1 vdd ib1 vrb 1
+fib2 vdd ib2 vrb 1
+fibs vdd ibs vrb 1
+
+* tap inputs
+v0p x0p vcm dc {a0*vid/2}
+e0n x0n vcm x0p vcm -1
+v1p x1p vcm dc {a1*vid/2}
+e1n x1n vcm x1p vcm -1
+v2p x2p vcm dc {a2*vid/2}
+e2n x2n vcm x2p vcm -1
+
+* codes through 1 kohm
+vc0_6 k0_6 0 {vdd*s0}
+rc0_6 k0_6 t0_6 1k
+vc0_5 k0_5 0 {vdd*(floor(m0/32) - 2*floor(m0/64))}
+rc0_5 k0_5 t0_5 1k
+vc0_4 k0_4 0 {vdd*(floor(m0/16) - 2*floor(m0/32))}
+rc0_4 k0_4 t0_4 1k
+vc0_3 k0_3 0 {vdd*(floor(m0/8) - 2*floor(m0/16))}
+rc0_3 k0_3 t0_3 1k
+vc0_2 k0_2 0 {vdd*(floor(m0/4) - 2*floor(m0/8))}
+rc0_2 k0_2 t0_2 1k
+vc0_1 k0_1 0 {vdd*(floor(m0/2) - 2*floor(m0/4))}
+rc0_1 k0_1 t0_1 1k
+vc0_0 k0_0 0 {vdd*(floor(m0/1) - 2*floor(m0/2))}
+rc0_0 k0_0 t0_0 1k
+vc1_6 k1_6 0 {vdd*s1}
+rc1_6 k1_6 t1_6 1k
+vc1_5 k1_5 0 {vdd*(floor(m1/32) - 2*floor(m1/64))}
+rc1_5 k1_5 t1_5 1k
+vc1_4 k1_4 0 {vdd*(floor(m1/16) - 2*floor(m1/32))}
+rc1_4 k1_4 t1_4 1k
+vc1_3 k1_3 0 {vdd*(floor(m1/8) - 2*floor(m1/16))}
+rc1_3 k1_3 t1_3 1k
+vc1_2 k1_2 0 {vdd*(floor(m1/4) - 2*floor(m1/8))}
+rc1_2 k1_2 t1_2 1k
+vc1_1 k1_1 0 {vdd*(floor(m1/2) - 2*floor(m1/4))}
+rc1_1 k1_1 t1_1 1k
+vc1_0 k1_0 0 {vdd*(floor(m1/1) - 2*floor(m1/2))}
+rc1_0 k1_0 t1_0 1k
+vc2_6 k2_6 0 {vdd*s2}
+rc2_6 k2_6 t2_6 1k
+vc2_5 k2_5 0 {vdd*(floor(m2/32) - 2*floor(m2/64))}
+rc2_5 k2_5 t2_5 1k
+vc2_4 k2_4 0 {vdd*(floor(m2/16) - 2*floor(m2/32))}
+rc2_4 k2_4 t2_4 1k
+vc2_3 k2_3 0 {vdd*(floor(m2/8) - 2*floor(m2/16))}
+rc2_3 k2_3 t2_3 1k
+vc2_2 k2_2 0 {vdd*(floor(m2/4) - 2*floor(m2/8))}
+rc2_2 k2_2 t2_2 1k
+vc2_1 k2_1 0 {vdd*(floor(m2/2) - 2*floor(m2/4))}
+rc2_1 k2_1 t2_1 1k
+vc2_0 k2_0 0 {vdd*(floor(m2/1) - 2*floor(m2/2))}
+rc2_0 k2_0 t2_0 1k
+
+* taps and summing load as in coife_core
+xtap0 x0p x0n s0p s0n t0_6 t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 vdd 0 ib0 tap_half
+xtap1 x1p x1n s1p s1n t1_6 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 vdd 0 ib1 tap
+xtap2 x2p x2n s2p s2n t2_6 t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 vdd 0 ib2 tap_half
+xsum sump sumn outp outn pg pg vdds 0 ibs sum_sf
+cwsump sump 0 30f
+cwsumn sumn 0 30f
+vm0p sump s0p 0
+vm0n sumn s0n 0
+vm1p sump s1p 0
+vm1n sumn s1n 0
+vm2p sump s2p 0
+vm2n sumn s2n 0
+vms vdd vdds 0
+
+* comparator input
+vcmp vc 0 1.2
+xlp vc outp vc vc sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xln vc outn vc vc sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+clp outp 0 10f
+cln outn 0 10f
+
+.control
+set num_threads=1
+foreach sign 0 1
+foreach code 0 32 63
+  alterparam m0=$code
+  alterparam m1=$code
+  alterparam m2=$code
+  alterparam s0=$sign
+  alterparam s1=$sign
+  alterparam s2=$sign
+  reset
+  op
+  set case = s{$sign}_c{$code}
+
+  * dac units
+  let dac_min = 1e3
+  foreach tapn 0 1 2
+    foreach unit a5_1 a5_2 b5_1 b5_2 a4_1 a4_2 b4_1 b4_2 a3_1 a3_2 b3_1 b3_2 a2_1 a2_2 b2_1 b2_2 a1_1 a1_2 b1_1 b1_2 a0_1 a0_2 b0_1 b0_2
+      let margin = 1000*(v(xtap{$tapn}.unit_{$unit}) - @m.xtap{$tapn}.xmunit_{$unit}.msky130_fd_pr__nfet_01v8[vdsat])
+      echo {$case}_tap{$tapn}_unit_{$unit}_mv = $&margin
+      if margin < dac_min
+        let dac_min = margin
+      end
+    end
+  end
+  echo {$case}_dac_min_mv = $&dac_min
+
+  * pair devices, an off pair reads large
+  foreach tapn 0 1 2
+    let margin = 1000*(v(sumn) - v(xtap{$tapn}.tail_p1) - @m.xtap{$tapn}.xmp1.msky130_fd_pr__nfet_01v8[vdsat])
+    echo {$case}_tap{$tapn}_mp1_mv = $&margin
+    let margin = 1000*(v(sump) - v(xtap{$tapn}.tail_n1) - @m.xtap{$tapn}.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
+    echo {$case}_tap{$tapn}_mn1_mv = $&margin
+  end
+
+  * sum_sf
+  let margin = 1000*(v(vdd) - v(sump) - abs(@m.xsum.xmpp.msky130_fd_pr__pfet_01v8[vdsat]))
+  echo {$case}_sum_mpp_mv = $&margin
+  let margin = 1000*(v(vdd) - v(sumn) - abs(@m.xsum.xmpn.msky130_fd_pr__pfet_01v8[vdsat]))
+  echo {$case}_sum_mpn_mv = $&margin
+  let margin = 1000*(v(outp) - @m.xsum.xmkp.msky130_fd_pr__nfet_01v8[vdsat])
+  echo {$case}_sum_mkp_mv = $&margin
+  let margin = 1000*(v(xsum.ea_tail) - @m.xsum.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
+  echo {$case}_sum_mtail_mv = $&margin
+  let margin = 1000*(v(xsum.ea_out) - @m.xsum.xmdn.msky130_fd_pr__nfet_01v8[vdsat])
+  echo {$case}_sum_mdn_mv = $&margin
+  let margin = 1000*(v(xsum.vref_mirror) - @m.xsum.xmvd.msky130_fd_pr__nfet_01v8[vdsat])
+  echo {$case}_sum_mvd_mv = $&margin
+
+  * keep switch drop, bit 5
+  if $sign = 0
+    let drop = 1000*(v(xtap1.tail_p1) - v(xtap1.unit_a5_1))
+    echo {$case}_tap1_switch_a5_mv = $&drop
+  end
+
+  * currents and levels
+  let tap0_ma = 1000*(i(vm0p) + i(vm0n) + i(vrb))
+  let tap1_ma = 1000*(i(vm1p) + i(vm1n) + i(vrb))
+  let tap2_ma = 1000*(i(vm2p) + i(vm2n) + i(vrb))
+  let sum_ma = 1000*(i(vms) + i(vrb)) - 1000*(i(vm0p) + i(vm0n) + i(vm1p) + i(vm1n) + i(vm2p) + i(vm2n))
+  let pfet_share = 1000*(@m.xsum.xmpp.msky130_fd_pr__pfet_01v8[id] + @m.xsum.xmpn.msky130_fd_pr__pfet_01v8[id])/(tap0_ma + tap1_ma + tap2_ma - 3000*i(vrb))
+  let sum_cm = (v(sump) + v(sumn))/2
+  let sum_cm_error_mv = 1000*(sum_cm - 0.815*v(vdd))
+  let out_cm = (v(outp) + v(outn))/2
+  let pg = v(pg)
+  let iu_ua = 1e6*i(vrb)
+  echo {$case}_tap0_ma = $&tap0_ma
+  echo {$case}_tap1_ma = $&tap1_ma
+  echo {$case}_tap2_ma = $&tap2_ma
+  echo {$case}_sum_ma = $&sum_ma
+  echo {$case}_pfet_share = $&pfet_share
+  echo {$case}_sum_cm = $&sum_cm
+  echo {$case}_sum_cm_error_mv = $&sum_cm_error_mv
+  echo {$case}_out_cm = $&out_cm
+  echo {$case}_pg = $&pg
+  echo {$case}_iu_ua = $&iu_ua
+end
+end
+.endc
+.end
