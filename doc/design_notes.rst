@@ -101,3 +101,60 @@ Slow-pair headroom at ss_hot
    The drop across the series resistor left the slow pair 70 mV above Vdsat at
    ss_hot. The cascode gates moved from V_CM + 0.2 V to VDD, which gives 97 mV
    and costs about 8% of output pole.
+
+Taps and summing load
+---------------------
+
+Slow sum node and low tap gain
+   The first cut reached 4.8 dB of tap1 gain and a slow sum node. Each 1 mA
+   load pfet has about 1.6 kohm of output resistance, close to R_L, and adds
+   about 38 fF. The pairs were widened to 30 um, the degeneration lightened
+   from about 250 ohm to about 90 ohm (Rs w = 8 um, l = 0.3 um), the sense
+   devices shrunk and the wire estimates trimmed.
+
+Sense devices on the sum node
+   Common-mode sense devices of 4/0.5 um put 14 fF on each sum node. They are
+   now 2/0.15 um.
+
+Half tap gain
+   tap_half gave 0.63 of tap1's gain instead of 0.5, because its Rs had not
+   been scaled. Rs is doubled in tap_half.
+
+V_D copy reading high
+   The local VDD - V_D copy read 13 mV high, because its mirror saw 1.45 V of
+   Vds against the diode's 0.75 V. A diode-connected nfet in series (mvc)
+   equalizes them.
+
+Follower bandwidth
+   The follower sinks shared a long-L reference and put more than 20 fF on
+   each output, which held the bandwidth near 4 GHz. The sinks now use
+   L = 0.5 um.
+
+Sum loop at ss_cold
+   The error amplifier could not pull the pfet gates down to 0.46 V at ss_cold
+   and lost its gain, and the simpler amplifiers left up to 58 mV of
+   systematic offset. The amplifier now drives an nfet that sets the current
+   of a diode copy of the load pfet (mpd), with short pfet loads at matched
+   densities. The error is -0.6 to +5.5 mV over the corners.
+
+Sum loop oscillation
+   With the gate driver added, the loop oscillated (-8 degrees of margin),
+   because the pole at the pfet gates sits near 230 MHz. The amplifier tail
+   was halved, mpd enlarged, and 1.8 pF of MIM placed on the amplifier
+   output.
+
+Receiver
+--------
+
+Inverted output
+   The first whole-receiver eye read -207 mV, an open eye of the wrong sign,
+   because the signal half of the TIA falls with light while the taps were fed
+   with it as the positive rail. The top now names the dummy output as the
+   positive rail of x0 (x0d), so a positive tap code gives a positive output
+   for light.
+
+Eye run time
+   With 1,500 devices the eye took 15 minutes a corner at a 10 ps step over
+   two pattern periods. The bank decoder is now shared by the twelve banks
+   (385 fewer devices), the step is 25 ps and the run ends after one pattern
+   period past 38 ns, which gave 3 minutes at tt with the same opening.

@@ -1,0 +1,196 @@
+.subckt tap_half inp inn outp outn sgn d5 d4 d3 d2 d1 d0 vdd vss ib
+
+* unit reference
+xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ density of the dac units, one unit is 2.5 ua
+cwib ib vss 2f $ bias line
+
+* positive pair, drains crossed so that sgn low gives a positive gain
+xmp1 outn inp tail_p1 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ gm at the full-scale current of 2 i0
+xmp2 outp inn tail_p2 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ matched to mp1
+xrsp tail_p1 tail_p2 vss sky130_fd_pr__res_high_po w=4 l=0.3 $ light degeneration, wide for a small head resistance
+
+* negative pair
+xmn1 outp inp tail_n1 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ copy of mp1
+xmn2 outn inn tail_n2 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ matched to mn1
+xrsn tail_n1 tail_n2 vss sky130_fd_pr__res_high_po w=4 l=0.3 $ copy of rsp
+
+* wires
+cwinp inp vss 3f $ input
+cwinn inn vss 3f $ input
+cwoutp outp vss 2f $ drain strap
+cwoutn outn vss 2f $ drain strap
+cwtail_p1 tail_p1 vss 4f $ tail
+cwtail_p2 tail_p2 vss 4f $ tail
+cwtail_n1 tail_n1 vss 4f $ tail
+cwtail_n2 tail_n2 vss 4f $ tail
+
+* sign
+xmsgnp sgnb sgn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmsgnn sgnb sgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static
+cwsgnb sgnb vss 2f $ sign line
+
+* bit decode, keep_a = nand(dk, sgn) and keep_b = nand(dk, sgnb), move_a and move_b their inverses
+xmkeep_a5_p1 keep_a5 d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_a5_p2 keep_a5 sgn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_a5_n1 keep_a5 d5 stack_a5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmkeep_a5_n2 stack_a5 sgn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmmove_a5_p move_a5 keep_a5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmmove_a5_n move_a5 keep_a5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static
+xmkeep_b5_p1 keep_b5 d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_b5_p2 keep_b5 sgnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_b5_n1 keep_b5 d5 stack_b5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmkeep_b5_n2 stack_b5 sgnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmmove_b5_p move_b5 keep_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmmove_b5_n move_b5 keep_b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static
+
+xmkeep_a4_p1 keep_a4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_a4_p2 keep_a4 sgn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_a4_n1 keep_a4 d4 stack_a4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmkeep_a4_n2 stack_a4 sgn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmmove_a4_p move_a4 keep_a4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmmove_a4_n move_a4 keep_a4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static
+xmkeep_b4_p1 keep_b4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_b4_p2 keep_b4 sgnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_b4_n1 keep_b4 d4 stack_b4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmkeep_b4_n2 stack_b4 sgnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmmove_b4_p move_b4 keep_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmmove_b4_n move_b4 keep_b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static
+
+xmkeep_a3_p1 keep_a3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_a3_p2 keep_a3 sgn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_a3_n1 keep_a3 d3 stack_a3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmkeep_a3_n2 stack_a3 sgn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmmove_a3_p move_a3 keep_a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmmove_a3_n move_a3 keep_a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static
+xmkeep_b3_p1 keep_b3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_b3_p2 keep_b3 sgnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_b3_n1 keep_b3 d3 stack_b3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmkeep_b3_n2 stack_b3 sgnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmmove_b3_p move_b3 keep_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmmove_b3_n move_b3 keep_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static
+
+xmkeep_a2_p1 keep_a2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_a2_p2 keep_a2 sgn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_a2_n1 keep_a2 d2 stack_a2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmkeep_a2_n2 stack_a2 sgn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmmove_a2_p move_a2 keep_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmmove_a2_n move_a2 keep_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static
+xmkeep_b2_p1 keep_b2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_b2_p2 keep_b2 sgnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_b2_n1 keep_b2 d2 stack_b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmkeep_b2_n2 stack_b2 sgnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmmove_b2_p move_b2 keep_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmmove_b2_n move_b2 keep_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static
+
+xmkeep_a1_p1 keep_a1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_a1_p2 keep_a1 sgn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_a1_n1 keep_a1 d1 stack_a1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmkeep_a1_n2 stack_a1 sgn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmmove_a1_p move_a1 keep_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmmove_a1_n move_a1 keep_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static
+xmkeep_b1_p1 keep_b1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_b1_p2 keep_b1 sgnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_b1_n1 keep_b1 d1 stack_b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmkeep_b1_n2 stack_b1 sgnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmmove_b1_p move_b1 keep_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmmove_b1_n move_b1 keep_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static
+
+xmkeep_a0_p1 keep_a0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_a0_p2 keep_a0 sgn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_a0_n1 keep_a0 d0 stack_a0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmkeep_a0_n2 stack_a0 sgn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmmove_a0_p move_a0 keep_a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmmove_a0_n move_a0 keep_a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static
+xmkeep_b0_p1 keep_b0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_b0_p2 keep_b0 sgnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmkeep_b0_n1 keep_b0 d0 stack_b0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmkeep_b0_n2 stack_b0 sgnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ two in series
+xmmove_b0_p move_b0 keep_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum, static
+xmmove_b0_n move_b0 keep_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static
+
+* current units, each bit has an a and a b unit on either side. An a unit feeds the positive
+* pair and a b unit the negative pair, and a set bit moves both to one pair as sgn selects.
+xmunit_a5_1 unit_a5_1 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 as=4.35 ad=2.9 ps=31.74 pd=21.16 $ 32 units
+xmsw_keep_a5_1 tail_p1 keep_a5 unit_a5_1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 as=1.392 ad=1.392 ps=10.18 pd=10.18 $ below 30 mv at full current
+xmsw_move_a5_1 tail_n1 move_a5 unit_a5_1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 as=1.392 ad=1.392 ps=10.18 pd=10.18 $ matched to the keep switch
+xmunit_b5_1 unit_b5_1 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 as=4.35 ad=2.9 ps=31.74 pd=21.16 $ 32 units
+xmsw_keep_b5_1 tail_n1 keep_b5 unit_b5_1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 as=1.392 ad=1.392 ps=10.18 pd=10.18 $ below 30 mv at full current
+xmsw_move_b5_1 tail_p1 move_b5 unit_b5_1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 as=1.392 ad=1.392 ps=10.18 pd=10.18 $ matched to the keep switch
+xmunit_a5_2 unit_a5_2 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 as=4.35 ad=2.9 ps=31.74 pd=21.16 $ 32 units
+xmsw_keep_a5_2 tail_p2 keep_a5 unit_a5_2 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 as=1.392 ad=1.392 ps=10.18 pd=10.18 $ below 30 mv at full current
+xmsw_move_a5_2 tail_n2 move_a5 unit_a5_2 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 as=1.392 ad=1.392 ps=10.18 pd=10.18 $ matched to the keep switch
+xmunit_b5_2 unit_b5_2 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 as=4.35 ad=2.9 ps=31.74 pd=21.16 $ 32 units
+xmsw_keep_b5_2 tail_n2 keep_b5 unit_b5_2 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 as=1.392 ad=1.392 ps=10.18 pd=10.18 $ below 30 mv at full current
+xmsw_move_b5_2 tail_p2 move_b5 unit_b5_2 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 as=1.392 ad=1.392 ps=10.18 pd=10.18 $ matched to the keep switch
+
+* bit 4
+xmunit_a4_1 unit_a4_1 ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ 16 units
+xmsw_keep_a4_1 tail_p1 keep_a4 unit_a4_1 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38 $ below 30 mv at full current
+xmsw_move_a4_1 tail_n1 move_a4 unit_a4_1 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38 $ matched to the keep switch
+xmunit_b4_1 unit_b4_1 ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ 16 units
+xmsw_keep_b4_1 tail_n1 keep_b4 unit_b4_1 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38 $ below 30 mv at full current
+xmsw_move_b4_1 tail_p1 move_b4 unit_b4_1 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38 $ matched to the keep switch
+xmunit_a4_2 unit_a4_2 ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ 16 units
+xmsw_keep_a4_2 tail_p2 keep_a4 unit_a4_2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38 $ below 30 mv at full current
+xmsw_move_a4_2 tail_n2 move_a4 unit_a4_2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38 $ matched to the keep switch
+xmunit_b4_2 unit_b4_2 ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ 16 units
+xmsw_keep_b4_2 tail_n2 keep_b4 unit_b4_2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38 $ below 30 mv at full current
+xmsw_move_b4_2 tail_p2 move_b4 unit_b4_2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38 $ matched to the keep switch
+
+* bit 3
+xmunit_a3_1 unit_a3_1 ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ eight units
+xmsw_keep_a3_1 tail_p1 keep_a3 unit_a3_1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ below 30 mv at full current
+xmsw_move_a3_1 tail_n1 move_a3 unit_a3_1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ matched to the keep switch
+xmunit_b3_1 unit_b3_1 ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ eight units
+xmsw_keep_b3_1 tail_n1 keep_b3 unit_b3_1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ below 30 mv at full current
+xmsw_move_b3_1 tail_p1 move_b3 unit_b3_1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ matched to the keep switch
+xmunit_a3_2 unit_a3_2 ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ eight units
+xmsw_keep_a3_2 tail_p2 keep_a3 unit_a3_2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ below 30 mv at full current
+xmsw_move_a3_2 tail_n2 move_a3 unit_a3_2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ matched to the keep switch
+xmunit_b3_2 unit_b3_2 ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ eight units
+xmsw_keep_b3_2 tail_n2 keep_b3 unit_b3_2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ below 30 mv at full current
+xmsw_move_b3_2 tail_p2 move_b3 unit_b3_2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ matched to the keep switch
+
+* bit 2
+xmunit_a2_1 unit_a2_1 ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ four units
+xmsw_keep_a2_1 tail_p1 keep_a2 unit_a2_1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ below 30 mv at full current
+xmsw_move_a2_1 tail_n1 move_a2 unit_a2_1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ matched to the keep switch
+xmunit_b2_1 unit_b2_1 ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ four units
+xmsw_keep_b2_1 tail_n1 keep_b2 unit_b2_1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ below 30 mv at full current
+xmsw_move_b2_1 tail_p1 move_b2 unit_b2_1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ matched to the keep switch
+xmunit_a2_2 unit_a2_2 ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ four units
+xmsw_keep_a2_2 tail_p2 keep_a2 unit_a2_2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ below 30 mv at full current
+xmsw_move_a2_2 tail_n2 move_a2 unit_a2_2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ matched to the keep switch
+xmunit_b2_2 unit_b2_2 ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ four units
+xmsw_keep_b2_2 tail_n2 keep_b2 unit_b2_2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ below 30 mv at full current
+xmsw_move_b2_2 tail_p2 move_b2 unit_b2_2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ matched to the keep switch
+
+* bit 1
+xmunit_a1_1 unit_a1_1 ib vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 as=0.3625 ad=0.3625 ps=3.08 pd=3.08 $ two units
+xmsw_keep_a1_1 tail_p1 keep_a1 unit_a1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ below 30 mv at full current
+xmsw_move_a1_1 tail_n1 move_a1 unit_a1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matched to the keep switch
+xmunit_b1_1 unit_b1_1 ib vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 as=0.3625 ad=0.3625 ps=3.08 pd=3.08 $ two units
+xmsw_keep_b1_1 tail_n1 keep_b1 unit_b1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ below 30 mv at full current
+xmsw_move_b1_1 tail_p1 move_b1 unit_b1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matched to the keep switch
+xmunit_a1_2 unit_a1_2 ib vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 as=0.3625 ad=0.3625 ps=3.08 pd=3.08 $ two units
+xmsw_keep_a1_2 tail_p2 keep_a1 unit_a1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ below 30 mv at full current
+xmsw_move_a1_2 tail_n2 move_a1 unit_a1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matched to the keep switch
+xmunit_b1_2 unit_b1_2 ib vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 as=0.3625 ad=0.3625 ps=3.08 pd=3.08 $ two units
+xmsw_keep_b1_2 tail_n2 keep_b1 unit_b1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ below 30 mv at full current
+xmsw_move_b1_2 tail_p2 move_b1 unit_b1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matched to the keep switch
+
+* bit 0
+xmunit_a0_1 unit_a0_1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.625 l=0.5 as=0.1812 ad=0.1812 ps=1.83 pd=1.83 $ one unit
+xmsw_keep_a0_1 tail_p1 keep_a0 unit_a0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ below 30 mv at full current
+xmsw_move_a0_1 tail_n1 move_a0 unit_a0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matched to the keep switch
+xmunit_b0_1 unit_b0_1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.625 l=0.5 as=0.1812 ad=0.1812 ps=1.83 pd=1.83 $ one unit
+xmsw_keep_b0_1 tail_n1 keep_b0 unit_b0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ below 30 mv at full current
+xmsw_move_b0_1 tail_p1 move_b0 unit_b0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matched to the keep switch
+xmunit_a0_2 unit_a0_2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.625 l=0.5 as=0.1812 ad=0.1812 ps=1.83 pd=1.83 $ one unit
+xmsw_keep_a0_2 tail_p2 keep_a0 unit_a0_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ below 30 mv at full current
+xmsw_move_a0_2 tail_n2 move_a0 unit_a0_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matched to the keep switch
+xmunit_b0_2 unit_b0_2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.625 l=0.5 as=0.1812 ad=0.1812 ps=1.83 pd=1.83 $ one unit
+xmsw_keep_b0_2 tail_n2 keep_b0 unit_b0_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ below 30 mv at full current
+xmsw_move_b0_2 tail_p2 move_b0 unit_b0_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matched to the keep switch
+
+.ends tap_half
