@@ -30,10 +30,29 @@ into a resistive load, and source followers drive the comparator.
 
 ## Results
 
-Figures come from `signoff run signoff/coife.toml` on the schematic (no block
-is drawn yet). The table is filled from the run named beside it.
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Eye at 800 Mb/s, 40 uApp PRBS7 (mV) | at least 50 | 157.9 | 233.4 | 141.0 | 130.5 |
+| Transimpedance, 800 Mb/s range (dBohm) | 64 to 68 | 66.04 | 67.27 | 67.08 | 65.10 |
+| Transimpedance, 200 Mb/s range (dBohm) | reported | 77.97 | 78.86 | 79.01 | 76.95 |
+| Bandwidth, 200 Mb/s range (MHz) | at least 120 | 250.9 | 238.5 | 200.1 | 350.1 |
+| Input-referred noise, 1 to 600 MHz (nA) | at most 200 | | | 286.6 (missed) | |
+| Tap spacing, both spacings at the chosen code (ns) | 0.893 to 0.987 | 0.955, 0.970 | 0.929, 0.948 | 0.935, 0.955 | 0.915, 0.925 |
+| Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 1.18 | 1.50 | 1.01 | 1.02 |
+| Offset before trim, range over samples (mV) | reported | -31.0 to 24.7 | -37.0 to 29.1 | -28.3 to 21.6 | -29.7 to 24.6 |
+| Offset sigma before trim (mV) | stretch, at most 5 | 12.4 to 21.1 | 14.8 to 25.1 | 12.1 to 20.3 | 11.9 to 20.2 |
+| Phase margin, TIA halves (deg) | at least 45 | 83.5 | 83.8 | 88.4 | 75.9 |
+| Phase margin, cm, sum and reference loops (deg) | at least 60 | 72.8 | 73.6 | 76.5 | 68.8 |
+| Bias after a 1 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Smallest Vds - Vdsat of tails, DACs, cascodes and pairs (mV) | at least 50 | 90.1 | 85.5 | 52.7 | 121.5 |
+| Supply power, both ranges (mW) | at most 36 | 19.5 | | | |
 
-RESULTS_TABLE
+Every figure is from the schematic with estimated wire loads, made by
+`signoff run signoff/coife.toml` on 2026-12-19 (10 minutes on 8 cores). Offset
+rows use ten fixed mismatch seeds at each corner. The tap spacing is judged on
+the extracted delay line, which is not drawn yet. The model, the control
+logic and the datasheet are not built yet. `signoff/pending` lists these
+parts and the noise row, and the verdict is therefore SIGNOFF OPEN.
 
 ## Ports
 
