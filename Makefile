@@ -8,7 +8,7 @@ BENCHES := tia_ac loops noise startup levels delay_ac eye offset power
 # testbench scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff check-generated $(BENCHES)
+.PHONY: setup test signoff check-generated block $(BENCHES)
 
 setup: $(VENV)/ready
 
@@ -22,6 +22,10 @@ test: setup
 
 $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# development testbench of one block: make block BENCH=tia_dev_ac
+block: setup
+	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER) --out build/blocks/$(BENCH)
 
 signoff: setup
 	signoff run $(CONFIG)

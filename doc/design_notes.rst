@@ -158,3 +158,16 @@ Eye run time
    two pattern periods. The bank decoder is now shared by the twelve banks
    (385 fewer devices), the step is 25 ps and the run ends after one pattern
    period past 38 ns, which gave 3 minutes at tt with the same opening.
+
+Noise above its limit
+   The whole receiver reads 286.6 nA at ss_hot against the 200 nA limit.
+   Per-device contributions from ``benches/blocks/noise_dev.sp`` give apc1
+   and apc2 about half of the output noise power (their slow and fast pairs
+   first) and the TIA about a quarter (R_a of both halves first). Doubling the
+   current of apc1 and apc2 at half R_c would take the total to about 247 nA,
+   so the TIA share must fall too. No fix is in the netlists yet, and the row
+   stands in ``signoff/pending`` with this figure.
+
+Thin margin of the sum-node sources at ss_hot
+   The load pfets of the sum node keep 52.7 mV above Vdsat at ss_hot, just
+   above the 50 mV of the levels row. It is met, with little room.

@@ -23,6 +23,8 @@ foreach tap 0 1 2
   reset
   tran 25p 25n
   let response = v(outp) - v(outn)
+  let peak_mv = (maximum(response) - response[0]) * 1e3
+  echo "pulse{$tap}_peak_mv = $&peak_mv"
   wrdata pulse_{$tap}.txt response
 end
 .endc

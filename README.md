@@ -87,8 +87,13 @@ and the unit tests of the measurement and calibration scripts with
     make test
 
 Each command first makes a Python environment in `build/venv` from
-`requirements.txt`. `make BENCH CORNER=ss_hot` runs any testbench at one
-corner, and `bash .ci/run` runs the whole check that CI runs.
+`requirements.txt`. `make eye` prints the eye opening and every row of that
+testbench, and it ends with an error status for as long as the model rows of
+the same testbench (model_eye and fir_comparison) are not measured, which
+stays so until the model is built. `make BENCH CORNER=ss_hot` runs any testbench at one
+corner, `make block BENCH=tia_dev_ac` runs a development testbench of one
+block (`benches/blocks`), and `bash .ci/run` runs the whole check that CI
+runs.
 
 ## Layout of the repository
 
