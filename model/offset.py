@@ -55,7 +55,8 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=workdir, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.lines = queue.Queue()
-        threading.Thread(target=self._read, daemon=True).start()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
 
     def _read(self):
         for line in self.process.stdout:
@@ -86,6 +87,8 @@ class Session:
             self.process.wait(timeout=30)
         except (OSError, subprocess.TimeoutExpired):
             self.process.kill()
+        # the reader may still be copying the last lines into the log
+        self.reader.join(timeout=30)
         self.log.close()
 
 
