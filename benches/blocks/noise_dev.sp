@@ -1,4 +1,4 @@
-noise contributions at the output, 800 Mb/s range, largest devices first
+noise contributions of every device at the output, 800 Mb/s range
 .include cells/delay_line.spice
 .include cells/coife.spice
 .include benches/fixture.spice
