@@ -8,13 +8,13 @@ ipd pdb inp dc {idc} ac 1
 
 .control
 set num_threads=1
-save xdut.x0d xdut.x0s xdut.xcore.x1p xdut.xcore.x1n xdut.xcore.x2p xdut.xcore.x2n
+save xdut.xcore.x0p xdut.xcore.x0n xdut.xcore.x1p xdut.xcore.x1n xdut.xcore.x2p xdut.xcore.x2n
 let code = 0
 while code < 8
   alterparam bank_code = $&code
   reset
   ac lin 1 20meg 20meg
-  let x0 = v(xdut.x0d) - v(xdut.x0s)
+  let x0 = v(xdut.xcore.x0p) - v(xdut.xcore.x0n)
   let x1 = v(xdut.xcore.x1p) - v(xdut.xcore.x1n)
   let x2 = v(xdut.xcore.x2p) - v(xdut.xcore.x2n)
   let first = -cph(x1 / x0) / (2 * pi * 20e6) * 1e9

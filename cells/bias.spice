@@ -1,4 +1,4 @@
-.subckt bias vdd vss ib_tia ib_dl ib_tap0 ib_tap1 ib_tap2 ib_sum ref_o ref_i
+.subckt bias vdd vss ib_tia ib_pa ib_dl ib_tap0 ib_tap1 ib_tap2 ib_sum ref_o ref_i
 
 * beta-multiplier core
 xmn1 nc nc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit device, moderate inversion at 7 uA
@@ -56,6 +56,7 @@ xrb vrb vss vss sky130_fd_pr__res_high_po w=1 l=50 $ r_b
 
 * unit current outputs
 xmo1 ib_tia ref_i vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 1:1 with xmpp
+xmo7 ib_pa ref_i vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 1:1 with xmpp
 xmo2 ib_dl ref_i vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 1:1 with xmpp
 xmo3 ib_tap0 ref_i vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 1:1 with xmpp
 xmo4 ib_tap1 ref_i vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 1:1 with xmpp
@@ -74,6 +75,7 @@ cwrefo ref_o vss 5f $ amp output
 cwrefi ref_i vss 20f $ mirror gate line
 cwvrb vrb vss 5f $ r_b top
 cwib_tia ib_tia vss 5f $ unit current out
+cwib_pa ib_pa vss 5f $ unit current out
 cwib_dl ib_dl vss 5f $ unit current out
 cwib_tap0 ib_tap0 vss 5f $ unit current out
 cwib_tap1 ib_tap1 vss 5f $ unit current out

@@ -20,17 +20,20 @@ xcore vdd vss inp inn outp outn rng
 + x0s fbs x0d fbd vr_o vr_i pg_o pg_i ref_o ref_i
 
 * reference
-xbias vdd vss ib_tia ib_dl ib_tap0 ib_tap1 ib_tap2 ib_sum ref_o ref_i bias
+xbias vdd vss ib_tia ib_pa ib_dl ib_tap0 ib_tap1 ib_tap2 ib_sum ref_o ref_i bias
 
 * input stage
-* the signal half falls with light, so the dummy output is the positive rail of x0
-xtia inp inn x0s x0d fbs fbd vr_o vr_i rng vdd vss ib_tia tia
+xtia inp inn x0s x0d x0r fbs fbd vr_o vr_i rng vdd vss ib_tia tia
+
+* post-amplifier against the filtered dummy output
+* the signal half falls with light, so x0s drives the side whose load gives x0p
+xpa x0r x0s x0p x0n vdd vss ib_pa pa
 
 * delay line
-xline x0d x0s x1p x1n x2p x2n bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 vdd vss ib_dl delay_line
+xline x0p x0n x1p x1n x2p x2n bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 vdd vss ib_dl delay_line
 
 * taps, pre-cursor on x0, main on x1, post-cursor on x2
-xtap0 x0d x0s sump sumn tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0 vdd vss ib_tap0 tap_half
+xtap0 x0p x0n sump sumn tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0 vdd vss ib_tap0 tap_half
 xtap1 x1p x1n sump sumn tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 vdd vss ib_tap1 tap
 xtap2 x2p x2n sump sumn tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 vdd vss ib_tap2 tap_half
 
@@ -38,8 +41,10 @@ xtap2 x2p x2n sump sumn tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 vdd vss
 xsum sump sumn outp outn pg_o pg_i vdd vss ib_sum sum_sf
 
 * wire estimates, tap feeds and sum bus
-cwx0d x0d vss 15f
-cwx0s x0s vss 15f
+cwx0d x0d vss 5f
+cwx0s x0s vss 5f
+cwx0p x0p vss 15f
+cwx0n x0n vss 15f
 cwx1p x1p vss 25f
 cwx1n x1n vss 25f
 cwx2p x2p vss 25f

@@ -15,9 +15,9 @@ cwvref vref vss 3f $ reference
 cwvref_mirror vref_mirror vss 1f $ mirror drain
 
 * loads
-xrlp vdd sump vss sky130_fd_pr__res_high_po w=2 l=7.5 $ about 1.4 kohm, a fifth of the tap current drops v_d
-xrln vdd sumn vss sky130_fd_pr__res_high_po w=2 l=7.5 $ matched to rlp
-xmpp sump pg_i vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=10 as=17.4 ad=14.5 ps=123.48 pd=102.9 $ four fifths of the tap current, vdsat below v_d
+xrlp vdd sump vss sky130_fd_pr__res_high_po w=4 l=7.46 $ about 700 ohm, tap gain halved for the gain of pa
+xrln vdd sumn vss sky130_fd_pr__res_high_po w=4 l=7.46 $ matched to rlp
+xmpp sump pg_i vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=10 as=17.4 ad=14.5 ps=123.48 pd=102.9 $ three fifths of the tap current, vdsat below v_d
 xmpn sumn pg_i vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=10 as=17.4 ad=14.5 ps=123.48 pd=102.9 $ matched to mpp
 cwsump sump vss 2f $ local sum strap
 cwsumn sumn vss 2f $ local sum strap

@@ -1,13 +1,13 @@
-.subckt tia inp inn x0p x0n fbp fbn vr_o vr_i rng vdd vss ib
+.subckt tia inp inn x0p x0n x0r fbp fbn vr_o vr_i rng vdd vss ib
 
 * signal half
 xm1p cp inp tailp tailp sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 as=14.5 ad=11.6 ps=102.9 pd=82.32 $ gm for noise against cgs, body on the source (deep n-well)
-xm2p vdd vr_i tailp tailp sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 as=14.5 ad=11.6 ps=102.9 pd=82.32 $ matches xm1p
+xm2p vdd vrq tailp tailp sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 as=14.5 ad=11.6 ps=102.9 pd=82.32 $ matches xm1p
 xm6p x0p vdd cp vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 as=26.1 ad=23.2 ps=185.2 pd=164.6 $ gate at vdd, lifts ro and removes the miller cap, leaves xm1p 0.2 v at 1.62 v
-xm3p tailp nt tsp vss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=10 as=24.36 ad=20.3 ps=171.5 pd=142.9 $ 70x i_u tail
+xm3p tailp ntq tsp vss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=10 as=24.36 ad=20.3 ps=171.5 pd=142.9 $ 70x i_u tail
 xrsp tsp vss vss sky130_fd_pr__res_high_po w=20 l=10 $ degeneration, 0.75 v_d
 xrlp vdd x0p vss sky130_fd_pr__res_high_po w=4 l=8.5 $ drops v_d at the load share of the current
-xm4p x0p np vdd vdd sky130_fd_pr__pfet_01v8 w=78 l=0.25 nf=6 as=15.08 ad=11.31 ps=106.3 pd=79.74 $ 13x i_u, vdsat under 0.2 v at 1.62 v
+xm4p x0p npq vdd vdd sky130_fd_pr__pfet_01v8 w=78 l=0.25 nf=6 as=15.08 ad=11.31 ps=106.3 pd=79.74 $ 13x i_u, vdsat under 0.2 v at 1.62 v
 xrap inp midp vss sky130_fd_pr__res_high_po w=1 l=7.1 $ r_a
 xrbp midp fbp vss sky130_fd_pr__res_high_po w=1 l=23.2 $ r_b
 xm5p midp rngb fbp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 as=8.7 ad=4.35 ps=61.16 pd=30.58 $ r_b bypass, ron near 150 ohm
@@ -24,6 +24,25 @@ xran inn midn vss sky130_fd_pr__res_high_po w=1 l=7.1 $ matches xrap
 xrbn midn fbn vss sky130_fd_pr__res_high_po w=1 l=23.2 $ matches xrbp
 xm5n midn rngb fbn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 as=8.7 ad=4.35 ps=61.16 pd=30.58 $ matches xm5p
 xcpd inn vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 ff photodiode copy
+
+* quiet bias lines for the signal half
+* the dummy output is filtered into pa, so noise common to both halves no longer cancels. the
+* signal half takes its bias lines through the same filters, and the cm loop closes through the
+* dummy half alone.
+xrfvr vr_i vrq vss sky130_fd_pr__res_high_po w=0.35 l=513 $ 500 kohm, corner near 90 khz
+xcfvr1 vrq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf
+xcfvr2 vrq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf
+xrfnt nt ntq vss sky130_fd_pr__res_high_po w=0.35 l=513 $ matches xrfvr
+xcfnt1 ntq vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf
+xcfnt2 ntq vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf
+xrfnp np npq vss sky130_fd_pr__res_high_po w=0.35 l=513 $ matches xrfvr
+xcfnp1 npq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, to vdd like the pfet sources
+xcfnp2 npq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf
+
+* dummy output into pa
+xrfx0 x0n x0r vss sky130_fd_pr__res_high_po w=0.35 l=513 $ matches xrfvr
+xcfx01 x0r vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, to vdd like the signal output
+xcfx02 x0r vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf
 
 * range select
 xmip rngb rng vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ static inverter
@@ -71,7 +90,11 @@ cwcn cn vss 3f $ cascode source
 cwtsp tsp vss 5f $ tail source
 cwtsn tsn vss 5f $ tail source
 cwts ts vss 2f $ diode source
-cwvr vr_i vss 10f $ v_r to both pairs
+cwvr vr_i vss 10f $ v_r to the dummy pair and its filter
+cwvrq vrq vss 5f $ filtered v_r
+cwntq ntq vss 5f $ filtered tail gate
+cwnpq npq vss 5f $ filtered load-source gate
+cwx0r x0r vss 5f $ filtered dummy output
 cwvro vr_o vss 5f $ amplifier output
 cwrng rng vss 5f $ range pin
 cwrngb rngb vss 5f $ switch gates
