@@ -11,8 +11,8 @@ xsp bsn inp tail vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=18 ad=6.525 as=7.25 
 xsn bsp inn tail vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=18 ad=6.525 as=7.25 pd=50.22 ps=55.8  $ matched to xsp
 xrsp bsp csp vss sky130_fd_pr__res_high_po w=6 l=0.5  $ series part of tau, follows the resistor corner
 xrsn bsn csn vss sky130_fd_pr__res_high_po w=6 l=0.5  $ matched to xrsp
-xcp outp vcas csp vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ low density, light drain load on the output
-xcn outn vcas csn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matched to xcp
+xcp outp vcas csp vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=9.86 pd=68.64 ps=73.22  $ 8.5 ua/um, near weak inversion, so the bank node moves little with the slow current
+xcn outn vcas csn vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=9.86 pd=68.64 ps=73.22  $ matched to xcp
 
 * tails
 xtf fast nbias vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=96 ad=27.84 as=28.42 pd=219.84 ps=224.42  $ 24 i_u, finger of the bias diode

@@ -11,8 +11,8 @@ xsp bsn inp tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 nf=9 ad=3.625 as=3.62
 xsn bsp inn tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9  $ matched to xsp
 xrsp bsp csp vss sky130_fd_pr__res_high_po w=3 l=0.5  $ series part of tau, follows the resistor corner
 xrsn bsn csn vss sky130_fd_pr__res_high_po w=3 l=0.5  $ matched to xrsp
-xcp outp vcas csp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ low density, light drain load on the output
-xcn outn vcas csn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ matched to xcp
+xcp outp vcas csp vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ 8.5 ua/um, near weak inversion, so the bank node moves little with the slow current
+xcn outn vcas csn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matched to xcp
 
 * tails
 xtf fast nbias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5  $ 12 i_u, finger of the bias diode

@@ -17,8 +17,8 @@ cwvref_mirror vref_mirror vss 1f $ mirror drain
 * loads
 xrlp vdd sump vss sky130_fd_pr__res_high_po w=4 l=7.46 $ about 700 ohm, tap gain halved for the gain of pa
 xrln vdd sumn vss sky130_fd_pr__res_high_po w=4 l=7.46 $ matched to rlp
-xmpp sump pg_i vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=10 as=17.4 ad=14.5 ps=123.48 pd=102.9 $ three fifths of the tap current, vdsat below v_d
-xmpn sumn pg_i vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=10 as=17.4 ad=14.5 ps=123.48 pd=102.9 $ matched to mpp
+xmpp sump pg_i vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.18 nf=14 as=23.2 ad=20.3 ps=163.32 pd=142.9 $ three fifths of the tap current, vdsat below v_d
+xmpn sumn pg_i vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.18 nf=14 as=23.2 ad=20.3 ps=163.32 pd=142.9 $ matched to mpp
 cwsump sump vss 2f $ local sum strap
 cwsumn sumn vss 2f $ local sum strap
 cwpg_i pg_i vss 3f $ gate line
@@ -47,7 +47,7 @@ cwea_out ea_out vss 2f $ amplifier output
 * gate driver. The amplifier sets the current of a diode copy of the load pfets, so pg_o
 * follows their threshold at every corner and ea_out stays near ea_mirror.
 xmgd pg_o ea_out vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ density of mmd
-xmpd pg_o pg_o vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ a fifth of mpp, sets the second pole
+xmpd pg_o pg_o vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.18 as=8.12 ad=8.12 ps=56.58 pd=56.58 $ a fifth of mpp, sets the second pole
 cwpg_o pg_o vss 3f $ gate line
 
 * source followers

@@ -1,9 +1,9 @@
 .subckt trim up down bit4 bit3 bit2 bit1 bit0 vdd vss nbias
 
-* reference, i_u/2 into the unit diode
+* reference, i_u into the unit diode
 xref pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ copy of the bias diode
 xpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ l=1 for matching
-xpo ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ half of xpd
+xpo ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ 1:1 with xpd, i_u into the unit diode
 xdio0 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, ten form the diode
 xdio1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, ten form the diode
 xdio2 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, ten form the diode
@@ -15,7 +15,7 @@ xdio7 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xdio8 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, ten form the diode
 xdio9 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, ten form the diode
 
-* binary units, i_u/20 each
+* binary units, i_u/10 each
 * units are separate devices because the model bins by total width.
 xb0u0 unit0 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, l=2 for 5% matching
 xb1u0 unit1 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, l=2 for 5% matching

@@ -160,14 +160,84 @@ Eye run time
    period past 38 ns, which gave 3 minutes at tt with the same opening.
 
 Noise above its limit
-   The whole receiver reads 286.6 nA at ss_hot against the 200 nA limit.
-   Per-device contributions from ``benches/blocks/noise_dev.sp`` give apc1
-   and apc2 about half of the output noise power (their slow and fast pairs
-   first) and the TIA about a quarter (R_a of both halves first). Doubling the
-   current of apc1 and apc2 at half R_c would take the total to about 247 nA,
-   so the TIA share must fall too. No fix is in the netlists yet, and the row
-   stands in ``signoff/pending`` with this figure.
+   The first whole receiver read 286.6 nA at ss_hot against the 200 nA limit.
+   The delay line made about half of the output noise power and the TIA a
+   quarter, and no change of cell current inside the power limit closes that.
+   The fix is the post-amplifier pa (6.6 dB at tt) between the TIA and the
+   delay line, a low-pass of about 90 kHz between the dummy output and pa, and
+   the same filter on the signal half's V_R, tail gate and load-source gate
+   lines, so that the dummy half and the bias chain add no noise in band. The
+   sum-node loads were halved to keep the eye near its earlier size, so the
+   post-tap stages did not need more current. The table gives
+   each block's share at ss_hot from ``noise_dev`` (``signoff sim
+   benches/blocks/blocks.toml noise_dev --corner ss_hot``, 2026-12-19), the
+   devices of a block adding in power.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - First cut (nA)
+        - With pa and filters (nA)
+      * - TIA signal half
+        - 101.7
+        - 102.0
+      * - TIA dummy half
+        - 102.1
+        - 1.3
+      * - TIA bias, cm loop, filters and reference
+        - 7.8
+        - 5.6
+      * - pa
+        -
+        - 60.6
+      * - apc1 and apc2
+        - 206.2
+        - 91.7
+      * - apc3 and apc4
+        - 79.1
+        - 35.9
+      * - taps
+        - 91.5
+        - 39.2
+      * - sum node and followers
+        - 64.4
+        - 31.8
+      * - whole receiver
+        - 286.6
+        - 162.4
+
+   The row was run twice on the way, at 169.5 nA with pa and the filters
+   alone and at 162.4 nA once the cascodes and sum-node pfets below were
+   widened.
 
 Thin margin of the sum-node sources at ss_hot
-   The load pfets of the sum node keep 52.7 mV above Vdsat at ss_hot, just
-   above the 50 mV of the levels row. It is met, with little room.
+   The load pfets of the sum node kept 52.7 mV above Vdsat at ss_hot, just
+   above the 50 mV of the levels row, and 45 mV at the peak input once pa
+   doubled the swing. The halved sum loads take a smaller share of the
+   current off the pfets, and the pfets are now 140 um wide (mpd 28 um, the
+   same ratio), which gives 72 mV at the ss_hot peak.
+
+Slow-pair headroom at the peak input
+   With pa's gain a run of ones raises every slow-pair gate by about 45 mV
+   and its current by about 40%, and apc1's slow pair kept only 19 mV above
+   Vdsat at ss_hot (apc3 28 mV). The cascodes were doubled to 64 um (32 um in
+   the half cells), which puts them near weak inversion and raises the bank
+   node. The margin is now 61 mV (57 mV in apc3) at the ss_hot peak, and the
+   spacing fell by about 8%, so ss_hot picks bank code 1 and ff_cold code 7.
+
+Trim reach after pa
+   Halving the sum loads halved the trim's reach at the output. The trim
+   reference now feeds I_u into the unit diode, so each unit is I_u/10 and
+   the LSB is about 3.8 mV at the output (tt). The untrimmed output spread
+   with pa in is 22.9 mV sigma at 800 Mb/s and 18.5 mV at 200 Mb/s (tt, ten
+   seeds), so the trim reaches about 2.7 sigma, short of the 4 sigma that an
+   LSB of 4 mV could only reach below 15.5 mV sigma. The spread grows through
+   the line (sigma 6.9 mV at x0, 11.5 at x1, 18.6 at x2, 26.5 at the sum
+   node), so halving it needs about four times the device area of the cells
+   and taps. The offset row holds at its seeds, with codes 5 to 26 at tt.
+
+pa output level
+   The first pa read a drop 4 to 5% under V_D at every corner, because its
+   tail runs at a lower Vds than its diode. The tail is 100 I_u for loads of
+   R_B/48, which gives 331.7 mV at tt against 333 mV.

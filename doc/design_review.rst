@@ -4,7 +4,10 @@ Design review of the plan
 The plan was broken by working concrete cases through it before any circuit
 was drawn. Each finding below gives the failing case, its severity, the fix
 that the design carries and the testbench or test that shows it. Findings R14
-to R16 came from a second reading of the plan and the specification.
+to R16 came from a second reading of the plan and the specification. R17 to
+R21 came from a reading of the change that added the post-amplifier pa and the
+filtered dummy reference, after the first whole-receiver noise run had read
+286.6 nA at ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +130,45 @@ to R16 came from a second reading of the plan and the specification.
      - Both spacings are measured at every code, the code with the smaller
        worst error is chosen, and both are printed as spacing_ns.
      - ``delay_ac``, ``tests/test_bank.py``
+   * - R17
+     - The post-tap stages make their noise after pa's gain. If the tap codes
+       are halved to keep the eye, both pairs of a tap still conduct, so the
+       post-tap share stays at 89 to 109 nA and the total near 190 nA.
+     - high
+     - The tap gain is set by the sum-node load, not by the code. The loads
+       were halved, and the per-block table of ``noise_dev`` gives the
+       post-tap stages 50 nA at ss_hot.
+     - ``noise`` (with the figures referred from x0), ``noise_dev``
+   * - R18
+     - Once the dummy output is filtered, noise common to both halves (the V_R
+       line from the cm loop, the I_u chain and the load-source gate line)
+       no longer cancels, 100 to 140 nA at the input.
+     - high
+     - The signal half takes V_R, its tail gate and its load-source gate
+       through RC filters of about 90 kHz, outside the cm loop. ``noise_dev``
+       lists bias and loop devices, which give 5.6 nA together.
+     - ``noise``, ``noise_dev``, ``loops`` (cm_pm_deg)
+   * - R19
+     - The trim enters after pa and reaches the output through tap1 and tap2
+       only, so a smaller tap gain halves its reach while the untrimmed spread
+       grows.
+     - high
+     - The trim unit is I_u/10 (LSB about 3.8 mV at tt). The reach is about
+       2.7 sigma of the untrimmed spread with pa in, not 4 sigma; the design
+       notes give the analysis.
+     - ``offset`` at every corner and range (trim_code)
+   * - R20
+     - Twice the swing at x0 takes apc1's slow pair to about 20 mV above
+       Vdsat at ss_hot on a run of ones, which the operating-point row does
+       not see.
+     - high
+     - The cascodes are twice as wide, and ``levels`` also runs at the peak
+       and trough input currents of both ranges.
+     - ``levels``
+   * - R21
+     - A pa with PMOS sources would set its output level by a current
+       difference with no loop, 45 mV high for 5% errors.
+     - medium
+     - pa has plain resistor loads carrying its whole current, so its output
+       sits at VDD - V_D through the V/R reference.
+     - ``levels``, ``benches/blocks/pa_dev_ac.sp``
