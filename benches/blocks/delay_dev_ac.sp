@@ -10,10 +10,11 @@ xrb rb 0 0 sky130_fd_pr__res_high_po w=1 l=50
 fib ib 0 vrb 1
 
 * codes through 1 kohm
-.param cb2=0 cb1=0 cb0=0
-vbank2 c2 0 {cb2*vdd}
-vbank1 c1 0 {cb1*vdd}
-vbank0 c0 0 {cb0*vdd}
+.param bank_code=0
+.func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
+vbank2 c2 0 {vdd*bit(bank_code, 2)}
+vbank1 c1 0 {vdd*bit(bank_code, 1)}
+vbank0 c0 0 {vdd*bit(bank_code, 0)}
 rbank2 c2 bank_2 1k
 rbank1 c1 bank_1 1k
 rbank0 c0 bank_0 1k
@@ -49,560 +50,63 @@ it2 t2 0 100u
 .control
 set num_threads=1
 let pi2 = 2*3.141592653589793*20e6
+let code = 0
+let cell = 0
+let before = 0
+while code < 8
+  alterparam bank_code = $&code
+  reset
+  if code = 0
+    op
+    let supply = -i(vdd)*1e3
+    echo "current_ma = $&supply"
+  end
 
-* code 0
-alterparam cb2=0
-alterparam cb1=0
-alterparam cb0=0
-reset
-op
-let supply = -i(vdd)*1e3
-echo "current_ma = $&supply"
-ac lin 1 20e6 20e6
-let d01 = (cph(v(x0p)-v(x0n)) - cph(v(x1p)-v(x1n)))/pi2*1e9
-let d12 = (cph(v(x1p)-v(x1n)) - cph(v(x2p)-v(x2n)))/pi2*1e9
-echo "delay01_code0_ns = $&d01"
-echo "delay12_code0_ns = $&d12"
-let g = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-echo "gain_apc1_code0_db = $&g"
-let g = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-echo "gain_apc2_code0_db = $&g"
-let g = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-echo "gain_apc3_code0_db = $&g"
-let g = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-echo "gain_apc4_code0_db = $&g"
-ac dec 20 1e8 3e10
-let f = real(frequency)
-let h = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
+  * delay and gain at 20 mhz
+  ac lin 1 20e6 20e6
+  let stage0 = v(x0p)-v(x0n)
+  let stage1 = v(xline.n1p)-v(xline.n1n)
+  let stage2 = v(x1p)-v(x1n)
+  let stage3 = v(xline.n3p)-v(xline.n3n)
+  let stage4 = v(x2p)-v(x2n)
+  let d01 = (cph(stage0) - cph(stage2))/pi2*1e9
+  let d12 = (cph(stage2) - cph(stage4))/pi2*1e9
+  echo "delay01_code{$&code}_ns = $&d01"
+  echo "delay12_code{$&code}_ns = $&d12"
+  let cell = 1
+  while cell < 5
+    let before = cell - 1
+    let g = db(stage{$&cell}/stage{$&before})
+    echo "gain_apc{$&cell}_code{$&code}_db = $&g"
+    let cell = cell + 1
   end
-  let k = k + 1
-end
-echo "pole_apc1_code0_ghz = $&fp"
-let h = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc2_code0_ghz = $&fp"
-let h = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc3_code0_ghz = $&fp"
-let h = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc4_code0_ghz = $&fp"
 
-* code 1
-alterparam cb2=0
-alterparam cb1=0
-alterparam cb0=1
-reset
-ac lin 1 20e6 20e6
-let d01 = (cph(v(x0p)-v(x0n)) - cph(v(x1p)-v(x1n)))/pi2*1e9
-let d12 = (cph(v(x1p)-v(x1n)) - cph(v(x2p)-v(x2n)))/pi2*1e9
-echo "delay01_code1_ns = $&d01"
-echo "delay12_code1_ns = $&d12"
-let g = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-echo "gain_apc1_code1_db = $&g"
-let g = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-echo "gain_apc2_code1_db = $&g"
-let g = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-echo "gain_apc3_code1_db = $&g"
-let g = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-echo "gain_apc4_code1_db = $&g"
-ac dec 20 1e8 3e10
-let f = real(frequency)
-let h = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
+  * output pole of each cell, -3 db from its low-frequency gain
+  ac dec 20 1e8 3e10
+  let f = real(frequency)
+  let stage0 = v(x0p)-v(x0n)
+  let stage1 = v(xline.n1p)-v(xline.n1n)
+  let stage2 = v(x1p)-v(x1n)
+  let stage3 = v(xline.n3p)-v(xline.n3n)
+  let stage4 = v(x2p)-v(x2n)
+  let cell = 1
+  while cell < 5
+    let before = cell - 1
+    let h = db(stage{$&cell}/stage{$&before})
+    let edge = h[0] - 3
+    let k = 1
+    let fp = 0
+    while k < length(h)
+      if h[k] < edge
+        let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
+        break
+      end
+      let k = k + 1
+    end
+    echo "pole_apc{$&cell}_code{$&code}_ghz = $&fp"
+    let cell = cell + 1
   end
-  let k = k + 1
+  let code = code + 1
 end
-echo "pole_apc1_code1_ghz = $&fp"
-let h = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc2_code1_ghz = $&fp"
-let h = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc3_code1_ghz = $&fp"
-let h = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc4_code1_ghz = $&fp"
-
-* code 2
-alterparam cb2=0
-alterparam cb1=1
-alterparam cb0=0
-reset
-ac lin 1 20e6 20e6
-let d01 = (cph(v(x0p)-v(x0n)) - cph(v(x1p)-v(x1n)))/pi2*1e9
-let d12 = (cph(v(x1p)-v(x1n)) - cph(v(x2p)-v(x2n)))/pi2*1e9
-echo "delay01_code2_ns = $&d01"
-echo "delay12_code2_ns = $&d12"
-let g = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-echo "gain_apc1_code2_db = $&g"
-let g = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-echo "gain_apc2_code2_db = $&g"
-let g = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-echo "gain_apc3_code2_db = $&g"
-let g = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-echo "gain_apc4_code2_db = $&g"
-ac dec 20 1e8 3e10
-let f = real(frequency)
-let h = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc1_code2_ghz = $&fp"
-let h = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc2_code2_ghz = $&fp"
-let h = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc3_code2_ghz = $&fp"
-let h = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc4_code2_ghz = $&fp"
-
-* code 3
-alterparam cb2=0
-alterparam cb1=1
-alterparam cb0=1
-reset
-ac lin 1 20e6 20e6
-let d01 = (cph(v(x0p)-v(x0n)) - cph(v(x1p)-v(x1n)))/pi2*1e9
-let d12 = (cph(v(x1p)-v(x1n)) - cph(v(x2p)-v(x2n)))/pi2*1e9
-echo "delay01_code3_ns = $&d01"
-echo "delay12_code3_ns = $&d12"
-let g = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-echo "gain_apc1_code3_db = $&g"
-let g = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-echo "gain_apc2_code3_db = $&g"
-let g = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-echo "gain_apc3_code3_db = $&g"
-let g = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-echo "gain_apc4_code3_db = $&g"
-ac dec 20 1e8 3e10
-let f = real(frequency)
-let h = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc1_code3_ghz = $&fp"
-let h = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc2_code3_ghz = $&fp"
-let h = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc3_code3_ghz = $&fp"
-let h = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc4_code3_ghz = $&fp"
-
-* code 4
-alterparam cb2=1
-alterparam cb1=0
-alterparam cb0=0
-reset
-ac lin 1 20e6 20e6
-let d01 = (cph(v(x0p)-v(x0n)) - cph(v(x1p)-v(x1n)))/pi2*1e9
-let d12 = (cph(v(x1p)-v(x1n)) - cph(v(x2p)-v(x2n)))/pi2*1e9
-echo "delay01_code4_ns = $&d01"
-echo "delay12_code4_ns = $&d12"
-let g = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-echo "gain_apc1_code4_db = $&g"
-let g = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-echo "gain_apc2_code4_db = $&g"
-let g = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-echo "gain_apc3_code4_db = $&g"
-let g = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-echo "gain_apc4_code4_db = $&g"
-ac dec 20 1e8 3e10
-let f = real(frequency)
-let h = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc1_code4_ghz = $&fp"
-let h = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc2_code4_ghz = $&fp"
-let h = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc3_code4_ghz = $&fp"
-let h = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc4_code4_ghz = $&fp"
-
-* code 5
-alterparam cb2=1
-alterparam cb1=0
-alterparam cb0=1
-reset
-ac lin 1 20e6 20e6
-let d01 = (cph(v(x0p)-v(x0n)) - cph(v(x1p)-v(x1n)))/pi2*1e9
-let d12 = (cph(v(x1p)-v(x1n)) - cph(v(x2p)-v(x2n)))/pi2*1e9
-echo "delay01_code5_ns = $&d01"
-echo "delay12_code5_ns = $&d12"
-let g = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-echo "gain_apc1_code5_db = $&g"
-let g = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-echo "gain_apc2_code5_db = $&g"
-let g = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-echo "gain_apc3_code5_db = $&g"
-let g = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-echo "gain_apc4_code5_db = $&g"
-ac dec 20 1e8 3e10
-let f = real(frequency)
-let h = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc1_code5_ghz = $&fp"
-let h = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc2_code5_ghz = $&fp"
-let h = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc3_code5_ghz = $&fp"
-let h = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc4_code5_ghz = $&fp"
-
-* code 6
-alterparam cb2=1
-alterparam cb1=1
-alterparam cb0=0
-reset
-ac lin 1 20e6 20e6
-let d01 = (cph(v(x0p)-v(x0n)) - cph(v(x1p)-v(x1n)))/pi2*1e9
-let d12 = (cph(v(x1p)-v(x1n)) - cph(v(x2p)-v(x2n)))/pi2*1e9
-echo "delay01_code6_ns = $&d01"
-echo "delay12_code6_ns = $&d12"
-let g = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-echo "gain_apc1_code6_db = $&g"
-let g = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-echo "gain_apc2_code6_db = $&g"
-let g = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-echo "gain_apc3_code6_db = $&g"
-let g = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-echo "gain_apc4_code6_db = $&g"
-ac dec 20 1e8 3e10
-let f = real(frequency)
-let h = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc1_code6_ghz = $&fp"
-let h = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc2_code6_ghz = $&fp"
-let h = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc3_code6_ghz = $&fp"
-let h = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc4_code6_ghz = $&fp"
-
-* code 7
-alterparam cb2=1
-alterparam cb1=1
-alterparam cb0=1
-reset
-ac lin 1 20e6 20e6
-let d01 = (cph(v(x0p)-v(x0n)) - cph(v(x1p)-v(x1n)))/pi2*1e9
-let d12 = (cph(v(x1p)-v(x1n)) - cph(v(x2p)-v(x2n)))/pi2*1e9
-echo "delay01_code7_ns = $&d01"
-echo "delay12_code7_ns = $&d12"
-let g = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-echo "gain_apc1_code7_db = $&g"
-let g = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-echo "gain_apc2_code7_db = $&g"
-let g = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-echo "gain_apc3_code7_db = $&g"
-let g = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-echo "gain_apc4_code7_db = $&g"
-ac dec 20 1e8 3e10
-let f = real(frequency)
-let h = db((v(xline.n1p)-v(xline.n1n))/(v(x0p)-v(x0n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc1_code7_ghz = $&fp"
-let h = db((v(x1p)-v(x1n))/(v(xline.n1p)-v(xline.n1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc2_code7_ghz = $&fp"
-let h = db((v(xline.n3p)-v(xline.n3n))/(v(x1p)-v(x1n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc3_code7_ghz = $&fp"
-let h = db((v(x2p)-v(x2n))/(v(xline.n3p)-v(xline.n3n)))
-let edge = h[0] - 3
-let k = 1
-let fp = 0
-while k < length(h)
-  if h[k] < edge
-    let fp = f[k-1]*(f[k]/f[k-1])^((edge-h[k-1])/(h[k]-h[k-1]))/1e9
-    break
-  end
-  let k = k + 1
-end
-echo "pole_apc4_code7_ghz = $&fp"
 .endc
 .end
