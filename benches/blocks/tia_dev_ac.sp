@@ -25,39 +25,29 @@ il ls 0 0.6m
 
 .control
 set num_threads=1
-op
-let vcm_v = v(x0n)
-let vcm_err_mv = 1000*(v(x0n)-v(xdut.ncm))
-let vr_v = v(vr)
-let vin_v = v(inp)
-let supply_ma = -1000*i(vsup)
-print vcm_v vcm_err_mv vr_v vin_v supply_ma
-ac dec 40 1meg 10g
-let zdb = db(v(x0p)-v(x0n))
-meas ac zt800_db find zdb at=10meg
-let lim = zt800_db - 3
-meas ac bw800_hz when zdb=lim fall=last
-meas ac zmax800_db max zdb
-let bw800_mhz = bw800_hz/1e6
-let peak800_db = zmax800_db - zt800_db
-print zt800_db bw800_mhz peak800_db
+foreach mbps 800 200
+  if $mbps = 200
+    alter vrng dc=0
+    alter iph dc=5u
+    alter idc dc=5u
+  end
+  op
+  let vcm{$mbps}_v = v(x0n)
+  let vcm_err{$mbps}_mv = 1000*(v(x0n)-v(xdut.ncm))
+  let vr{$mbps}_v = v(vr)
+  let vin{$mbps}_v = v(inp)
+  let supply{$mbps}_ma = -1000*i(vsup)
+  print vcm{$mbps}_v vcm_err{$mbps}_mv vr{$mbps}_v vin{$mbps}_v supply{$mbps}_ma
 
-* 200 mb/s range, 5 ua mean current
-alter vrng dc=0
-alter iph dc=5u
-alter idc dc=5u
-op
-let vcm200_v = v(x0n)
-let vr200_v = v(vr)
-print vcm200_v vr200_v
-ac dec 40 1meg 10g
-let zdb2 = db(v(x0p)-v(x0n))
-meas ac zt200_db find zdb2 at=10meg
-let lim2 = zt200_db - 3
-meas ac bw200_hz when zdb2=lim2 fall=last
-meas ac zmax200_db max zdb2
-let bw200_mhz = bw200_hz/1e6
-let peak200_db = zmax200_db - zt200_db
-print zt200_db bw200_mhz peak200_db
+  ac dec 40 1meg 10g
+  let zdb = db(v(x0p)-v(x0n))
+  meas ac zt{$mbps}_db find zdb at=10meg
+  let lim = zt{$mbps}_db - 3
+  meas ac bw{$mbps}_hz when zdb=lim fall=last
+  meas ac zmax{$mbps}_db max zdb
+  let bw{$mbps}_mhz = bw{$mbps}_hz/1e6
+  let peak{$mbps}_db = zmax{$mbps}_db - zt{$mbps}_db
+  print zt{$mbps}_db bw{$mbps}_mhz peak{$mbps}_db
+end
 .endc
 .end
