@@ -30,6 +30,7 @@ block: setup
 signoff: setup
 	signoff run $(CONFIG)
 
-# the eye stimulus is generated, and its committed copy must match
+# the eye stimuli are generated, and their committed copies must match
 check-generated: setup
 	$(PYTHON) -m model.prbs --seed 0x5A --mbps 800 --edge-ps 100 --delay-ns 5 --repeats 2 | cmp - benches/stimulus/prbs7_800.spice
+	$(PYTHON) -m model.prbs --seed 0x5A --mbps 200 --edge-ps 100 --delay-ns 5 --repeats 2 | cmp - benches/stimulus/prbs7_200.spice
