@@ -24,49 +24,8 @@ e1n x1n vcm x1p vcm -1
 v2p x2p vcm dc {a2*vid/2} ac {a2/2}
 e2n x2n vcm x2p vcm -1
 
-* codes through 1 kohm
-vc0_6 k0_6 0 {vdd*s0}
-rc0_6 k0_6 t0_6 1k
-vc0_5 k0_5 0 {vdd*(floor(m0/32) - 2*floor(m0/64))}
-rc0_5 k0_5 t0_5 1k
-vc0_4 k0_4 0 {vdd*(floor(m0/16) - 2*floor(m0/32))}
-rc0_4 k0_4 t0_4 1k
-vc0_3 k0_3 0 {vdd*(floor(m0/8) - 2*floor(m0/16))}
-rc0_3 k0_3 t0_3 1k
-vc0_2 k0_2 0 {vdd*(floor(m0/4) - 2*floor(m0/8))}
-rc0_2 k0_2 t0_2 1k
-vc0_1 k0_1 0 {vdd*(floor(m0/2) - 2*floor(m0/4))}
-rc0_1 k0_1 t0_1 1k
-vc0_0 k0_0 0 {vdd*(floor(m0/1) - 2*floor(m0/2))}
-rc0_0 k0_0 t0_0 1k
-vc1_6 k1_6 0 {vdd*s1}
-rc1_6 k1_6 t1_6 1k
-vc1_5 k1_5 0 {vdd*(floor(m1/32) - 2*floor(m1/64))}
-rc1_5 k1_5 t1_5 1k
-vc1_4 k1_4 0 {vdd*(floor(m1/16) - 2*floor(m1/32))}
-rc1_4 k1_4 t1_4 1k
-vc1_3 k1_3 0 {vdd*(floor(m1/8) - 2*floor(m1/16))}
-rc1_3 k1_3 t1_3 1k
-vc1_2 k1_2 0 {vdd*(floor(m1/4) - 2*floor(m1/8))}
-rc1_2 k1_2 t1_2 1k
-vc1_1 k1_1 0 {vdd*(floor(m1/2) - 2*floor(m1/4))}
-rc1_1 k1_1 t1_1 1k
-vc1_0 k1_0 0 {vdd*(floor(m1/1) - 2*floor(m1/2))}
-rc1_0 k1_0 t1_0 1k
-vc2_6 k2_6 0 {vdd*s2}
-rc2_6 k2_6 t2_6 1k
-vc2_5 k2_5 0 {vdd*(floor(m2/32) - 2*floor(m2/64))}
-rc2_5 k2_5 t2_5 1k
-vc2_4 k2_4 0 {vdd*(floor(m2/16) - 2*floor(m2/32))}
-rc2_4 k2_4 t2_4 1k
-vc2_3 k2_3 0 {vdd*(floor(m2/8) - 2*floor(m2/16))}
-rc2_3 k2_3 t2_3 1k
-vc2_2 k2_2 0 {vdd*(floor(m2/4) - 2*floor(m2/8))}
-rc2_2 k2_2 t2_2 1k
-vc2_1 k2_1 0 {vdd*(floor(m2/2) - 2*floor(m2/4))}
-rc2_1 k2_1 t2_1 1k
-vc2_0 k2_0 0 {vdd*(floor(m2/1) - 2*floor(m2/2))}
-rc2_0 k2_0 t2_0 1k
+* codes
+.include benches/blocks/tap_codes.spice
 
 * taps and summing load as in coife_core
 xtap0 x0p x0n sump sumn t0_6 t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 vdd 0 ib0 tap_half
@@ -85,6 +44,10 @@ cln outn 0 10f
 
 .control
 set num_threads=1
+* counters are made before the first analysis so that they live in the const plot and every later plot sees them
+let code = 0
+let last = 0
+let steps_down = 0
 foreach drive 1 0
   alterparam a0=0
   alterparam a1=0
@@ -93,16 +56,18 @@ foreach drive 1 0
   alterparam m1=0
   let last = 0
   let steps_down = 0
-  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-    alterparam m{$drive}=$code
+  let code = 0
+  while code < 64
+    alterparam m{$drive}=$&code
     reset
     ac lin 1 20meg 20meg
     let gain = real(v(sump)-v(sumn))
-    echo tap{$drive}_c{$code}_gain = $&gain
+    echo tap{$drive}_c{$&code}_gain = $&gain
     if gain < last
       let steps_down = steps_down + 1
     end
     let last = gain
+    let code = code + 1
   end
   echo tap{$drive}_steps_down = $&steps_down
 end
