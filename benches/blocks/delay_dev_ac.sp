@@ -49,6 +49,7 @@ it2 t2 0 100u
 
 .control
 set num_threads=1
+* counters are made before the first analysis so that they live in the const plot and every later plot sees them
 let pi2 = 2*3.141592653589793*20e6
 let code = 0
 let cell = 0
