@@ -236,6 +236,12 @@ Trim reach after pa
    the line (sigma 6.9 mV at x0, 11.5 at x1, 18.6 at x2, 26.5 at the sum
    node), so halving it needs about four times the device area of the cells
    and taps. The offset row holds at its seeds, with codes 5 to 26 at tt.
+   At trim codes 0 and 31 apc1's slow pair keeps 72 mV or more at ss_hot
+   over the levels conditions. apc3's slow pair falls to 34 mV there, because
+   a circuit without mismatch passes the whole trim offset on to apc3. A code
+   at either end is chosen only to cancel an offset of the same size, which
+   this run does not model (scratch copy of ``levels`` with the trim code
+   set, 2026-12-19).
 
 pa output level
    The first pa read a drop 4 to 5% under V_D at every corner, because its
