@@ -3,7 +3,7 @@ CONFIG := signoff/coife.toml
 CORNER ?= tt
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-BENCHES := tia_ac loops noise startup levels delay_ac eye offset power
+BENCHES := tia_ac loops noise startup levels delay_ac eye eye_200 offset power
 
 # testbench scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
