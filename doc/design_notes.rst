@@ -247,3 +247,22 @@ pa output level
    The first pa read a drop 4 to 5% under V_D at every corner, because its
    tail runs at a lower Vds than its diode. The tail is 100 I_u for loads of
    R_B/48, which gives 331.7 mV at tt against 333 mV.
+
+Crossed corners
+---------------
+
+The locked corners move process, supply, temperature and passives together.
+Each block's shortest testbench was run once at eight crossings inside the
+specification's ranges, from ``benches/crossed.toml`` with ``signoff sim``
+(schematic, 2026-12-19): ss at 1.98 V and -20 C, ff at 1.62 V and 85 C with
+either passive corner, ff at 1.98 V and -20 C with slow passives, ss at
+1.62 V with fast passives at -20 C and 85 C, and sf and fs at 1.62 V and
+85 C. No block stopped working and every row was met. The thinnest figures
+were the transimpedance at ff, 1.62 V, 85 C (64.20 dBohm against 64), the
+levels margin at ss, 1.62 V, 85 C with fast passives (50.4 mV against 50),
+the 200 Mb/s bandwidth at ff, 1.62 V, 85 C with slow passives (161.9 MHz) and
+the eye at ff, 1.62 V, 85 C (76.9 mV at the fixed tt codes). The TIA loops
+kept 79.2 degrees or more and the other loops 70.6 degrees or more, both
+spacings found a bank code between 1 and 6, and start-up reached its
+operating point at every crossing. The crossings are not sign-off corners, so
+CI does not run them.
