@@ -9,24 +9,29 @@ supply of 1.62 to 1.98 V over -20 to 85 C and uses only nfet_01v8, pfet_01v8,
 res_high_po and cap_mim_m3_1.
 
 ```
-            rng                bank[2:0] to every cell, trim[4:0] to apc1
-             |                          |
- inp (PD) --[tia]--x0--[apc1]--[apc2]--x1--[apc3]--[apc4]--x2--[dummy input]
- inn (DC) --'       |                    |                    |
-                  [tap0]               [tap1]               [tap2]
-                    '--------------------+--------------------'
-                                     sum (R_L)--[sf]--outp/outn--> comparator
+            rng                      bank[2:0] to every cell, trim[4:0] to apc1
+             |                                |
+ inp (PD) --[tia]--x0s--[pa]--x0--[apc1]--[apc2]--x1--[apc3]--[apc4]--x2--[dummy input]
+ inn (DC) --[tia]--[rc]--'     |                     |                    |
+                             [tap0]                [tap1]               [tap2]
+                               '---------------------+--------------------'
+                                                 sum (R_L)--[sf]--outp/outn--> comparator
  [bias] beta-multiplier core and a V/R reference that sets every load drop
 ```
 
 The input stage is a pseudo-differential shunt-feedback TIA whose dummy half
 carries a copy of the photodiode capacitance and the DC-restore current. Its
 common-mode loop holds the dummy output at VDD - V_D, where V_D = 0.185 VDD is
-the drop of every resistor load. The delay line is four first-order all-pass
-cells, two for each tap spacing of 0.94 ns, each with a switched pfet
-accumulation bank at its slow-path cascode. apc1 carries the 5-bit offset trim.
-Three degenerated tap transconductors with 6-bit plus sign current DACs sum
-into a resistive load, and source followers drive the comparator.
+the drop of every resistor load. The dummy output reaches the post-amplifier
+pa through a low-pass of about 90 kHz, and the signal half takes its V_R, tail
+gate and load-source gate lines through the same filters, so that neither the
+dummy half nor the bias chain adds noise in band. pa is an NMOS pair with plain
+resistor loads and 6.6 dB of gain at tt, which divides the noise of every later
+stage. The delay line is four first-order all-pass cells, two for each tap
+spacing of 0.94 ns, each with a switched pfet accumulation bank at its
+slow-path cascode. apc1 carries the 5-bit offset trim. Three degenerated tap
+transconductors with 6-bit plus sign current DACs sum into a resistive load,
+and source followers drive the comparator.
 
 ## Results
 
