@@ -9,8 +9,10 @@ xfn outn inn fast vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.9 as=3.625 p
 * from ss_hot to ff_cold, more than eight bank codes can cover.
 xsp bsn inp tail vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=18 ad=6.525 as=7.25 pd=50.22 ps=55.8  $ 2.25x fast pair, covers the loss in pair gds
 xsn bsp inn tail vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=18 ad=6.525 as=7.25 pd=50.22 ps=55.8  $ matched to xsp
-xrsp bsp csp vss sky130_fd_pr__res_high_po w=6 l=0.5  $ series part of tau, follows the resistor corner
-xrsn bsn csn vss sky130_fd_pr__res_high_po w=6 l=0.5  $ matched to xrsp
+xrspa bsp csp vss sky130_fd_pr__res_high_po w=5.73 l=2.15  $ series part of tau, follows the resistor corner
+xrspb bsp csp vss sky130_fd_pr__res_high_po w=5.73 l=2.15  $ two drawable units, 95.7 ohm together at tt
+xrsna bsn csn vss sky130_fd_pr__res_high_po w=5.73 l=2.15  $ matched to xrspa
+xrsnb bsn csn vss sky130_fd_pr__res_high_po w=5.73 l=2.15  $ matched to xrspb
 xcp outp vcas csp vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ low density, light drain load on the output
 xcn outn vcas csn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matched to xcp
 
@@ -19,8 +21,10 @@ xtf fast nbias vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=96 ad=27.84 as=28.
 xts tail nbias vss vss sky130_fd_pr__nfet_01v8 w=432 l=0.5 nf=216 ad=62.64 as=63.22 pd=494.64 ps=499.22  $ 54 i_u
 
 * loads
-xrp vdd outp vss sky130_fd_pr__res_high_po w=4 l=3.98  $ r_b/39, drops v_d
-xrn vdd outn vss sky130_fd_pr__res_high_po w=4 l=3.98  $ matched to xrp
+xrpa vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=6.24  $ r_b/39 with xrpb, drops v_d
+xrpb vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=6.24  $ second unit of the common-centroid quad
+xrna vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=6.24  $ matched to xrpa
+xrnb vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=6.24  $ matched to xrpb
 
 * wiring
 cwop outp vss 8f

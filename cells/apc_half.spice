@@ -9,8 +9,10 @@ xfn outn inn fast vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 
 * from ss_hot to ff_cold, more than eight bank codes can cover.
 xsp bsn inp tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9  $ 2.25x fast pair, covers the loss in pair gds
 xsn bsp inn tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9  $ matched to xsp
-xrsp bsp csp vss sky130_fd_pr__res_high_po w=3 l=0.5  $ series part of tau, follows the resistor corner
-xrsn bsn csn vss sky130_fd_pr__res_high_po w=3 l=0.5  $ matched to xrsp
+xrspa bsp csp vss sky130_fd_pr__res_high_po w=2.85 l=2.11  $ series part of tau, follows the resistor corner
+xrspb bsp csp vss sky130_fd_pr__res_high_po w=2.85 l=2.11  $ two drawable units, 188.7 ohm together at tt
+xrsna bsn csn vss sky130_fd_pr__res_high_po w=2.85 l=2.11  $ matched to xrspa
+xrsnb bsn csn vss sky130_fd_pr__res_high_po w=2.85 l=2.11  $ matched to xrspb
 xcp outp vcas csp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ low density, light drain load on the output
 xcn outn vcas csn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ matched to xcp
 
@@ -19,8 +21,10 @@ xtf fast nbias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=48 ad=13.92 as=14.5
 xts tail nbias vss vss sky130_fd_pr__nfet_01v8 w=216 l=0.5 nf=108 ad=31.32 as=31.9 pd=247.32 ps=251.9  $ 27 i_u
 
 * loads
-xrp vdd outp vss sky130_fd_pr__res_high_po w=2 l=4.11  $ r_b/19.5, drops v_d
-xrn vdd outn vss sky130_fd_pr__res_high_po w=2 l=4.11  $ matched to xrp
+xrpa vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=6.34  $ r_b/19.5 with xrpb, drops v_d
+xrpb vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=6.34  $ second unit of the common-centroid quad
+xrna vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=6.34  $ matched to xrpa
+xrnb vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=6.34  $ matched to xrpb
 
 * wiring
 cwop outp vss 4f
