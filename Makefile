@@ -8,7 +8,7 @@ BENCHES := tia_ac loops noise startup levels delay_ac eye offset power
 # testbench scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff check-generated block $(BENCHES)
+.PHONY: setup test signoff check-generated block layout layout-png $(BENCHES)
 
 setup: $(VENV)/ready
 
@@ -33,3 +33,17 @@ signoff: setup
 # the eye stimulus is generated, and its committed copy must match
 check-generated: setup
 	$(PYTHON) -m model.prbs --seed 0x5A --mbps 800 --edge-ps 100 --delay-ns 5 --repeats 2 | cmp - benches/stimulus/prbs7_800.spice
+
+# drawn delay line, written into build/layout only
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/delay_line.tcl < /dev/null > magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q "^layout done" build/layout/magic.log || { grep -i error build/layout/magic.log | head; exit 1; }
+
+# plan view of the drawn line for the documents, through klayout's python module
+layout-png: layout
+	$(PYTHON_EXE) layout/delay_line_png.py build/layout/delay_line.gds doc/delay_line.png

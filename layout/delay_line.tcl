@@ -1,0 +1,720 @@
+# delay_line layout from the kit's device generators, run by make layout in build/layout
+#
+# Every block is a stack of device rows. Between two rows lies a channel of horizontal metal3
+# tracks, one per net. A terminal that goes up reaches its track on a metal2 riser, one that
+# goes down on a metal4 drop, so risers of the row below never meet drops of the row above.
+# Nets that leave a channel use metal4 spines in a gap on the block's axis, and nets shared
+# between blocks or brought out as ports use a metal3 channel above all blocks.
+
+drc off
+snap internal
+load delay_line -force
+box values 0 0 0 0
+
+# device sizes, per finger width for the transistors
+array set size {
+    tail     {2 0.5}
+    slow     {2.5 0.15}
+    fast     {2.5 0.15}
+    cascode  {4 0.15}
+    slow_h   {2.25 0.15}
+    fast_h   {2.5 0.15}
+    cascode_h {4 0.15}
+    load     {2p85 6.24}
+    series   {5p73 2.15}
+    load_h   {1p41 6.34}
+    series_h {2p85 2.11}
+    unit1    {2.625 0.5}
+    unit2    {2.81 0.5}
+    unit3    {3.02 0.5}
+    unit4    {3.25 0.5}
+    unit5    {2.79 0.5}
+    unit6    {2.99 0.5}
+    unit7    {3.22 0.5}
+    unit_base {3.02 0.5}
+    drive_p  {4 0.15}
+    drive_n  {2 0.15}
+    trim_unit {1 2}
+    trim_switch {1 0.15}
+    trim_ref {2 0.5}
+    trim_mirror {2 1}
+    logic_p  {0.84 0.15}
+    logic_n  {0.42 0.15}
+    decode_p3 {1.26 0.15}
+    diode    {2 0.5}
+    dummy    {3.5 0.15}
+}
+
+# finger counts, split across the axis where a pair is common-centroid
+set fingers(tail) 54
+set fingers(fast_tail) 48
+set fingers(tail_h) 27
+set fingers(fast_tail_h) 24
+set fingers(slow) 9
+set fingers(fast) 4
+set fingers(cascode) 4
+set fingers(slow_h) 5
+set fingers(fast_h) 2
+set fingers(cascode_h) 2
+
+# internal units of 5 nm
+proc u {um} {expr {int(round($um * 200.0))}}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# generated cells, drawn once for each size
+set made [dict create]
+
+proc device_cell {kind params} {
+    global made
+    set key [list $kind $params]
+    if {[dict exists $made $key]} {
+        return [dict get $made $key]
+    }
+    set defaults [sky130::${kind}_defaults]
+    set settings [dict merge $defaults $params]
+    set name [magic::gencell_makecell sky130::$kind {*}$settings]
+    writeall force $name
+    dict set made $key [list $name [shape_of $name.mag]]
+    return [dict get $made $key]
+}
+
+# contacts and ring of a generated cell, read back from its .mag
+proc shape_of {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set layer ""
+    set strips {}
+    set top {}
+    set bottom {}
+    set ring {}
+    set xs {}
+    set ys {}
+    set res_top {}
+    set res_bottom {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} { continue }
+        if {$layer eq "checkpaint"} { continue }
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+        set xc [expr {($x1 + $x2) / 2}]
+        set yc [expr {($y1 + $y2) / 2}]
+        if {$layer eq "viali"} {
+            if {abs($y1 + $y2) <= 4 && $y2 - $y1 >= 40} {
+                lappend strips [list $xc $y1 $y2]
+            } elseif {$y2 - $y1 >= 60} {
+                if {$yc > 0} { lappend res_top [list $xc $y1 $y2] } else { lappend res_bottom [list $xc $y1 $y2] }
+            } elseif {$yc > 0} {
+                lappend top [list $xc $yc]
+            } else {
+                lappend bottom [list $xc $yc]
+            }
+        } elseif {$layer eq "psubdiffcont" || $layer eq "nsubdiffcont"} {
+            lappend ring [list $x1 $y1 $x2 $y2]
+        }
+    }
+    set left 0
+    set bar 0
+    foreach piece $ring {
+        lassign $piece x1 y1 x2 y2
+        if {$x1 < $left} { set left $x1 }
+        if {$y1 < $bar} { set bar $y1 }
+    }
+    return [dict create strips [lsort -integer -index 0 $strips] top $top bottom $bottom \
+        res_top [lsort -integer -index 0 $res_top] res_bottom [lsort -integer -index 0 $res_bottom] \
+        ring_left $left ring_bottom [expr {$bar + 17}] \
+        x1 [tcl::mathfunc::min {*}$xs] x2 [tcl::mathfunc::max {*}$xs] \
+        y1 [tcl::mathfunc::min {*}$ys] y2 [tcl::mathfunc::max {*}$ys]]
+}
+
+# a row entry: mos NAME KIND SIZE NF D G S B, or res NAME SIZE NX TOPS BOTTOMS BODY
+# every net carries + (up to the channel above) or - (down to the channel below)
+proc prepare {entry} {
+    global size
+    set type [lindex $entry 0]
+    if {$type eq "mos"} {
+        lassign $entry type name kind key nf d g s b
+        lassign $size($key) width length
+        set found [device_cell sky130_fd_pr__${kind}_01v8 [list w $width l $length nf $nf guard 1]]
+    } else {
+        lassign $entry type name key nx tops bottoms b
+        lassign $size($key) code length
+        set found [device_cell sky130_fd_pr__res_high_po_$code [list l $length nx $nx]]
+    }
+    lassign $found cell shape
+    set gate_x [expr {[dict get $shape ring_left] - 220}]
+    set body_x [expr {[dict get $shape ring_left] - 70}]
+    set left [expr {$gate_x - 70}]
+    set right [expr {[dict get $shape x2] + 40}]
+    set bottom [expr {[dict get $shape ring_bottom] - 60 - 60}]
+    set record [dict create entry $entry cell $cell shape $shape gate_x $gate_x body_x $body_x \
+        left $left right $right bottom [expr {min($bottom, [dict get $shape y1])}] top [dict get $shape y2]]
+    return $record
+}
+
+# terminals of a placed device as {net direction x y}
+proc terminals {record ox oy} {
+    set entry [dict get $record entry]
+    set shape [dict get $record shape]
+    set found {}
+    if {[lindex $entry 0] eq "mos"} {
+        lassign $entry type name kind key nf d g s b
+        set strips [dict get $shape strips]
+        if {$nf == 1} {
+            foreach strip $strips net [list $s $d] {
+                lassign $strip xc y1 y2
+                lappend found [list $net [expr {$ox + $xc}] [expr {$oy + ($y1 + $y2) / 2}]]
+            }
+        } else {
+            # sources leave from the left end of their bar, drains from the right end of theirs
+            lassign [lindex $strips 0] xc y1 y2
+            lappend found [list $s [expr {$ox + $xc}] [expr {$oy + $y1 + 60}]]
+            set last [expr {[llength $strips] - 1 - ([llength $strips] % 2)}]
+            lassign [lindex $strips $last] xc y1 y2
+            lappend found [list $d [expr {$ox + $xc}] [expr {$oy + $y2 - 60}]]
+        }
+        lappend found [list $g {*}[gate_point $record $ox $oy [string index $g end]]]
+    } else {
+        lassign $entry type name key nx tops bottoms b
+        foreach pad [dict get $shape res_top] net $tops {
+            lassign $pad xc y1 y2
+            lappend found [list $net [expr {$ox + $xc}] [expr {$oy + ($y1 + $y2) / 2}]]
+        }
+        foreach pad [dict get $shape res_bottom] net $bottoms {
+            lassign $pad xc y1 y2
+            lappend found [list $net [expr {$ox + $xc}] [expr {$oy + ($y1 + $y2) / 2}]]
+        }
+    }
+    lappend found [list $b [expr {$ox + [dict get $record body_x]}] [expr {$oy + [dict get $shape ring_bottom] - 60}]]
+    return $found
+}
+
+proc gate_point {record ox oy direction} {
+    set shape [dict get $record shape]
+    set x [expr {$ox + [dict get $record gate_x]}]
+    set rows {}
+    if {[llength [dict get $shape top]]} { lappend rows [lindex [dict get $shape top] 0 1] }
+    if {[llength [dict get $shape bottom]]} { lappend rows [lindex [dict get $shape bottom] 0 1] }
+    if {$direction eq "+"} {
+        return [list $x [expr {$oy + [tcl::mathfunc::max {*}$rows]}]]
+    }
+    return [list $x [expr {$oy + [tcl::mathfunc::min {*}$rows]}]]
+}
+
+# place a device with its origin at ox oy, then its gate straps and body tap
+proc place {record ox oy} {
+    set shape [dict get $record shape]
+    set cell [dict get $record cell]
+    set name [lindex [dict get $record entry] 1]
+    set llx [expr {$ox + [dict get $shape x1]}]
+    set lly [expr {$oy + [dict get $shape y1]}]
+    box values $llx $lly $llx $lly
+    getcell $cell
+    identify $name
+
+    # getcell lands off the box by a snapping step, so the instance is moved onto it
+    select cell $name
+    move to $llx $lly
+    lassign [box values] gotx goty
+    if {$gotx != $llx || $goty != $lly} {
+        error "$name placed at $gotx $goty, not $llx $lly"
+    }
+    select clear
+
+    # gate straps along each contact row, joined at the gate column
+    set gx [expr {$ox + [dict get $record gate_x]}]
+    set rows {}
+    foreach side {top bottom} {
+        set pads [dict get $shape $side]
+        if {![llength $pads]} { continue }
+        set y [expr {$oy + [lindex $pads 0 1]}]
+        set xs {}
+        foreach pad $pads { lappend xs [lindex $pad 0] }
+        set far [expr {$ox + [tcl::mathfunc::max {*}$xs] + 29}]
+        rect metal1 [expr {$gx - 23}] [expr {$y - 23}] $far [expr {$y + 23}]
+        lappend rows $y
+    }
+    if {[llength $rows] == 2} {
+        rect metal1 [expr {$gx - 23}] [lindex $rows 1] [expr {$gx + 23}] [lindex $rows 0]
+    }
+
+    # metal2 bars join the drain strips high and the source strips low
+    set strips [dict get $shape strips]
+    if {[llength $strips] > 2} {
+        foreach parity {0 1} {
+            set xs {}
+            set k 0
+            foreach strip $strips {
+                lassign $strip xc y1 y2
+                if {$k % 2 == $parity} {
+                    set y [expr {$oy + ($parity ? $y2 - 60 : $y1 + 60)}]
+                    via_up [expr {$ox + $xc}] $y
+                    lappend xs [expr {$ox + $xc}]
+                }
+                incr k
+            }
+            rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 26}] [expr {$y - 32}] [expr {[tcl::mathfunc::max {*}$xs] + 26}] [expr {$y + 32}]
+        }
+    }
+
+    # body tap off the ring's lower left corner
+    set bx [expr {$ox + [dict get $record body_x]}]
+    set bar [expr {$oy + [dict get $shape ring_bottom]}]
+    set ring [expr {$ox + [dict get $shape ring_left]}]
+    rect locali [expr {$bx - 17}] [expr {$bar - 17}] [expr {$ring + 34}] [expr {$bar + 17}]
+    rect locali [expr {$bx - 17}] [expr {$bar - 60 - 17}] [expr {$bx + 17}] [expr {$bar + 17}]
+    rect metal1 [expr {$bx - 26}] [expr {$bar - 60 - 32}] [expr {$bx + 26}] [expr {$bar - 60 + 32}]
+    rect viali [expr {$bx - 17}] [expr {$bar - 60 - 17}] [expr {$bx + 17}] [expr {$bar - 60 + 17}]
+}
+
+# risers, drops and vias
+proc via_up {x y} {
+    rect metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+    rect metal2 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+}
+
+proc riser {x y track} {
+    via_up $x $y
+    rect metal2 [expr {$x - 20}] $y [expr {$x + 20}] $track
+    rect metal2 [expr {$x - 28}] [expr {$track - 37}] [expr {$x + 28}] [expr {$track + 37}]
+    rect via2 [expr {$x - 28}] [expr {$track - 28}] [expr {$x + 28}] [expr {$track + 28}]
+}
+
+proc drop {x y track} {
+    via_up $x $y
+    rect metal2 [expr {$x - 28}] [expr {$y - 37}] [expr {$x + 28}] [expr {$y + 37}]
+    rect metal3 [expr {$x - 33}] [expr {$y - 75}] [expr {$x + 33}] [expr {$y + 75}]
+    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    rect metal4 [expr {$x - 34}] $track [expr {$x + 34}] [expr {$y + 34}]
+    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    rect via3 [expr {$x - 32}] [expr {$track - 32}] [expr {$x + 32}] [expr {$track + 32}]
+}
+
+set pitch [u 1.0]
+set spine_pitch [u 0.9]
+set gap [u 1.0]
+
+# a block: rows from the bottom, each row a left list and a right list mirrored about the axis
+proc build_block {name rows x0 y0} {
+    global pitch spine_pitch gap blocks
+    set prepared {}
+    set widths {}
+    set nets_of {}
+    foreach row $rows {
+        lassign $row left right
+        set sides {}
+        foreach part [list $left $right] {
+            set records {}
+            set width 0
+            foreach entry $part {
+                set record [prepare $entry]
+                lappend records $record
+                set width [expr {$width + [dict get $record right] - [dict get $record left] + $gap}]
+            }
+            lappend sides [list $records $width]
+        }
+        lappend prepared $sides
+    }
+
+    # channel nets, from each row's terminals at a trial origin
+    set count [llength $rows]
+    for {set c 0} {$c <= $count} {incr c} { set channel($c) {} }
+    set r 0
+    foreach sides $prepared {
+        foreach side $sides {
+            foreach record [lindex $side 0] {
+                foreach term [terminals $record 0 0] {
+                    set net [lindex $term 0]
+                    set bare [string range $net 0 end-1]
+                    set c [expr {[string index $net end] eq "+" ? $r + 1 : $r}]
+                    if {[lsearch -exact $channel($c) $bare] < 0} { lappend channel($c) $bare }
+                }
+            }
+        }
+        incr r
+    }
+    for {set c 0} {$c <= $count} {incr c} { set channel($c) [ordered $channel($c) 1] }
+
+    # spines for nets in more than one channel or shared with other blocks
+    set seen [dict create]
+    for {set c 0} {$c <= $count} {incr c} {
+        foreach net $channel($c) { if {$net ne ""} { dict lappend seen $net $c } }
+    }
+    set spines {}
+    dict for {net list} $seen {
+        if {[llength $list] > 1 || [shared $net]} { lappend spines $net }
+    }
+    set spines [ordered $spines 0]
+    set axis_gap [expr {[llength $spines] * $spine_pitch + 2 * $gap}]
+    set half_left 0
+    set half_right 0
+    foreach sides $prepared {
+        set half_left [expr {max($half_left, [lindex $sides 0 1])}]
+        set half_right [expr {max($half_right, [lindex $sides 1 1])}]
+    }
+    set axis [expr {$x0 + $half_left + $axis_gap / 2}]
+    set spine_x [dict create]
+    set k 0
+    foreach net $spines {
+        dict set spine_x $net [expr {$axis - $axis_gap / 2 + $gap + $spine_pitch / 2 + $k * $spine_pitch}]
+        incr k
+    }
+
+    # rows and channels from the bottom
+    set y $y0
+    set track_y [dict create]
+    set spans [dict create]
+    set r 0
+    set all_terms {}
+    for {set c 0} {$c <= $count} {incr c} {
+        set base $y
+        set k 0
+        foreach net $channel($c) {
+            dict set track_y $c,$net [expr {$base + $pitch / 2 + $k * $pitch}]
+            incr k
+        }
+        set y [expr {$base + max([u 2.0], [llength $channel($c)] * $pitch)}]
+        if {$c == $count} { break }
+        set sides [lindex $prepared $c]
+        set low 0
+        set high 0
+        foreach side $sides {
+            foreach record [lindex $side 0] {
+                set low [expr {min($low, [dict get $record bottom])}]
+                set high [expr {max($high, [dict get $record top])}]
+            }
+        }
+        set oy [expr {$y - $low + [u 0.3]}]
+        set x [expr {$axis - $axis_gap / 2}]
+        foreach record [lreverse [lindex $sides 0 0]] {
+            set x [expr {$x - $gap - [dict get $record right]}]
+            place $record $x $oy
+            foreach term [terminals $record $x $oy] { lappend all_terms [list $c {*}$term] }
+            set x [expr {$x + [dict get $record left]}]
+        }
+        set x [expr {$axis + $axis_gap / 2}]
+        foreach record [lindex $sides 1 0] {
+            set x [expr {$x + $gap - [dict get $record left]}]
+            place $record $x $oy
+            foreach term [terminals $record $x $oy] { lappend all_terms [list $c {*}$term] }
+            set x [expr {$x + [dict get $record right]}]
+        }
+        set y [expr {$oy + $high + [u 0.3]}]
+    }
+    set block_top $y
+
+    # risers and drops to the tracks
+    foreach term $all_terms {
+        lassign $term r net x ty
+        set bare [string range $net 0 end-1]
+        if {[string index $net end] eq "+"} {
+            set c [expr {$r + 1}]
+            riser $x $ty [dict get $track_y $c,$bare]
+        } else {
+            set c $r
+            drop $x $ty [dict get $track_y $c,$bare]
+        }
+        dict lappend spans $c,$bare $x
+    }
+
+    # tracks and spines
+    set reach [dict create]
+    dict for {key xs} $spans {
+        lassign [split $key ,] c net
+        if {[dict exists $spine_x $net]} { lappend xs [dict get $spine_x $net] }
+        set yt [dict get $track_y $key]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 40, $x1 + 160)}]
+        rect metal3 $x1 [expr {$yt - 40}] $x2 [expr {$yt + 40}]
+        if {[dict exists $spine_x $net]} {
+            set sx [dict get $spine_x $net]
+            rect via3 [expr {$sx - 32}] [expr {$yt - 32}] [expr {$sx + 32}] [expr {$yt + 32}]
+            dict lappend reach $net $yt
+        }
+    }
+    dict for {net sx} $spine_x {
+        set ys [dict get $reach $net]
+        set bottom [tcl::mathfunc::min {*}$ys]
+        set top [tcl::mathfunc::max {*}$ys]
+        if {[shared $net]} { set top $block_top }
+        rect metal4 [expr {$sx - 34}] [expr {$bottom - 34}] [expr {$sx + 34}] [expr {$top + 34}]
+    }
+    dict set blocks $name [dict create spine_x $spine_x top $block_top right [expr {$axis + $axis_gap / 2 + $half_right}]]
+    return [expr {$axis + $axis_gap / 2 + $half_right}]
+}
+
+# positive signal nets first, then quiet nets, negative signal nets last and mirrored, so
+# that no two halves of a differential signal run side by side
+proc polarity {net} {
+    if {[regexp {^[xnbc]\d([pn])$} $net -> side]} { return $side }
+    return ""
+}
+
+proc ordered {nets spacer} {
+    set positive {}
+    set quiet {}
+    set negative {}
+    foreach net [lsort $nets] {
+        switch -- [polarity $net] {
+            p { lappend positive $net }
+            n { lappend negative $net }
+            default { lappend quiet $net }
+        }
+    }
+    if {$spacer && ![llength $quiet] && [llength $positive] && [llength $negative]} {
+        set quiet [list {}]
+    }
+    return [concat $positive $quiet [lreverse $negative]]
+}
+
+# nets that leave their block
+proc shared {net} {
+    global shared_nets
+    return [expr {[lsearch -exact $shared_nets $net] >= 0}]
+}
+
+# tail rows, every finger the 2 um finger of the bias diode
+proc tail_rows {half tail fast prefix} {
+    global fingers
+    set h [expr {$half ? "_h" : ""}]
+    set rows {}
+    foreach {left right} {1 2 3 4} {
+        lappend rows [list \
+            [list [list mos ${prefix}ts$left nfet tail $fingers(tail$h) $tail+ ib+ vss- vss-]] \
+            [list [list mos ${prefix}ts$right nfet tail $fingers(tail$h) $tail+ ib+ vss- vss-]]]
+    }
+    lappend rows [list \
+        [list [list mos ${prefix}tf1 nfet tail $fingers(fast_tail$h) $fast+ ib+ vss- vss-]] \
+        [list [list mos ${prefix}tf2 nfet tail $fingers(fast_tail$h) $fast+ ib+ vss- vss-]]]
+    return $rows
+}
+
+# cell rows: pairs, cascodes with the series resistors, loads
+proc core_rows {half in_p in_n out_p out_n bs_p bs_n tail fast cs_p cs_n prefix} {
+    global fingers
+    set h [expr {$half ? "_h" : ""}]
+    set rows {}
+    lappend rows [list \
+        [list [list mos ${prefix}sp1 nfet slow$h $fingers(slow$h) $bs_n+ $in_p+ $tail- vss-] \
+              [list mos ${prefix}sn1 nfet slow$h $fingers(slow$h) $bs_p+ $in_n+ $tail- vss-] \
+              [list mos ${prefix}fp1 nfet fast$h $fingers(fast$h) $out_p+ $in_p+ $fast- vss-] \
+              [list mos ${prefix}fn1 nfet fast$h $fingers(fast$h) $out_n+ $in_n+ $fast- vss-]] \
+        [list [list mos ${prefix}fn2 nfet fast$h $fingers(fast$h) $out_n+ $in_n+ $fast- vss-] \
+              [list mos ${prefix}fp2 nfet fast$h $fingers(fast$h) $out_p+ $in_p+ $fast- vss-] \
+              [list mos ${prefix}sn2 nfet slow$h $fingers(slow$h) $bs_p+ $in_n+ $tail- vss-] \
+              [list mos ${prefix}sp2 nfet slow$h $fingers(slow$h) $bs_n+ $in_p+ $tail- vss-]]]
+    lappend rows [list \
+        [list [list mos ${prefix}cp1 nfet cascode$h $fingers(cascode$h) $out_p+ vdd+ $cs_p+ vss-] \
+              [list mos ${prefix}cn1 nfet cascode$h $fingers(cascode$h) $out_n+ vdd+ $cs_n+ vss-] \
+              [list res ${prefix}rs1 series$h 2 [list $cs_p+ $cs_n+] [list $bs_p- $bs_n-] vss-]] \
+        [list [list res ${prefix}rs2 series$h 2 [list $cs_n+ $cs_p+] [list $bs_n- $bs_p-] vss-] \
+              [list mos ${prefix}cn2 nfet cascode$h $fingers(cascode$h) $out_n+ vdd+ $cs_n+ vss-] \
+              [list mos ${prefix}cp2 nfet cascode$h $fingers(cascode$h) $out_p+ vdd+ $cs_p+ vss-]]]
+    lappend rows [list \
+        [list [list res ${prefix}rl1 load$h 2 [list vdd+ vdd+] [list $out_p- $out_n-] vss-]] \
+        [list [list res ${prefix}rl2 load$h 2 [list vdd+ vdd+] [list $out_n- $out_p-] vss-]]]
+    return $rows
+}
+
+# one bank: units on its node, and drivers whose low rail is the slow tail
+proc bank_units {node prefix} {
+    set list {}
+    set counts {1 4 2 4 3 4 4 4 5 5 6 5 7 5}
+    foreach {k nf} $counts {
+        lappend list [list mos ${prefix}u$k pfet unit$k $nf $node+ ${prefix}g$k+ $node+ $node+]
+    }
+    lappend list [list mos ${prefix}ub pfet unit_base 16 $node+ vdd+ $node+ $node+]
+    return $list
+}
+
+proc bank_drivers {off prefix} {
+    set list {}
+    for {set k 1} {$k <= 7} {incr k} {
+        lappend list [list mos ${prefix}gp$k pfet drive_p 4 ${prefix}g$k- sel$k+ vdd+ vdd+]
+        lappend list [list mos ${prefix}gn$k nfet drive_n 2 ${prefix}g$k- sel$k+ $off+ vss+]
+    }
+    return $list
+}
+
+proc bank_rows {left_node right_node off left_prefix right_prefix} {
+    return [list \
+        [list [bank_units $left_node $left_prefix] [lreverse [bank_units $right_node $right_prefix]]] \
+        [list [bank_drivers $off $left_prefix] [lreverse [bank_drivers $off $right_prefix]]]]
+}
+
+# trim mirror: w = 1 um units point-symmetric about the array centre with their diode,
+# then reference and steering. the units stay single devices because the model
+# sizes a device by its total width.
+set trim_half {b4 b3 b4 dio b4 b2 b4 b3 dio b4 b1 dio b0 b4 b3 b4 dio b2 b4 dio b3}
+
+proc trim_rows {up down bits prefix} {
+    global trim_half
+    set mirrored [lreverse [lreplace $trim_half 12 12 fix]]
+    set order [concat $trim_half $mirrored]
+    set rows {}
+    set n 0
+    for {set r 0} {$r < 3} {incr r} {
+        set sides {}
+        foreach side {0 1} {
+            set list {}
+            for {set c 0} {$c < 7} {incr c} {
+                set kind [lindex $order [expr {14 * $r + 7 * $side + $c}]]
+                switch -- $kind {
+                    dio { set drain ${prefix}ngate }
+                    fix { set drain $down }
+                    default { set drain ${prefix}unit[string index $kind 1] }
+                }
+                lappend list [list mos ${prefix}t$n nfet trim_unit 1 $drain+ ${prefix}ngate+ vss- vss-]
+                incr n
+            }
+            lappend sides $list
+        }
+        lappend rows $sides
+    }
+    set steer_left [list \
+        [list mos ${prefix}ref nfet trim_ref 4 ${prefix}pgate+ ib+ vss+ vss+] \
+        [list mos ${prefix}pd pfet trim_mirror 8 ${prefix}pgate+ ${prefix}pgate+ vdd+ vdd+] \
+        [list mos ${prefix}po pfet trim_mirror 4 ${prefix}ngate- ${prefix}pgate+ vdd+ vdd+]]
+    set steer_right {}
+    for {set k 0} {$k < 5} {incr k} {
+        set bit [lindex $bits [expr {4 - $k}]]
+        lappend steer_left [list mos ${prefix}ip$k pfet logic_p 1 ${prefix}bitb$k+ $bit+ vdd+ vdd+]
+        lappend steer_left [list mos ${prefix}in$k nfet logic_n 1 ${prefix}bitb$k+ $bit+ vss+ vss+]
+        lappend steer_right [list mos ${prefix}su$k nfet trim_switch 1 $up+ $bit+ ${prefix}unit$k- vss+]
+        lappend steer_right [list mos ${prefix}sd$k nfet trim_switch 1 $down+ ${prefix}bitb$k+ ${prefix}unit$k- vss+]
+    }
+    lappend rows [list $steer_left $steer_right]
+    return $rows
+}
+
+# shared bank decoder, one row of pull-ups and one of pull-downs
+proc decoder_rows {} {
+    set pull_up [list \
+        {mos d1a pfet decode_p3 1 d1a+ bank_0+ vdd- vdd-} \
+        {mos d1b pfet decode_p3 1 d1b+ bank_1+ d1a- vdd-} \
+        {mos d1c pfet decode_p3 1 sel1+ bank_2+ d1b- vdd-} \
+        {mos d2a pfet logic_p 1 d2a+ bank_1+ vdd- vdd-} \
+        {mos d2b pfet logic_p 1 sel2+ bank_2+ d2a- vdd-} \
+        {mos d3a pfet logic_p 1 d3a+ bank_2+ vdd- vdd-} \
+        {mos d3b pfet logic_p 1 sel3+ bank_1+ d3a- vdd-} \
+        {mos d3c pfet logic_p 1 sel3+ bank_0+ d3a- vdd-} \
+        {mos d4a pfet logic_p 1 sel4+ bank_2+ vdd- vdd-} \
+        {mos d5a pfet logic_p 1 sel5+ bank_2+ vdd- vdd-} \
+        {mos d5b pfet logic_p 1 d5a+ bank_1+ vdd- vdd-} \
+        {mos d5c pfet logic_p 1 sel5+ bank_0+ d5a- vdd-} \
+        {mos d6a pfet logic_p 1 sel6+ bank_2+ vdd- vdd-} \
+        {mos d6b pfet logic_p 1 sel6+ bank_1+ vdd- vdd-} \
+        {mos d7a pfet logic_p 1 sel7+ bank_2+ vdd- vdd-} \
+        {mos d7b pfet logic_p 1 sel7+ bank_1+ vdd- vdd-} \
+        {mos d7c pfet logic_p 1 sel7+ bank_0+ vdd- vdd-}]
+    set pull_down [list \
+        {mos d1d nfet logic_n 1 sel1+ bank_0+ vss- vss-} \
+        {mos d1e nfet logic_n 1 sel1+ bank_1+ vss- vss-} \
+        {mos d1f nfet logic_n 1 sel1+ bank_2+ vss- vss-} \
+        {mos d2c nfet logic_n 1 sel2+ bank_1+ vss- vss-} \
+        {mos d2d nfet logic_n 1 sel2+ bank_2+ vss- vss-} \
+        {mos d3d nfet logic_n 1 sel3+ bank_2+ vss- vss-} \
+        {mos d3e nfet logic_n 1 sel3+ bank_1+ d3b- vss-} \
+        {mos d3f nfet logic_n 1 d3b+ bank_0+ vss- vss-} \
+        {mos d4b nfet logic_n 1 sel4+ bank_2+ vss- vss-} \
+        {mos d5d nfet logic_n 1 sel5+ bank_2+ d5b- vss-} \
+        {mos d5e nfet logic_n 1 d5b+ bank_1+ vss- vss-} \
+        {mos d5f nfet logic_n 1 d5b+ bank_0+ vss- vss-} \
+        {mos d6c nfet logic_n 1 sel6+ bank_2+ d6a- vss-} \
+        {mos d6d nfet logic_n 1 d6a+ bank_1+ vss- vss-} \
+        {mos d7d nfet logic_n 1 sel7+ bank_2+ d7a- vss-} \
+        {mos d7e nfet logic_n 1 d7a+ bank_1+ d7b- vss-} \
+        {mos d7f nfet logic_n 1 d7b+ bank_0+ vss- vss-}]
+    return [list \
+        [list [lrange $pull_down 0 8] [lrange $pull_down 9 end]] \
+        [list [lrange $pull_up 0 8] [lrange $pull_up 9 end]]]
+}
+
+# bias diode and the dummy input on x2
+proc misc_rows {} {
+    return [list \
+        [list [list {mos xdiode nfet diode 4 ib+ ib+ vss- vss-} {mos dmt nfet tail 8 dtail+ ib+ vss- vss-}] {}] \
+        [list [list {mos dmp nfet dummy 4 vdd+ x2p+ dtail- vss-}] [list {mos dmn nfet dummy 4 vdd+ x2n+ dtail- vss-}]]]
+}
+
+set ports {x0p x0n x1p x1n x2p x2n bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 vdd vss ib}
+set shared_nets [ordered [concat $ports {sel1 sel2 sel3 sel4 sel5 sel6 sel7 n1p n1n n3p n3n}] 0]
+set blocks [dict create]
+
+# first spacing
+set rows [concat \
+    [tail_rows 0 t1 f1 a1] \
+    [trim_rows b1n b1p {trim_4 trim_3 trim_2 trim_1 trim_0} m1a] \
+    [trim_rows b1n b1p {trim_4 trim_3 trim_2 trim_1 trim_0} m1b] \
+    [bank_rows b1p b1n t1 k1pa k1na] \
+    [bank_rows b1p b1n t1 k1pb k1nb] \
+    [core_rows 0 x0p x0n n1p n1n b1p b1n t1 f1 c1p c1n a1]]
+set x [build_block apc1 $rows 0 0]
+
+set rows [concat \
+    [tail_rows 0 t2 f2 a2] \
+    [bank_rows b2p b2n t2 k2pa k2na] \
+    [bank_rows b2p b2n t2 k2pb k2nb] \
+    [core_rows 0 n1p n1n x1p x1n b2p b2n t2 f2 c2p c2n a2]]
+set x [build_block apc2 $rows [expr {$x + [u 4]}] 0]
+
+# second spacing, half cells, the trim copy held at code 16
+set rows [concat \
+    [tail_rows 1 t3 f3 a3] \
+    [trim_rows b3n b3p {vdd vss vss vss vss} m3] \
+    [bank_rows b3p b3n t3 k3p k3n] \
+    [core_rows 1 x1p x1n n3p n3n b3p b3n t3 f3 c3p c3n a3]]
+set x [build_block apc3 $rows [expr {$x + [u 4]}] 0]
+
+set rows [concat \
+    [tail_rows 1 t4 f4 a4] \
+    [bank_rows b4p b4n t4 k4p k4n] \
+    [core_rows 1 n3p n3n x2p x2n b4p b4n t4 f4 c4p c4n a4]]
+set x [build_block apc4 $rows [expr {$x + [u 4]}] 0]
+
+set x [build_block misc [misc_rows] [expr {$x + [u 4]}] 0]
+set x [build_block decode [decoder_rows] [expr {$x + [u 4]}] 0]
+
+# shared channel above the blocks, ports labelled on its tracks
+set top 0
+dict for {name block} $blocks { set top [expr {max($top, [dict get $block top])}] }
+set base [expr {$top + [u 1.0]}]
+set k 0
+foreach net $shared_nets {
+    set xs {}
+    dict for {name block} $blocks {
+        set spine_x [dict get $block spine_x]
+        if {[dict exists $spine_x $net]} { lappend xs [dict get $spine_x $net] }
+    }
+    if {![llength $xs]} { continue }
+    set yt [expr {$base + $pitch / 2 + $k * $pitch}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 40, $x1 + [u 2])}]
+    rect metal3 $x1 [expr {$yt - 40}] $x2 [expr {$yt + 40}]
+    dict for {name block} $blocks {
+        set spine_x [dict get $block spine_x]
+        if {![dict exists $spine_x $net]} { continue }
+        set sx [dict get $spine_x $net]
+        set low [expr {[dict get $block top]}]
+        rect metal4 [expr {$sx - 34}] $low [expr {$sx + 34}] [expr {$yt + 34}]
+        rect via3 [expr {$sx - 32}] [expr {$yt - 32}] [expr {$sx + 32}] [expr {$yt + 32}]
+    }
+    if {[lsearch -exact $ports $net] >= 0} {
+        box values $x1 [expr {$yt - 40}] [expr {$x1 + [u 1]}] [expr {$yt + 40}]
+        label $net center metal3
+        port make
+    }
+    incr k
+}
+
+select top cell
+writeall force delay_line
+gds write delay_line.gds
+puts "layout done, box [box values]"
+quit -noprompt
