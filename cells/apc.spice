@@ -25,14 +25,4 @@ xrpa vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=6.24  $ r_b/39 with xrpb, d
 xrpb vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=6.24  $ second unit of the common-centroid quad
 xrna vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=6.24  $ matched to xrpa
 xrnb vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=6.24  $ matched to xrpb
-
-* wiring
-cwop outp vss 8f
-cwon outn vss 8f
-cwbp bsp vss 5f
-cwbn bsn vss 5f
-cwcp csp vss 2f
-cwcn csn vss 2f
-cwt tail vss 4f
-cwf fast vss 4f
 .ends

@@ -25,14 +25,4 @@ xrpa vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=6.34  $ r_b/19.5 with xrpb,
 xrpb vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=6.34  $ second unit of the common-centroid quad
 xrna vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=6.34  $ matched to xrpa
 xrnb vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=6.34  $ matched to xrpb
-
-* wiring
-cwop outp vss 4f
-cwon outn vss 4f
-cwbp bsp vss 2.5f
-cwbn bsn vss 2.5f
-cwcp csp vss 1f
-cwcn csn vss 1f
-cwt tail vss 3f
-cwf fast vss 3f
 .ends

@@ -27,14 +27,4 @@ xu5 node gate5 node node sky130_fd_pr__pfet_01v8 w=13.94 l=0.5 nf=5 ad=2.4256 as
 xu6 node gate6 node node sky130_fd_pr__pfet_01v8 w=14.96 l=0.5 nf=5 ad=2.603 as=2.603 pd=19.692 ps=19.692  $ graded, 7.3% spacing steps
 xu7 node gate7 node node sky130_fd_pr__pfet_01v8 w=16.09 l=0.5 nf=5 ad=2.7997 as=2.7997 pd=21.048 ps=21.048  $ graded, 7.3% spacing steps
 xub node vdd node node sky130_fd_pr__pfet_01v8 w=48.3 l=0.5 nf=16 ad=7.0035 as=7.8789 pd=52.94 ps=59.5575  $ sets code 0
-
-* wiring
-cwn node vss 10f
-cwg1 gate1 vss 2f
-cwg2 gate2 vss 2f
-cwg3 gate3 vss 2f
-cwg4 gate4 vss 2f
-cwg5 gate5 vss 2f
-cwg6 gate6 vss 2f
-cwg7 gate7 vss 2f
 .ends

@@ -35,13 +35,4 @@ xd7c sel7 bit0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xd7d sel7 bit2 d7a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
 xd7e d7a bit1 d7b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
 xd7f d7b bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
-
-* wiring
-cwsel1 sel1 vss 20f
-cwsel2 sel2 vss 20f
-cwsel3 sel3 vss 20f
-cwsel4 sel4 vss 20f
-cwsel5 sel5 vss 20f
-cwsel6 sel6 vss 20f
-cwsel7 sel7 vss 20f
 .ends

@@ -36,15 +36,4 @@ xbank4n b4n sel1 sel2 sel3 sel4 sel5 sel6 sel7 t4 vdd vss bank
 xdmp vdd x2p dtail vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74  $ sized so that both spacings agree with the estimated wiring
 xdmn vdd x2n dtail vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74  $ matched to xdmp
 xdmt dtail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ 2 i_u
-
-* wiring
-cwn1p n1p vss 10f
-cwn1n n1n vss 10f
-cwx1p x1p vss 15f
-cwx1n x1n vss 15f
-cwn3p n3p vss 5f
-cwn3n n3n vss 5f
-cwx2p x2p vss 15f
-cwx2n x2n vss 15f
-cwdtail dtail vss 2f
 .ends

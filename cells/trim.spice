@@ -71,15 +71,4 @@ xip4 bitb4 bit4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xin4 bitb4 bit4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
 xsu4 up bit4 unit4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, drop well under 10 mv
 xsd4 down bitb4 unit4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, drop well under 10 mv
-
-* wiring
-cwu up vss 5f
-cwd down vss 5f
-cwr pgate vss 2f
-cwg ngate vss 3f
-cwb0 unit0 vss 1f
-cwb1 unit1 vss 2f
-cwb2 unit2 vss 3f
-cwb3 unit3 vss 4f
-cwb4 unit4 vss 5f
 .ends

@@ -291,14 +291,14 @@ proc drop {x y track} {
     rect metal2 [expr {$x - 28}] [expr {$y - 37}] [expr {$x + 28}] [expr {$y + 37}]
     rect metal3 [expr {$x - 33}] [expr {$y - 75}] [expr {$x + 33}] [expr {$y + 75}]
     rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    rect metal4 [expr {$x - 34}] $track [expr {$x + 34}] [expr {$y + 34}]
+    rect metal4 [expr {$x - 34}] [expr {$track - 34}] [expr {$x + 34}] [expr {$y + 34}]
     rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
     rect via3 [expr {$x - 32}] [expr {$track - 32}] [expr {$x + 32}] [expr {$track + 32}]
 }
 
 set pitch [u 1.0]
 set spine_pitch [u 0.9]
-set gap [u 1.0]
+set gap [u 0.6]
 
 # a block: rows from the bottom, each row a left list and a right list mirrored about the axis
 proc build_block {name rows x0 y0} {
@@ -470,7 +470,28 @@ proc ordered {nets spacer} {
     if {$spacer && ![llength $quiet] && [llength $positive] && [llength $negative]} {
         set quiet [list {}]
     }
-    return [concat $positive $quiet [lreverse $negative]]
+
+    # quiet nets shield one signal from the next where there are enough of them
+    set spare [expr {[llength $quiet] - 1}]
+    set result {}
+    foreach net $positive {
+        lappend result $net
+        if {$spare > 0} {
+            set quiet [lassign $quiet shield]
+            lappend result $shield
+            incr spare -1
+        }
+    }
+    set tail {}
+    foreach net $negative {
+        set tail [linsert $tail 0 $net]
+        if {$spare > 0} {
+            set quiet [lassign $quiet shield]
+            set tail [linsert $tail 0 $shield]
+            incr spare -1
+        }
+    }
+    return [concat $result $quiet $tail]
 }
 
 # nets that leave their block

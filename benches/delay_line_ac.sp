@@ -1,0 +1,97 @@
+delay_line_ac: tap spacings of the delay line alone at 20 MHz for every bank code
+.include cells/delay_line.spice
+.include cells/tap.spice
+.include cells/tap_half.spice
+.include benches/codes.spice
+
+.param vd={0.185*vdd}
+.func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
+vdd vdd 0 {vdd}
+
+* unit currents, v_d across a copy of r_b
+vrb rb 0 {vd}
+xrb rb 0 0 sky130_fd_pr__res_high_po w=1 l=50
+fib ib 0 vrb 1
+fib0 ib0 0 vrb 1
+fib1 ib1 0 vrb 1
+fib2 ib2 0 vrb 1
+
+* post-amplifier output: resistor loads to vdd and a pair current of v_d/330 a side
+rpa_p vdd x0p 330
+rpa_n vdd x0n 330
+ipa_p x0p 0 dc {vd/330} ac 0.5m
+ipa_n x0n 0 dc {vd/330} ac 0.5m 180
+
+* codes through 1 kohm
+vbank2 c2 0 {vdd * bit(bank_code, 2)}
+vbank1 c1 0 {vdd * bit(bank_code, 1)}
+vbank0 c0 0 {vdd * bit(bank_code, 0)}
+rbank2 c2 bank_2 1k
+rbank1 c1 bank_1 1k
+rbank0 c0 bank_0 1k
+vtrim4 d4 0 {vdd}
+rtrim4 d4 trim_4 1k
+rtrim3 0 trim_3 1k
+rtrim2 0 trim_2 1k
+rtrim1 0 trim_1 1k
+rtrim0 0 trim_0 1k
+
+xline x0p x0n x1p x1n x2p x2n bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 vdd 0 ib delay_line
+
+* tap inputs at their codes, outputs held at the sum node level
+.subckt tap_code sgn d5 d4 d3 d2 d1 d0 params: code=0
+vs s6 0 {vdd * (code < 0 ? 1 : 0)}
+v5 s5 0 {vdd * bit(abs(code), 5)}
+v4 s4 0 {vdd * bit(abs(code), 4)}
+v3 s3 0 {vdd * bit(abs(code), 3)}
+v2 s2 0 {vdd * bit(abs(code), 2)}
+v1 s1 0 {vdd * bit(abs(code), 1)}
+v0 s0 0 {vdd * bit(abs(code), 0)}
+r6 s6 sgn 1k
+r5 s5 d5 1k
+r4 s4 d4 1k
+r3 s3 d3 1k
+r2 s2 d2 1k
+r1 s1 d1 1k
+r0 s0 d0 1k
+.ends
+xcode0 k0_6 k0_5 k0_4 k0_3 k0_2 k0_1 k0_0 tap_code code={tap0_code}
+xcode1 k1_6 k1_5 k1_4 k1_3 k1_2 k1_1 k1_0 tap_code code={tap1_code}
+xcode2 k2_6 k2_5 k2_4 k2_3 k2_2 k2_1 k2_0 tap_code code={tap2_code}
+xtap0 x0p x0n sump sumn k0_6 k0_5 k0_4 k0_3 k0_2 k0_1 k0_0 vdd 0 ib0 tap_half
+xtap1 x1p x1n sump sumn k1_6 k1_5 k1_4 k1_3 k1_2 k1_1 k1_0 vdd 0 ib1 tap
+xtap2 x2p x2n sump sumn k2_6 k2_5 k2_4 k2_3 k2_2 k2_1 k2_0 vdd 0 ib2 tap_half
+vsump sump 0 {vdd - vd}
+vsumn sumn 0 {vdd - vd}
+
+* tap feeds, as estimated in coife_core
+cwx0p x0p 0 15f
+cwx0n x0n 0 15f
+cwx1p x1p 0 25f
+cwx1n x1n 0 25f
+cwx2p x2p 0 25f
+cwx2n x2n 0 25f
+
+.control
+set num_threads=1
+save x0p x0n x1p x1n x2p x2n
+let code = 0
+while code < 8
+  alterparam bank_code = $&code
+  reset
+  ac lin 1 20meg 20meg
+  let x0 = v(x0p) - v(x0n)
+  let x1 = v(x1p) - v(x1n)
+  let x2 = v(x2p) - v(x2n)
+  let first = -cph(x1 / x0) / (2 * pi * 20e6) * 1e9
+  let second = -cph(x2 / x1) / (2 * pi * 20e6) * 1e9
+  let gain_first = db(x1 / x0)
+  let gain_second = db(x2 / x1)
+  echo "delay_code{$&code}_ns = $&first"
+  echo "delay12_code{$&code}_ns = $&second"
+  echo "gain01_code{$&code}_db = $&gain_first"
+  echo "gain12_code{$&code}_db = $&gain_second"
+  let code = code + 1
+end
+.endc
+.end
