@@ -297,12 +297,14 @@ proc drop {x y track} {
 }
 
 set pitch [u 1.0]
-set spine_pitch [u 0.9]
+set spine_pitch [u 0.75]
 set gap [u 0.6]
 
 # a block: rows from the bottom, each row a left list and a right list mirrored about the axis
 proc build_block {name rows x0 y0} {
     global pitch spine_pitch gap blocks
+    load block_$name -force
+    box values 0 0 0 0
     set prepared {}
     set widths {}
     set nets_of {}
@@ -332,14 +334,35 @@ proc build_block {name rows x0 y0} {
                 foreach term [terminals $record 0 0] {
                     set net [lindex $term 0]
                     set bare [string range $net 0 end-1]
-                    set c [expr {[string index $net end] eq "+" ? $r + 1 : $r}]
+                    set up [expr {[string index $net end] eq "+"}]
+                    set c [expr {$up ? $r + 1 : $r}]
                     if {[lsearch -exact $channel($c) $bare] < 0} { lappend channel($c) $bare }
+                    set from($c,$bare,[expr {$up ? "below" : "above"}]) 1
                 }
             }
         }
         incr r
     }
-    for {set c 0} {$c <= $count} {incr c} { set channel($c) [ordered $channel($c) 1] }
+
+    # signals that rise from the row below take the lowest tracks and those that drop
+    # from the row above the highest, so that their risers and drops stay short
+    for {set c 0} {$c <= $count} {incr c} {
+        set low {}
+        set high {}
+        set middle {}
+        foreach net $channel($c) {
+            set below [info exists from($c,$net,below)]
+            set above [info exists from($c,$net,above)]
+            if {[polarity $net] eq "" || ($below && $above)} {
+                lappend middle $net
+            } elseif {$below} {
+                lappend low $net
+            } else {
+                lappend high $net
+            }
+        }
+        set channel($c) [arrange $low $middle $high]
+    }
 
     # spines for nets in more than one channel or shared with other blocks
     set seen [dict create]
@@ -445,7 +468,10 @@ proc build_block {name rows x0 y0} {
         if {[shared $net]} { set top $block_top }
         rect metal4 [expr {$sx - 34}] [expr {$bottom - 34}] [expr {$sx + 34}] [expr {$top + 34}]
     }
-    dict set blocks $name [dict create spine_x $spine_x top $block_top right [expr {$axis + $axis_gap / 2 + $half_right}]]
+    select top cell
+    dict set blocks $name [dict create spine_x $spine_x top $block_top box [box values] \
+        right [expr {$axis + $axis_gap / 2 + $half_right}]]
+    select clear
     return [expr {$axis + $axis_gap / 2 + $half_right}]
 }
 
@@ -456,42 +482,58 @@ proc polarity {net} {
     return ""
 }
 
-proc ordered {nets spacer} {
+proc by_polarity {nets} {
     set positive {}
-    set quiet {}
     set negative {}
     foreach net [lsort $nets] {
-        switch -- [polarity $net] {
-            p { lappend positive $net }
-            n { lappend negative $net }
-            default { lappend quiet $net }
-        }
+        if {[polarity $net] eq "p"} { lappend positive $net } else { lappend negative $net }
     }
-    if {$spacer && ![llength $quiet] && [llength $positive] && [llength $negative]} {
-        set quiet [list {}]
-    }
+    return [concat $positive [lreverse $negative]]
+}
 
-    # quiet nets shield one signal from the next where there are enough of them
-    set spare [expr {[llength $quiet] - 1}]
+# signals at both edges, with a quiet net or an empty track between any two of them
+proc arrange {low middle high} {
+    set quiet {}
+    set mixed {}
+    foreach net $middle {
+        if {[polarity $net] eq ""} { lappend quiet $net } else { lappend mixed $net }
+    }
     set result {}
-    foreach net $positive {
-        lappend result $net
-        if {$spare > 0} {
+    foreach net [by_polarity $low] {
+        if {[llength $result]} {
             set quiet [lassign $quiet shield]
             lappend result $shield
-            incr spare -1
         }
+        lappend result $net
     }
-    set tail {}
-    foreach net $negative {
-        set tail [linsert $tail 0 $net]
-        if {$spare > 0} {
+    set top {}
+    foreach net [lreverse [by_polarity $high]] {
+        if {[llength $top]} {
             set quiet [lassign $quiet shield]
-            set tail [linsert $tail 0 $shield]
-            incr spare -1
+            set top [linsert $top 0 $shield]
         }
+        set top [linsert $top 0 $net]
     }
-    return [concat $result $quiet $tail]
+    foreach net $mixed {
+        if {[llength $result]} {
+            set quiet [lassign $quiet shield]
+            lappend result $shield
+        }
+        lappend result $net
+    }
+    if {[llength $result] && [llength $top] && ![llength $quiet]} {
+        set quiet [list {}]
+    }
+    return [concat $result $quiet $top]
+}
+
+proc ordered {nets spacer} {
+    set signals {}
+    set quiet {}
+    foreach net [lsort $nets] {
+        if {[polarity $net] eq ""} { lappend quiet $net } else { lappend signals $net }
+    }
+    return [arrange $signals $quiet {}]
 }
 
 # nets that leave their block
@@ -544,39 +586,48 @@ proc core_rows {half in_p in_n out_p out_n bs_p bs_n tail fast cs_p cs_n prefix}
 }
 
 # one bank: units on its node, and drivers whose low rail is the slow tail
-proc bank_units {node prefix} {
+proc bank_units {node prefix toward} {
+    set away [expr {$toward eq "+" ? "-" : "+"}]
     set list {}
     set counts {1 4 2 4 3 4 4 4 5 5 6 5 7 5}
     foreach {k nf} $counts {
-        lappend list [list mos ${prefix}u$k pfet unit$k $nf $node+ ${prefix}g$k+ $node+ $node+]
+        lappend list [list mos ${prefix}u$k pfet unit$k $nf $node$toward ${prefix}g$k$away $node$toward $node$toward]
     }
-    lappend list [list mos ${prefix}ub pfet unit_base 16 $node+ vdd+ $node+ $node+]
+    lappend list [list mos ${prefix}ub pfet unit_base 16 $node$toward vdd$away $node$toward $node$toward]
     return $list
 }
 
-proc bank_drivers {off prefix} {
+proc bank_drivers {off prefix toward} {
+    set away [expr {$toward eq "+" ? "-" : "+"}]
     set list {}
     for {set k 1} {$k <= 7} {incr k} {
-        lappend list [list mos ${prefix}gp$k pfet drive_p 4 ${prefix}g$k- sel$k+ vdd+ vdd+]
-        lappend list [list mos ${prefix}gn$k nfet drive_n 2 ${prefix}g$k- sel$k+ $off+ vss+]
+        lappend list [list mos ${prefix}gp$k pfet drive_p 4 ${prefix}g$k$toward sel$k$away vdd$away vdd$away]
+        lappend list [list mos ${prefix}gn$k nfet drive_n 2 ${prefix}g$k$toward sel$k$away $off$away vss$away]
     }
     return $list
 }
 
-proc bank_rows {left_node right_node off left_prefix right_prefix} {
-    return [list \
-        [list [bank_units $left_node $left_prefix] [lreverse [bank_units $right_node $right_prefix]]] \
-        [list [bank_drivers $off $left_prefix] [lreverse [bank_drivers $off $right_prefix]]]]
+# drivers, units, units, drivers, so that one channel carries each node for both banks
+proc bank_rows {left_node right_node off left_prefix right_prefix second_left second_right} {
+    set rows [list \
+        [list [bank_drivers $off $left_prefix +] [lreverse [bank_drivers $off $right_prefix +]]] \
+        [list [bank_units $left_node $left_prefix +] [lreverse [bank_units $right_node $right_prefix +]]]]
+    if {$second_left ne ""} {
+        lappend rows \
+            [list [bank_units $left_node $second_left -] [lreverse [bank_units $right_node $second_right -]]] \
+            [list [bank_drivers $off $second_left -] [lreverse [bank_drivers $off $second_right -]]]
+    }
+    return $rows
 }
 
 # trim mirror: w = 1 um units point-symmetric about the array centre with their diode,
 # then reference and steering. the units stay single devices because the model
 # sizes a device by its total width.
-set trim_half {b4 b3 b4 dio b4 b2 b4 b3 dio b4 b1 dio b0 b4 b3 b4 dio b2 b4 dio b3}
+set trim_half {b4 b3 b4 dio b4 b2 b4 b0 dio b4 b1 dio b3 b4 b3 b4 dio b2 b4 dio b3}
 
 proc trim_rows {up down bits prefix} {
     global trim_half
-    set mirrored [lreverse [lreplace $trim_half 12 12 fix]]
+    set mirrored [lreverse [lreplace $trim_half 7 7 fix]]
     set order [concat $trim_half $mirrored]
     set rows {}
     set n 0
@@ -602,14 +653,16 @@ proc trim_rows {up down bits prefix} {
         [list mos ${prefix}ref nfet trim_ref 4 ${prefix}pgate+ ib+ vss+ vss+] \
         [list mos ${prefix}pd pfet trim_mirror 8 ${prefix}pgate+ ${prefix}pgate+ vdd+ vdd+] \
         [list mos ${prefix}po pfet trim_mirror 4 ${prefix}ngate- ${prefix}pgate+ vdd+ vdd+]]
-    set steer_right {}
+    set down_switches {}
+    set up_switches {}
     for {set k 0} {$k < 5} {incr k} {
         set bit [lindex $bits [expr {4 - $k}]]
         lappend steer_left [list mos ${prefix}ip$k pfet logic_p 1 ${prefix}bitb$k+ $bit+ vdd+ vdd+]
         lappend steer_left [list mos ${prefix}in$k nfet logic_n 1 ${prefix}bitb$k+ $bit+ vss+ vss+]
-        lappend steer_right [list mos ${prefix}su$k nfet trim_switch 1 $up+ $bit+ ${prefix}unit$k- vss+]
-        lappend steer_right [list mos ${prefix}sd$k nfet trim_switch 1 $down+ ${prefix}bitb$k+ ${prefix}unit$k- vss+]
+        lappend up_switches [list mos ${prefix}su$k nfet trim_switch 1 $up+ $bit+ ${prefix}unit$k- vss+]
+        lappend down_switches [list mos ${prefix}sd$k nfet trim_switch 1 $down+ ${prefix}bitb$k+ ${prefix}unit$k- vss+]
     }
+    set steer_right [concat $down_switches $up_switches]
     lappend rows [list $steer_left $steer_right]
     return $rows
 }
@@ -673,15 +726,13 @@ set rows [concat \
     [tail_rows 0 t1 f1 a1] \
     [trim_rows b1n b1p {trim_4 trim_3 trim_2 trim_1 trim_0} m1a] \
     [trim_rows b1n b1p {trim_4 trim_3 trim_2 trim_1 trim_0} m1b] \
-    [bank_rows b1p b1n t1 k1pa k1na] \
-    [bank_rows b1p b1n t1 k1pb k1nb] \
+    [bank_rows b1p b1n t1 k1pa k1na k1pb k1nb] \
     [core_rows 0 x0p x0n n1p n1n b1p b1n t1 f1 c1p c1n a1]]
 set x [build_block apc1 $rows 0 0]
 
 set rows [concat \
     [tail_rows 0 t2 f2 a2] \
-    [bank_rows b2p b2n t2 k2pa k2na] \
-    [bank_rows b2p b2n t2 k2pb k2nb] \
+    [bank_rows b2p b2n t2 k2pa k2na k2pb k2nb] \
     [core_rows 0 n1p n1n x1p x1n b2p b2n t2 f2 c2p c2n a2]]
 set x [build_block apc2 $rows [expr {$x + [u 4]}] 0]
 
@@ -689,22 +740,35 @@ set x [build_block apc2 $rows [expr {$x + [u 4]}] 0]
 set rows [concat \
     [tail_rows 1 t3 f3 a3] \
     [trim_rows b3n b3p {vdd vss vss vss vss} m3] \
-    [bank_rows b3p b3n t3 k3p k3n] \
+    [bank_rows b3p b3n t3 k3p k3n {} {}] \
     [core_rows 1 x1p x1n n3p n3n b3p b3n t3 f3 c3p c3n a3]]
 set x [build_block apc3 $rows [expr {$x + [u 4]}] 0]
 
 set rows [concat \
     [tail_rows 1 t4 f4 a4] \
-    [bank_rows b4p b4n t4 k4p k4n] \
+    [bank_rows b4p b4n t4 k4p k4n {} {}] \
     [core_rows 1 n3p n3n x2p x2n b4p b4n t4 f4 c4p c4n a4]]
 set x [build_block apc4 $rows [expr {$x + [u 4]}] 0]
 
 set x [build_block misc [misc_rows] [expr {$x + [u 4]}] 0]
 set x [build_block decode [decoder_rows] [expr {$x + [u 4]}] 0]
 
-# shared channel above the blocks, ports labelled on its tracks
+# blocks placed with their tops aligned under the shared channel
+load delay_line -force
 set top 0
 dict for {name block} $blocks { set top [expr {max($top, [dict get $block top])}] }
+dict for {name block} $blocks {
+    lassign [dict get $block box] llx lly
+    set shift [expr {$top - [dict get $block top]}]
+    box values $llx [expr {$lly + $shift}] $llx [expr {$lly + $shift}]
+    getcell block_$name
+    identify $name
+    select cell $name
+    move to $llx [expr {$lly + $shift}]
+    select clear
+}
+
+# shared channel above the blocks, ports labelled on its tracks
 set base [expr {$top + [u 1.0]}]
 set k 0
 foreach net $shared_nets {
@@ -722,7 +786,7 @@ foreach net $shared_nets {
         set spine_x [dict get $block spine_x]
         if {![dict exists $spine_x $net]} { continue }
         set sx [dict get $spine_x $net]
-        set low [expr {[dict get $block top]}]
+        set low $top
         rect metal4 [expr {$sx - 34}] $low [expr {$sx + 34}] [expr {$yt + 34}]
         rect via3 [expr {$sx - 32}] [expr {$yt - 32}] [expr {$sx + 32}] [expr {$yt + 32}]
     }

@@ -48,13 +48,9 @@ def main():
         layer.dither_pattern = 0
         layer.name = name
         view.insert_layer(view.end_layers(), layer)
-    if args.box:
-        view.zoom_box(db.DBox(*args.box))
-    else:
-        view.zoom_fit()
-    box = view.box()
+    box = db.DBox(*args.box) if args.box else layout.cell(args.cell).dbbox()
     height = max(1, round(args.width * box.height() / box.width()))
-    view.save_image(args.png, args.width, height)
+    view.save_image_with_options(args.png, args.width, height, 0, 1, 0, box, False)
 
 
 if __name__ == "__main__":
