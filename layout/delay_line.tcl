@@ -137,6 +137,18 @@ proc shape_of {file} {
 proc prepare {entry} {
     global size
     set type [lindex $entry 0]
+    if {$type eq "unit"} {
+        lassign $entry type name key nf d g s
+        lassign $size($key) width length
+        lassign [device_cell sky130_fd_pr__pfet_01v8 [list w $width l $length nf $nf guard 0]] cell shape
+        set gate_x [expr {[dict get $shape x1] - 40}]
+        return [dict create entry $entry cell $cell shape $shape gate_x $gate_x body_x 0 well 1 \
+            left [expr {$gate_x - 70}] right [dict get $shape x2] bottom [dict get $shape y1] top [dict get $shape y2]]
+    }
+    if {$type eq "tap"} {
+        set shape [dict create x1 -95 x2 95 y1 -190 y2 190]
+        return [dict create entry $entry cell "" shape $shape well 1 left -95 right 95 bottom -190 top 190]
+    }
     if {$type eq "mos"} {
         lassign $entry type name kind key nf d g s b
         lassign $size($key) width length
@@ -162,6 +174,20 @@ proc terminals {record ox oy} {
     set entry [dict get $record entry]
     set shape [dict get $record shape]
     set found {}
+    if {[lindex $entry 0] eq "tap"} {
+        return [list [list [lindex $entry 2] $ox $oy]]
+    }
+    if {[lindex $entry 0] eq "unit"} {
+        lassign $entry type name key nf d g s
+        set strips [dict get $shape strips]
+        lassign [lindex $strips 0] xc y1 y2
+        lappend found [list $s [expr {$ox + $xc}] [expr {$oy + $y1 + 60}]]
+        set last [expr {[llength $strips] - 1 - ([llength $strips] % 2)}]
+        lassign [lindex $strips $last] xc y1 y2
+        lappend found [list $d [expr {$ox + $xc}] [expr {$oy + $y2 - 60}]]
+        lappend found [list $g {*}[gate_point $record $ox $oy [string index $g end]]]
+        return $found
+    }
     if {[lindex $entry 0] eq "mos"} {
         lassign $entry type name kind key nf d g s b
         set strips [dict get $shape strips]
@@ -211,6 +237,15 @@ proc place {record ox oy} {
     set shape [dict get $record shape]
     set cell [dict get $record cell]
     set name [lindex [dict get $record entry] 1]
+
+    # n-well tap of a shared well
+    if {[lindex [dict get $record entry] 0] eq "tap"} {
+        rect nsubdiff [expr {$ox - 55}] [expr {$oy - 150}] [expr {$ox + 55}] [expr {$oy + 150}]
+        rect locali [expr {$ox - 17}] [expr {$oy - 136}] [expr {$ox + 17}] [expr {$oy + 136}]
+        rect nsubdiffcont [expr {$ox - 17}] [expr {$oy - 120}] [expr {$ox + 17}] [expr {$oy + 120}]
+        rect viali [expr {$ox - 17}] [expr {$oy - 17}] [expr {$ox + 17}] [expr {$oy + 17}]
+        return
+    }
     set llx [expr {$ox + [dict get $shape x1]}]
     set lly [expr {$oy + [dict get $shape y1]}]
     box values $llx $lly $llx $lly
@@ -262,7 +297,8 @@ proc place {record ox oy} {
         }
     }
 
-    # body tap off the ring's lower left corner
+    # body tap off the ring's lower left corner, where there is a ring
+    if {[lindex [dict get $record entry] 0] eq "unit"} { return }
     set bx [expr {$ox + [dict get $record body_x]}]
     set bar [expr {$oy + [dict get $shape ring_bottom]}]
     set ring [expr {$ox + [dict get $shape ring_left]}]
@@ -373,7 +409,7 @@ proc build_block {name rows x0 y0} {
     dict for {net list} $seen {
         if {[llength $list] > 1 || [shared $net]} { lappend spines $net }
     }
-    set spines [ordered $spines 0]
+    set spines [spaced $spines]
     set axis_gap [expr {[llength $spines] * $spine_pitch + 2 * $gap}]
     set half_left 0
     set half_right 0
@@ -385,7 +421,9 @@ proc build_block {name rows x0 y0} {
     set spine_x [dict create]
     set k 0
     foreach net $spines {
-        dict set spine_x $net [expr {$axis - $axis_gap / 2 + $gap + $spine_pitch / 2 + $k * $spine_pitch}]
+        if {$net ne ""} {
+            dict set spine_x $net [expr {$axis - $axis_gap / 2 + $gap + $spine_pitch / 2 + $k * $spine_pitch}]
+        }
         incr k
     }
 
@@ -415,10 +453,12 @@ proc build_block {name rows x0 y0} {
         }
         set oy [expr {$y - $low + [u 0.3]}]
         set x [expr {$axis - $axis_gap / 2}]
+        set wells {}
         foreach record [lreverse [lindex $sides 0 0]] {
             set x [expr {$x - $gap - [dict get $record right]}]
             place $record $x $oy
             foreach term [terminals $record $x $oy] { lappend all_terms [list $c {*}$term] }
+            if {[dict exists $record well]} { lappend wells [list left $record $x] }
             set x [expr {$x + [dict get $record left]}]
         }
         set x [expr {$axis + $axis_gap / 2}]
@@ -426,7 +466,24 @@ proc build_block {name rows x0 y0} {
             set x [expr {$x + $gap - [dict get $record left]}]
             place $record $x $oy
             foreach term [terminals $record $x $oy] { lappend all_terms [list $c {*}$term] }
+            if {[dict exists $record well]} { lappend wells [list right $record $x] }
             set x [expr {$x + [dict get $record right]}]
+        }
+
+        # one n-well for the units of each bank, over the gaps between them too
+        foreach side {left right} {
+            set xs {}
+            set ys {}
+            foreach item $wells {
+                lassign $item where record at
+                if {$where ne $side} { continue }
+                set shape [dict get $record shape]
+                lappend xs [expr {$at + [dict get $record left]}] [expr {$at + [dict get $shape x2]}]
+                lappend ys [expr {$oy + [dict get $shape y1]}] [expr {$oy + [dict get $shape y2]}]
+            }
+            if {[llength $xs]} {
+                rect nwell [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+            }
         }
         set y [expr {$oy + $high + [u 0.3]}]
     }
@@ -527,6 +584,21 @@ proc arrange {low middle high} {
     return [concat $result $quiet $top]
 }
 
+# spines: every signal between empty columns, quiet nets packed
+proc spaced {nets} {
+    set result {}
+    set quiet {}
+    foreach net [by_polarity [lsort $nets]] {
+        if {[polarity $net] eq ""} { continue }
+        lappend result {} $net
+    }
+    foreach net [lsort $nets] {
+        if {[polarity $net] eq ""} { lappend quiet $net }
+    }
+    set half [expr {[llength $result] / 2}]
+    return [concat [lrange $result 0 [expr {$half - 1}]] {{}} $quiet {{}} [lrange $result $half end]]
+}
+
 proc ordered {nets spacer} {
     set signals {}
     set quiet {}
@@ -588,12 +660,15 @@ proc core_rows {half in_p in_n out_p out_n bs_p bs_n tail fast cs_p cs_n prefix}
 # one bank: units on its node, and drivers whose low rail is the slow tail
 proc bank_units {node prefix toward} {
     set away [expr {$toward eq "+" ? "-" : "+"}]
-    set list {}
+    # a well tap every few units keeps each unit within the latch-up distance of one
+    set list [list [list tap ${prefix}tap0 $node$toward]]
     set counts {1 4 2 4 3 4 4 4 5 5 6 5 7 5}
     foreach {k nf} $counts {
-        lappend list [list mos ${prefix}u$k pfet unit$k $nf $node$toward ${prefix}g$k$away $node$toward $node$toward]
+        lappend list [list unit ${prefix}u$k unit$k $nf $node$toward ${prefix}g$k$away $node$toward]
+        if {$k == 3 || $k == 6} { lappend list [list tap ${prefix}tap$k $node$toward] }
     }
-    lappend list [list mos ${prefix}ub pfet unit_base 16 $node$toward vdd$away $node$toward $node$toward]
+    lappend list [list unit ${prefix}ub unit_base 16 $node$toward vdd$away $node$toward]
+    lappend list [list tap ${prefix}tap $node$toward]
     return $list
 }
 
