@@ -202,7 +202,7 @@ proc terminals {record ox oy} {
             lappend found [list $s [expr {$ox + $xc}] [expr {$oy + $y1 + 60}]]
             set last [expr {[llength $strips] - 1 - ([llength $strips] % 2)}]
             lassign [lindex $strips $last] xc y1 y2
-            lappend found [list $d [expr {$ox + $xc}] [expr {$oy + $y2 - 60}]]
+            lappend found [list $d [expr {$ox + $xc + [drain_offset $strips]}] [expr {$oy + $y2 - 60}]]
         }
         lappend found [list $g {*}[gate_point $record $ox $oy [string index $g end]]]
     } else {
@@ -230,6 +230,13 @@ proc gate_point {record ox oy direction} {
         return [list $x [expr {$oy + [tcl::mathfunc::max {*}$rows]}]]
     }
     return [list $x [expr {$oy + [tcl::mathfunc::min {*}$rows]}]]
+}
+
+# with two fingers the drain strip sits next to both source strips, so its bar runs past
+# the last strip and the drain leaves from there, clear of the source's drop
+proc drain_offset {strips} {
+    if {[llength $strips] != 3} { return 0 }
+    return [expr {[lindex $strips 2 0] - [lindex $strips 1 0] + 120}]
 }
 
 # place a device with its origin at ox oy, then its gate straps and body tap
@@ -293,7 +300,8 @@ proc place {record ox oy} {
                 }
                 incr k
             }
-            rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 26}] [expr {$y - 32}] [expr {[tcl::mathfunc::max {*}$xs] + 26}] [expr {$y + 32}]
+            set far [expr {[tcl::mathfunc::max {*}$xs] + ($parity ? [drain_offset $strips] : 0)}]
+            rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 26}] [expr {$y - 32}] [expr {$far + 26}] [expr {$y + 32}]
         }
     }
 
@@ -337,7 +345,7 @@ set spine_pitch [u 0.75]
 set gap [u 0.6]
 
 # a block: rows from the bottom, each row a left list and a right list mirrored about the axis
-proc build_block {name rows x0 y0} {
+proc build_block {name rows x0 y0 {links {}}} {
     global pitch spine_pitch gap blocks
     load block_$name -force
     box values 0 0 0 0
@@ -378,6 +386,13 @@ proc build_block {name rows x0 y0} {
             }
         }
         incr r
+    }
+
+    # nets that leave the block sideways through a channel, to a block beside it
+    foreach link $links {
+        lassign $link c net side level
+        if {[lsearch -exact $channel($c) $net] < 0} { lappend channel($c) $net }
+        set from($c,$net,[expr {$level eq "low" ? "below" : "above"}]) 1
     }
 
     # signals that rise from the row below take the lowest tracks and those that drop
@@ -503,6 +518,14 @@ proc build_block {name rows x0 y0} {
         dict lappend spans $c,$bare $x
     }
 
+    set right_edge [expr {$axis + $axis_gap / 2 + $half_right}]
+    set link_y [dict create]
+    foreach link $links {
+        lassign $link c net side level
+        dict lappend spans $c,$net [expr {$side eq "left" ? $x0 : $right_edge}]
+        dict set link_y $net [dict get $track_y $c,$net]
+    }
+
     # tracks and spines
     set reach [dict create]
     dict for {key xs} $spans {
@@ -527,7 +550,7 @@ proc build_block {name rows x0 y0} {
     }
     select top cell
     dict set blocks $name [dict create spine_x $spine_x top $block_top box [box values] \
-        right [expr {$axis + $axis_gap / 2 + $half_right}]]
+        right $right_edge left $x0 links $link_y]
     select clear
     return [expr {$axis + $axis_gap / 2 + $half_right}]
 }
@@ -785,62 +808,121 @@ proc decoder_rows {} {
         [list [lrange $pull_up 0 8] [lrange $pull_up 9 end]]]
 }
 
-# bias diode and the dummy input on x2
-proc misc_rows {} {
-    return [list \
-        [list [list {mos xdiode nfet diode 4 ib+ ib+ vss- vss-} {mos dmt nfet tail 8 dtail+ ib+ vss- vss-}] {}] \
-        [list [list {mos dmp nfet dummy 4 vdd+ x2p+ dtail- vss-}] [list {mos dmn nfet dummy 4 vdd+ x2n+ dtail- vss-}]]]
+# a cell stacked upside down above the one that drives it, so that the link between
+# them is a short spine: rows in reverse order, every terminal turned the other way
+proc turn {net} {
+    return [string range $net 0 end-1][expr {[string index $net end] eq "+" ? "-" : "+"}]
 }
 
-set ports {x0p x0n x1p x1n x2p x2n bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 vdd vss ib}
-set shared_nets [ordered [concat $ports {sel1 sel2 sel3 sel4 sel5 sel6 sel7 n1p n1n n3p n3n}] 0]
+proc flipped {rows} {
+    set result {}
+    foreach row [lreverse $rows] {
+        set sides {}
+        foreach side $row {
+            set list {}
+            foreach entry $side {
+                switch -- [lindex $entry 0] {
+                    mos {
+                        lassign $entry type name kind key nf d g s b
+                        lappend list [list mos $name $kind $key $nf [turn $d] [turn $g] [turn $s] [turn $b]]
+                    }
+                    unit {
+                        lassign $entry type name key nf d g s
+                        lappend list [list unit $name $key $nf [turn $d] [turn $g] [turn $s]]
+                    }
+                    tap {
+                        lassign $entry type name net
+                        lappend list [list tap $name [turn $net]]
+                    }
+                    res {
+                        lassign $entry type name key nx tops bottoms b
+                        lappend list [list res $name $key $nx [lmap net $bottoms {turn $net}] [lmap net $tops {turn $net}] [turn $b]]
+                    }
+                }
+            }
+            lappend sides $list
+        }
+        lappend result $sides
+    }
+    return $result
+}
+
+# add devices at the outer ends of a row
+proc widen {rows index left right} {
+    lassign [lindex $rows $index] old_left old_right
+    return [lreplace $rows $index $index [list [concat $left $old_left] [concat $old_right $right]]]
+}
+
+set ports {x0p x0n x2p x2n bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 vdd vss ib}
+set shared_nets [ordered [concat $ports {sel1 sel2 sel3 sel4 sel5 sel6 sel7}] 0]
 set blocks [dict create]
 
-# first spacing
-set rows [concat \
+# first spacing: apc1, with the bias diode beside its tails, and apc2 above it
+set lower [concat \
     [tail_rows 0 t1 f1 a1] \
     [trim_rows b1n b1p {trim_4 trim_3 trim_2 trim_1 trim_0} m1a] \
     [trim_rows b1n b1p {trim_4 trim_3 trim_2 trim_1 trim_0} m1b] \
     [bank_rows b1p b1n t1 k1pa k1na k1pb k1nb] \
     [core_rows 0 x0p x0n n1p n1n b1p b1n t1 f1 c1p c1n a1]]
-set x [build_block apc1 $rows 0 0]
-
-set rows [concat \
+set lower [widen $lower 0 {} [list {mos xdiode nfet diode 4 ib+ ib+ vss- vss-}]]
+set upper [concat \
     [tail_rows 0 t2 f2 a2] \
     [bank_rows b2p b2n t2 k2pa k2na k2pb k2nb] \
     [core_rows 0 n1p n1n x1p x1n b2p b2n t2 f2 c2p c2n a2]]
-set x [build_block apc2 $rows [expr {$x + [u 4]}] 0]
+set seam [llength $lower]
+set x [build_block first [concat $lower [flipped $upper]] 0 0 [list [list $seam x1p right low] [list $seam x1n right high]]]
 
-# second spacing, half cells, the trim copy held at code 16
-set rows [concat \
+# second spacing: half cells, the trim copy held at code 16, apc4 with the dummy input above apc3
+set lower [concat \
     [tail_rows 1 t3 f3 a3] \
     [trim_rows b3n b3p {vdd vss vss vss vss} m3] \
     [bank_rows b3p b3n t3 k3p k3n {} {}] \
     [core_rows 1 x1p x1n n3p n3n b3p b3n t3 f3 c3p c3n a3]]
-set x [build_block apc3 $rows [expr {$x + [u 4]}] 0]
-
-set rows [concat \
+set upper [concat \
     [tail_rows 1 t4 f4 a4] \
     [bank_rows b4p b4n t4 k4p k4n {} {}] \
     [core_rows 1 n3p n3n x2p x2n b4p b4n t4 f4 c4p c4n a4]]
-set x [build_block apc4 $rows [expr {$x + [u 4]}] 0]
+set upper [widen $upper 0 [list {mos dmt nfet tail 8 dtail+ ib+ vss- vss-}] {}]
+set upper [widen $upper end [list {mos dmp nfet dummy 4 vdd+ x2p- dtail- vss-}] [list {mos dmn nfet dummy 4 vdd+ x2n- dtail- vss-}]]
+set seam [llength $lower]
+set x [build_block second [concat $lower [flipped $upper]] [expr {$x + [u 4]}] 0 [list [list $seam x1p left low] [list $seam x1n left high]]]
 
-set x [build_block misc [misc_rows] [expr {$x + [u 4]}] 0]
 set x [build_block decode [decoder_rows] [expr {$x + [u 4]}] 0]
 
-# blocks placed with their tops aligned under the shared channel
+# blocks placed with their tops aligned, except the second column, which lines its x1
+# tracks up with the first column's, and the shared channel above all of them
 load delay_line -force
 set top 0
 dict for {name block} $blocks { set top [expr {max($top, [dict get $block top])}] }
+set shifts [dict create]
+dict for {name block} $blocks { dict set shifts $name [expr {$top - [dict get $block top]}] }
+set first_y [expr {[dict get $blocks first links x1p] + [dict get $shifts first]}]
+dict set shifts second [expr {$first_y - [dict get $blocks second links x1p]}]
+if {[dict get $blocks first links x1n] - [dict get $blocks first links x1p] != [dict get $blocks second links x1n] - [dict get $blocks second links x1p]} {
+    error "the x1 tracks of the two columns do not line up"
+}
+set top 0
+dict for {name block} $blocks { set top [expr {max($top, [dict get $block top] + [dict get $shifts $name])}] }
 dict for {name block} $blocks {
     lassign [dict get $block box] llx lly
-    set shift [expr {$top - [dict get $block top]}]
+    set shift [dict get $shifts $name]
     box values $llx [expr {$lly + $shift}] $llx [expr {$lly + $shift}]
     getcell block_$name
     identify $name
     select cell $name
     move to $llx [expr {$lly + $shift}]
     select clear
+}
+
+# x1 between the columns, labelled where it crosses
+foreach net {x1p x1n} {
+    set y [expr {[dict get $blocks first links $net] + [dict get $shifts first]}]
+    set x1 [expr {[dict get $blocks first right] - 40}]
+    set x2 [expr {[dict get $blocks second left] + 40}]
+    rect metal3 $x1 [expr {$y - 40}] $x2 [expr {$y + 40}]
+    box values [expr {$x1 + 80}] [expr {$y - 40}] [expr {$x1 + 280}] [expr {$y + 40}]
+    label $net center metal3
+    port make
 }
 
 # shared channel above the blocks, ports labelled on its tracks
@@ -861,7 +943,7 @@ foreach net $shared_nets {
         set spine_x [dict get $block spine_x]
         if {![dict exists $spine_x $net]} { continue }
         set sx [dict get $spine_x $net]
-        set low $top
+        set low [expr {[dict get $block top] + [dict get $shifts $name]}]
         rect metal4 [expr {$sx - 34}] $low [expr {$sx + 34}] [expr {$yt + 34}]
         rect via3 [expr {$sx - 32}] [expr {$yt - 32}] [expr {$sx + 32}] [expr {$yt + 32}]
     }
