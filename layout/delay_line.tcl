@@ -143,11 +143,11 @@ proc prepare {entry} {
         lassign [device_cell sky130_fd_pr__pfet_01v8 [list w $width l $length nf $nf guard 0]] cell shape
         set gate_x [expr {[dict get $shape x1] - 40}]
         return [dict create entry $entry cell $cell shape $shape gate_x $gate_x body_x 0 well 1 \
-            left [expr {$gate_x - 70}] right [dict get $shape x2] bottom [dict get $shape y1] top [dict get $shape y2]]
+            left [expr {$gate_x - 100}] right [dict get $shape x2] bottom [dict get $shape y1] top [dict get $shape y2]]
     }
     if {$type eq "tap"} {
         set shape [dict create x1 -95 x2 95 y1 -190 y2 190]
-        return [dict create entry $entry cell "" shape $shape well 1 left -95 right 95 bottom -190 top 190]
+        return [dict create entry $entry cell "" shape $shape well 1 left -235 right 95 bottom -190 top 190]
     }
     if {$type eq "mos"} {
         lassign $entry type name kind key nf d g s b
@@ -251,6 +251,7 @@ proc place {record ox oy} {
         rect locali [expr {$ox - 17}] [expr {$oy - 136}] [expr {$ox + 17}] [expr {$oy + 136}]
         rect nsubdiffcont [expr {$ox - 17}] [expr {$oy - 120}] [expr {$ox + 17}] [expr {$oy + 120}]
         rect viali [expr {$ox - 17}] [expr {$oy - 17}] [expr {$ox + 17}] [expr {$oy + 17}]
+        rect nwell [expr {$ox - 95}] [expr {$oy - 190}] [expr {$ox + 95}] [expr {$oy + 190}]
         return
     }
     set llx [expr {$ox + [dict get $shape x1]}]
@@ -485,19 +486,18 @@ proc build_block {name rows x0 y0 {links {}}} {
             set x [expr {$x + [dict get $record right]}]
         }
 
-        # one n-well for the units of each bank, over the gaps between them too
+        # the units of each bank share one n-well, joined by a strip of minimum width
+        # through their middles, since a well over the gaps too would add its area to the node
         foreach side {left right} {
             set xs {}
-            set ys {}
             foreach item $wells {
                 lassign $item where record at
                 if {$where ne $side} { continue }
                 set shape [dict get $record shape]
-                lappend xs [expr {$at + [dict get $record left]}] [expr {$at + [dict get $shape x2]}]
-                lappend ys [expr {$oy + [dict get $shape y1]}] [expr {$oy + [dict get $shape y2]}]
+                lappend xs [expr {$at + [dict get $shape x1]}] [expr {$at + [dict get $shape x2]}]
             }
             if {[llength $xs]} {
-                rect nwell [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+                rect nwell [tcl::mathfunc::min {*}$xs] [expr {$oy - 84}] [tcl::mathfunc::max {*}$xs] [expr {$oy + 84}]
             }
         }
         set y [expr {$oy + $high + [u 0.3]}]
