@@ -527,7 +527,9 @@ proc build_block {name rows x0 y0 {links {}}} {
     }
 
     # tracks and spines
+    global side_ports
     set reach [dict create]
+    set marks [dict create]
     dict for {key xs} $spans {
         lassign [split $key ,] c net
         if {[dict exists $spine_x $net]} { lappend xs [dict get $spine_x $net] }
@@ -535,6 +537,9 @@ proc build_block {name rows x0 y0 {links {}}} {
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 40, $x1 + 160)}]
         rect metal3 $x1 [expr {$yt - 40}] $x2 [expr {$yt + 40}]
+        if {[lsearch -exact $side_ports $net] >= 0 && ![dict exists $marks $net]} {
+            dict set marks $net [list $x1 $yt]
+        }
         if {[dict exists $spine_x $net]} {
             set sx [dict get $spine_x $net]
             rect via3 [expr {$sx - 32}] [expr {$yt - 32}] [expr {$sx + 32}] [expr {$yt + 32}]
@@ -550,7 +555,7 @@ proc build_block {name rows x0 y0 {links {}}} {
     }
     select top cell
     dict set blocks $name [dict create spine_x $spine_x top $block_top box [box values] \
-        right $right_edge left $x0 links $link_y]
+        right $right_edge left $x0 links $link_y marks $marks]
     select clear
     return [expr {$axis + $axis_gap / 2 + $half_right}]
 }
@@ -853,7 +858,9 @@ proc widen {rows index left right} {
     return [lreplace $rows $index $index [list [concat $left $old_left] [concat $old_right $right]]]
 }
 
-set ports {x0p x0n x2p x2n bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 vdd vss ib}
+# the signal ports are labelled on their own tracks, the rest on the shared channel
+set side_ports {x0p x0n x2p x2n}
+set ports {bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 vdd vss ib}
 set shared_nets [ordered [concat $ports {sel1 sel2 sel3 sel4 sel5 sel6 sel7}] 0]
 set blocks [dict create]
 
@@ -912,6 +919,17 @@ dict for {name block} $blocks {
     select cell $name
     move to $llx [expr {$lly + $shift}]
     select clear
+}
+
+# signal ports on the first track that each reaches
+dict for {name block} $blocks {
+    dict for {net mark} [dict get $block marks] {
+        lassign $mark x y
+        set y [expr {$y + [dict get $shifts $name]}]
+        box values [expr {$x + 40}] [expr {$y - 40}] [expr {$x + 240}] [expr {$y + 40}]
+        label $net center metal3
+        port make
+    }
 }
 
 # x1 between the columns, labelled where it crosses
