@@ -33,7 +33,7 @@ xbank4p b4p sel1 sel2 sel3 sel4 sel5 sel6 sel7 t4 vdd vss bank
 xbank4n b4n sel1 sel2 sel3 sel4 sel5 sel6 sel7 t4 vdd vss bank
 
 * dummy input on x2
-xdmp vdd x2p dtail vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74  $ sized so that both spacings agree with the estimated wiring
-xdmn vdd x2n dtail vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74  $ matched to xdmp
+xdmp vdd x2p dtail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ small, the drawn half cells already load x2 more than the estimates did
+xdmn vdd x2n dtail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ matched to xdmp
 xdmt dtail ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ 2 i_u
 .ends

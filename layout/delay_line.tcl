@@ -890,7 +890,10 @@ set upper [concat \
     [bank_rows b4p b4n t4 k4p k4n {} {}] \
     [core_rows 1 n3p n3n x2p x2n b4p b4n t4 f4 c4p c4n a4]]
 set upper [widen $upper 0 [list {mos dmt nfet tail 8 dtail+ ib+ vss- vss-}] {}]
-set upper [widen $upper end [list {mos dmp nfet dummy 4 vdd+ x2p- dtail- vss-}] [list {mos dmn nfet dummy 4 vdd+ x2n- dtail- vss-}]]
+lassign [lindex $upper end] loads_left loads_right
+set upper [lreplace $upper end end [list \
+    [concat $loads_left [list {mos dmp nfet dummy 1 vdd+ x2p- dtail- vss-}]] \
+    [concat [list {mos dmn nfet dummy 1 vdd+ x2n- dtail- vss-}] $loads_right]]]
 set seam [llength $lower]
 set x [build_block second [concat $lower [flipped $upper]] [expr {$x + [u 4]}] 0 [list [list $seam x1p left low] [list $seam x1n left high]]]
 
