@@ -425,21 +425,42 @@ proc build_block {name rows x0 y0 {links {}}} {
     dict for {net list} $seen {
         if {[llength $list] > 1 || [shared $net]} { lappend spines $net }
     }
-    set spines [spaced $spines]
-    set axis_gap [expr {[llength $spines] * $spine_pitch + 2 * $gap}]
+    # signal spines on the axis between empty columns, quiet ones at both edges of the
+    # block, so that the signal tracks that cross the axis stay short
+    set centre [spaced $spines]
+    set quiet {}
+    foreach net [lsort $spines] {
+        if {[polarity $net] eq ""} { lappend quiet $net }
+    }
+    set half [expr {([llength $quiet] + 1) / 2}]
+    set outer_left [lrange $quiet 0 [expr {$half - 1}]]
+    set outer_right [lrange $quiet $half end]
+    set axis_gap [expr {[llength $centre] * $spine_pitch + 2 * $gap}]
     set half_left 0
     set half_right 0
     foreach sides $prepared {
         set half_left [expr {max($half_left, [lindex $sides 0 1])}]
         set half_right [expr {max($half_right, [lindex $sides 1 1])}]
     }
-    set axis [expr {$x0 + $half_left + $axis_gap / 2}]
+    set band_left [expr {[llength $outer_left] * $spine_pitch + $gap}]
+    set band_right [expr {[llength $outer_right] * $spine_pitch + $gap}]
+    set axis [expr {$x0 + $band_left + $half_left + $axis_gap / 2}]
     set spine_x [dict create]
     set k 0
-    foreach net $spines {
+    foreach net $centre {
         if {$net ne ""} {
             dict set spine_x $net [expr {$axis - $axis_gap / 2 + $gap + $spine_pitch / 2 + $k * $spine_pitch}]
         }
+        incr k
+    }
+    set k 0
+    foreach net $outer_left {
+        dict set spine_x $net [expr {$x0 + $spine_pitch / 2 + $k * $spine_pitch}]
+        incr k
+    }
+    set k 0
+    foreach net $outer_right {
+        dict set spine_x $net [expr {$axis + $axis_gap / 2 + $half_right + $gap + $spine_pitch / 2 + $k * $spine_pitch}]
         incr k
     }
 
@@ -518,7 +539,7 @@ proc build_block {name rows x0 y0 {links {}}} {
         dict lappend spans $c,$bare $x
     }
 
-    set right_edge [expr {$axis + $axis_gap / 2 + $half_right}]
+    set right_edge [expr {$axis + $axis_gap / 2 + $half_right + $band_right}]
     set link_y [dict create]
     foreach link $links {
         lassign $link c net side level
@@ -557,7 +578,7 @@ proc build_block {name rows x0 y0 {links {}}} {
     dict set blocks $name [dict create spine_x $spine_x top $block_top box [box values] \
         right $right_edge left $x0 links $link_y marks $marks]
     select clear
-    return [expr {$axis + $axis_gap / 2 + $half_right}]
+    return $right_edge
 }
 
 # positive signal nets first, then quiet nets, negative signal nets last and mirrored, so
@@ -612,19 +633,15 @@ proc arrange {low middle high} {
     return [concat $result $quiet $top]
 }
 
-# spines: every signal between empty columns, quiet nets packed
+# signal spines, each between empty columns, positive ones left of negative ones
 proc spaced {nets} {
     set result {}
-    set quiet {}
     foreach net [by_polarity [lsort $nets]] {
         if {[polarity $net] eq ""} { continue }
         lappend result {} $net
     }
-    foreach net [lsort $nets] {
-        if {[polarity $net] eq ""} { lappend quiet $net }
-    }
     set half [expr {[llength $result] / 2}]
-    return [concat [lrange $result 0 [expr {$half - 1}]] {{}} $quiet {{}} [lrange $result $half end]]
+    return [concat [lrange $result 0 [expr {$half - 1}]] {{}} [lrange $result $half end] {{}}]
 }
 
 proc ordered {nets spacer} {
