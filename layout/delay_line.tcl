@@ -1,10 +1,8 @@
-# delay_line layout from the kit's device generators, run by make layout in build/layout
-#
-# Every block is a stack of device rows. Between two rows lies a channel of horizontal metal3
-# tracks, one per net. A terminal that goes up reaches its track on a metal2 riser, one that
-# goes down on a metal4 drop, so risers of the row below never meet drops of the row above.
-# Nets that leave a channel use metal4 spines in a gap on the block's axis, and nets shared
-# between blocks or brought out as ports use a metal3 channel above all blocks.
+# delay_line layout from the kit's device generators, written into build/layout by make layout
+
+# Devices stand in rows with a channel of metal3 tracks, one a net, between each two rows.
+# A terminal reaches its track upward on a metal2 riser or downward on a metal4 drop, so the
+# two rows of a channel never cross, and metal4 spines join the channels of a net.
 
 drc off
 snap internal
@@ -132,7 +130,8 @@ proc shape_of {file} {
         y1 [tcl::mathfunc::min {*}$ys] y2 [tcl::mathfunc::max {*}$ys]]
 }
 
-# a row entry: mos NAME KIND SIZE NF D G S B, or res NAME SIZE NX TOPS BOTTOMS BODY
+# a row entry: mos NAME KIND SIZE NF D G S B, unit NAME SIZE NF D G S (a bank unit in its
+# bank's shared well), tap NAME NET, or res NAME SIZE NX TOPS BOTTOMS BODY
 # every net carries + (up to the channel above) or - (down to the channel below)
 proc prepare {entry} {
     global size
@@ -644,7 +643,7 @@ proc spaced {nets} {
     return [concat [lrange $result 0 [expr {$half - 1}]] {{}} [lrange $result $half end] {{}}]
 }
 
-proc ordered {nets spacer} {
+proc ordered {nets} {
     set signals {}
     set quiet {}
     foreach net [lsort $nets] {
@@ -878,7 +877,7 @@ proc widen {rows index left right} {
 # the signal ports are labelled on their own tracks, the rest on the shared channel
 set side_ports {x0p x0n x2p x2n}
 set ports {bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 vdd vss ib}
-set shared_nets [ordered [concat $ports {sel1 sel2 sel3 sel4 sel5 sel6 sel7}] 0]
+set shared_nets [ordered [concat $ports {sel1 sel2 sel3 sel4 sel5 sel6 sel7}]]
 set blocks [dict create]
 
 # first spacing: apc1, with the bias diode beside its tails, and apc2 above it
