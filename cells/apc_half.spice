@@ -9,10 +9,10 @@ xfn outn inn fast vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 
 * from ss_hot to ff_cold, more than eight bank codes can cover.
 xsp bsn inp tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9  $ 2.25x fast pair, covers the loss in pair gds
 xsn bsp inn tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9  $ matched to xsp
-xrspa bsp csp vss sky130_fd_pr__res_high_po w=2.85 l=2.11  $ series part of tau, follows the resistor corner
-xrspb bsp csp vss sky130_fd_pr__res_high_po w=2.85 l=2.11  $ two drawable units, 188.7 ohm together at tt
-xrsna bsn csn vss sky130_fd_pr__res_high_po w=2.85 l=2.11  $ matched to xrspa
-xrsnb bsn csn vss sky130_fd_pr__res_high_po w=2.85 l=2.11  $ matched to xrspb
+xrspa bsp csp vss sky130_fd_pr__res_high_po w=2.85 l=1.77  $ series part of tau, follows the resistor corner
+xrspb bsp csp vss sky130_fd_pr__res_high_po w=2.85 l=1.77  $ two drawable units, 170 ohm together at tt, 10% under twice the full cell's for the longer wiring of the second spacing
+xrsna bsn csn vss sky130_fd_pr__res_high_po w=2.85 l=1.77  $ matched to xrspa
+xrsnb bsn csn vss sky130_fd_pr__res_high_po w=2.85 l=1.77  $ matched to xrspb
 xcp outp vcas csp vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ 8.5 ua/um, near weak inversion, so the bank node moves little with the slow current
 xcn outn vcas csn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matched to xcp
 

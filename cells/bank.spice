@@ -26,5 +26,5 @@ xu4 node gate4 node node sky130_fd_pr__pfet_01v8 w=13.01 l=0.5 nf=4 ad=1.8864 as
 xu5 node gate5 node node sky130_fd_pr__pfet_01v8 w=13.94 l=0.5 nf=5 ad=2.4256 as=2.4256 pd=18.468 ps=18.468  $ graded, 7.3% spacing steps
 xu6 node gate6 node node sky130_fd_pr__pfet_01v8 w=14.96 l=0.5 nf=5 ad=2.603 as=2.603 pd=19.692 ps=19.692  $ graded, 7.3% spacing steps
 xu7 node gate7 node node sky130_fd_pr__pfet_01v8 w=16.09 l=0.5 nf=5 ad=2.7997 as=2.7997 pd=21.048 ps=21.048  $ graded, 7.3% spacing steps
-xub node vdd node node sky130_fd_pr__pfet_01v8 w=48.3 l=0.5 nf=16 ad=7.0035 as=7.8789 pd=52.94 ps=59.5575  $ sets code 0
+xub node vdd node node sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=16 ad=4.35 as=4.894 pd=33.48 ps=37.67  $ sets code 0, sized with the drawn line's own node capacitance
 .ends

@@ -21,7 +21,7 @@ array set size {
     load     {2p85 6.24}
     series   {5p73 2.15}
     load_h   {1p41 6.34}
-    series_h {2p85 2.11}
+    series_h {2p85 1.77}
     unit1    {2.625 0.5}
     unit2    {2.81 0.5}
     unit3    {3.02 0.5}
@@ -29,7 +29,7 @@ array set size {
     unit5    {2.79 0.5}
     unit6    {2.99 0.5}
     unit7    {3.22 0.5}
-    unit_base {3.02 0.5}
+    unit_base {1.875 0.5}
     drive_p  {4 0.15}
     drive_n  {2 0.15}
     trim_unit {1 2}

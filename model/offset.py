@@ -18,7 +18,7 @@ from model.trim import MID, TrimError, search
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICEINIT = f"set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
-LEVELS = ["cells/delay_line.spice", "cells/coife.spice", "benches/fixture.spice", "benches/dut.spice"]
+LEVELS = ["cells/coife.spice", "benches/fixture.spice", "benches/dut.spice"]
 OFFSET = re.compile(r"^offset_v\s*=\s*(\S+)$")
 
 
