@@ -36,13 +36,15 @@ check-generated: setup
 	$(PYTHON) -m model.prbs --seed 0x5A --mbps 200 --edge-ps 100 --delay-ns 5 --repeats 2 | cmp - benches/stimulus/prbs7_200.spice
 
 # drawn delay line, written into build/layout only
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
+	@test -f $(MAGICRC) || { echo "layout: no $(MAGICRC); set PDK_ROOT" >&2; exit 1; }
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/delay_line.tcl < /dev/null > magic.log 2>&1 \
-		|| { tail -20 build/layout/magic.log; exit 1; }
+		|| { tail -20 magic.log; exit 1; }
 	@grep -q "^layout done" build/layout/magic.log || { grep -i error build/layout/magic.log | head; exit 1; }
 
 # plan view of the drawn line for the documents, through klayout's python module
