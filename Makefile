@@ -2,13 +2,14 @@
 CONFIG := signoff/coife.toml
 CORNER ?= tt
 VENV := build/venv
+EXTRACTED := build/merged/delay_line.spice
 PYTHON := $(VENV)/bin/python
 BENCHES := tia_ac loops noise startup levels delay_ac eye eye_200 offset power
 
 # testbench scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff check-generated block layout layout-png $(BENCHES)
+.PHONY: setup test signoff check-generated block layout extract layout-png $(BENCHES)
 
 setup: $(VENV)/ready
 
@@ -20,14 +21,15 @@ $(VENV)/ready: requirements.txt
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-$(BENCHES): setup
+# the receiver testbenches simulate the extracted delay line
+$(BENCHES): setup $(EXTRACTED)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # development testbench of one block: make block BENCH=tia_dev_ac
 block: setup
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER) --out build/blocks/$(BENCH)
 
-signoff: setup
+signoff: setup $(EXTRACTED)
 	signoff run $(CONFIG)
 
 # the eye stimuli are generated, and their committed copies must match
@@ -46,6 +48,16 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/delay_line.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
 	@grep -q "^layout done" build/layout/magic.log || { grep -i error build/layout/magic.log | head; exit 1; }
+
+# Magic's extraction, with the fingers of each device merged so that ngspice runs a third as
+# many transistors; the configurations simulate this netlist
+extract: layout
+	signoff extract layout/extract.toml delay_line
+	mkdir -p build/merged
+	python3 layout/merge_fingers.py build/extracted/delay_line.spice $(EXTRACTED)
+
+$(EXTRACTED): layout/delay_line.tcl layout/merge_fingers.py
+	$(MAKE) extract
 
 # plan view of the drawn line for the documents, through klayout's python module
 layout-png: layout

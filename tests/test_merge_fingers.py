@@ -1,0 +1,56 @@
+import pytest
+
+from layout.merge_fingers import MergeError, main, merge
+
+NETLIST = """* extracted
+.subckt cell a b g vss
+X0 a g b vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.5 ps=3 w=2 l=0.5
+X1 b g a vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.29 ps=2.29 w=2 l=0.5
+X2 a g b vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.5 ps=3 w=4 l=0.5
+X3 a b vss sky130_fd_pr__res_high_po_1p41 l=6.34
+Cw0 a b 1e-15
+.ends cell
+""".splitlines()
+
+
+def devices(lines):
+    return [line for line in lines if "fet_01v8" in line]
+
+
+def test_fingers_merge_and_flipped_finger_keeps_its_sides():
+    merged, before, after = merge(NETLIST)
+    assert (before, after) == (3, 2)
+    first = devices(merged)[0]
+    assert first.startswith("X0 a g b vss sky130_fd_pr__nfet_01v8 ")
+    assert "w=4 " in first and "nf=2 " in first
+    # the flipped finger's source area adds to the drain side
+    assert "ad=0.58 " in first and "as=1 " in first and "pd=4.58 " in first and "ps=6" in first
+
+
+def test_other_width_stays_apart_and_other_lines_are_kept():
+    merged, _, _ = merge(NETLIST)
+    assert any(line.startswith("X2 ") and "w=4 " in line and "nf=1 " in line for line in merged)
+    assert "Cw0 a b 1e-15" in merged
+    assert any(line.startswith("X3 ") for line in merged)
+    assert merged[-1] == ".ends cell"
+
+
+def test_order_of_fingers_does_not_change_the_totals():
+    body = NETLIST[2:4]
+    forward, _, _ = merge(body)
+    backward, _, _ = merge(list(reversed(body)))
+    assert len(devices(forward)) == len(devices(backward)) == 1
+    assert "w=4 " in backward[0] and "nf=2 " in backward[0]
+
+
+def test_garbled_device_fails():
+    with pytest.raises(MergeError):
+        merge(NETLIST + ["X9 a g b vss sky130_fd_pr__nfet_01v8 w=two l=0.5 ad=1 as=1 pd=1 ps=1"])
+    with pytest.raises(MergeError):
+        merge(NETLIST + ["X9 a g b vss sky130_fd_pr__nfet_01v8 w=2 l=0.5"])
+    with pytest.raises(MergeError):
+        merge(["* no devices", ".end"])
+
+
+def test_main_reports_a_missing_file(tmp_path):
+    assert main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
