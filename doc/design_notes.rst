@@ -92,15 +92,76 @@ Trim step
    The unit was raised from I_u/26 to I_u/20.
 
 Second spacing long
-   The x1 to x2 spacing read up to 2.4% longer than x0 to x1, because the wire
-   estimates of the half cells were not scaled. They were halved and the dummy
-   input was set to 14 um a side. The balance must be set again after
-   extraction.
+   The x1 to x2 spacing read up to 2.4% longer than x0 to x1 on the schematic,
+   because the wire estimates of the half cells were not scaled, and 14% longer
+   on the first extraction, because the half cells' wiring does not halve with
+   their devices while their load resistors double. The cells are now stacked
+   in two columns with x1 crossing between them, the dummy input on x2 is
+   3.5 um a side, and the half cells' series resistor is 170 ohm, 10% under
+   twice the full cell's. The extracted spacings agree within 1.5% at every
+   corner.
 
 Slow-pair headroom at ss_hot
    The drop across the series resistor left the slow pair 70 mV above Vdsat at
    ss_hot. The cascode gates moved from V_CM + 0.2 V to VDD, which gives 97 mV
    and costs about 8% of output pole.
+
+Drawn delay line
+----------------
+
+Resistor widths not drawable
+   The loads and series resistors were 2, 3, 4 and 6 um wide, which the kit's
+   generators cannot draw. Each is now two parallel units of width 5.73, 2.85
+   or 1.41 um with the same resistance at tt, which moved the spacings by
+   6 ps.
+
+Instances off their box
+   Magic's ``getcell`` placed instances 53 internal units off the box, which
+   shorted every strip in the first extraction. The script moves each
+   instance onto its box and checks where it landed.
+
+Differential halves coupled
+   Tracks sorted by name put n1p next to n1n (46 fF) and b1p next to b1n
+   (32 fF). Tracks and spines are ordered so that a quiet net or an empty
+   track separates the two halves.
+
+Metal4 drops
+   Drops started at the track centre and left half of each via3 uncovered,
+   which gave 3,526 DRC errors. They now cover the via.
+
+Latch-up distance
+   One well tap per bank left units more than 15 um from a tap (LU.3). There
+   is a tap every three units.
+
+N-well notches
+   Joining the unit wells with a strip left notches under 1.27 um. The unit
+   spacing is 1.3 um.
+
+Two-finger drains
+   Source and drain drops on adjacent strips broke the metal4 spacing.
+   Two-finger devices take the drain out past the last strip.
+
+Extracted spacing long
+   The first extracted line read 1.196 and 1.246 ns at ss_hot at bank code 0,
+   against 0.987 ns at most, because each full cell's bank node carries about
+   150 fF of wells, gate fringe and wiring where the schematic estimated
+   25 fF. The wider cascodes took 8% back. The base unit of every bank went
+   from 48.3 to 30 um, which removes about 140 fF from a full cell's node at
+   code 0 and keeps every step, so the extracted line reads 0.932/0.942 ns at
+   ss_hot (code 0) and 0.973/0.958 ns at ff_cold (code 7)
+   (``signoff sim signoff/delay_line.toml delay_ac``, 2026-12-20). The bank
+   now spans the corners with no spare code at either end.
+
+Extracted line three times slower
+   Magic writes every finger as a device of its own, so the extracted line
+   held 2,554 transistors where the schematic has about 600, and an eye at tt
+   took 14 minutes under a full CI load and a trim search 2.4 minutes. CI ran
+   past 45 minutes. ``make extract`` now merges the parallel fingers of
+   Magic's netlist into multi-finger devices (420) and keeps every wiring
+   capacitor, and both configurations simulate that netlist, which passes LVS
+   and PEX. The spacings agree with the unmerged netlist to four digits at tt
+   (0.9158 and 0.9143 ns against 0.9157 and 0.9143 ns), and the eye at tt
+   runs in 3.6 minutes again.
 
 Taps and summing load
 ---------------------
@@ -266,3 +327,20 @@ kept 79.2 degrees or more and the other loops 70.6 degrees or more, both
 spacings found a bank code between 1 and 6, and start-up reached its
 operating point at every crossing. The crossings are not sign-off corners, so
 CI does not run them.
+
+Testbenches
+-----------
+
+Eye window of exactly one period
+   The first eye_200 post run failed with "window shorter than one pattern
+   period", because a 635 ns window came out a little short after rounding.
+   The window is 38 to 674 ns.
+
+Loop counters in control loops
+   A vector made after an analysis belongs to that analysis's plot and
+   disappears when the next analysis starts a new one. Loop counters are made
+   before the first analysis, in the const plot.
+
+Word comparison in control loops
+   In ngspice, ``if $word = ref`` compares as numbers and is silently false.
+   Loops that branch on a word use ``strcmp``.
