@@ -4,12 +4,12 @@ CORNER ?= tt
 VENV := build/venv
 EXTRACTED := build/merged/delay_line.spice
 PYTHON := $(VENV)/bin/python
-BENCHES := tia_ac loops noise startup levels delay_ac eye eye_200 offset power
+BENCHES := tia_ac loops noise startup delay_ac eye eye_200 offset power
 
 # testbench scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff check-generated block layout extract layout-png $(BENCHES)
+.PHONY: setup test signoff check-generated block layout extract layout-png levels $(BENCHES)
 
 setup: $(VENV)/ready
 
@@ -24,6 +24,10 @@ test: setup
 # the receiver testbenches simulate the extracted delay line
 $(BENCHES): setup $(EXTRACTED)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# operating points are judged on the schematic line (signoff/levels.toml)
+levels: setup
+	signoff sim signoff/levels.toml $@ --corner $(CORNER)
 
 # development testbench of one block: make block BENCH=tia_dev_ac
 block: setup

@@ -44,9 +44,10 @@ filtered dummy reference, after the first whole-receiver noise run had read
      - In a configuration of kind models the extracted tap-spacing row would
        pass on the schematic, and nothing would gate DRC or LVS.
      - high
-     - The drawn delay line gets its own configuration of kind analog with
-       tap_spacing at the four corners. Until it exists the row stays pending.
-     - ``signoff/pending`` (tap_spacing, delay line layout)
+     - The drawn delay line has its own configuration of kind analog with
+       tap_spacing at the five corners, and the receiver configuration
+       simulates its extraction.
+     - ``signoff/delay_line.toml`` (DRC, LVS, tap_spacing)
    * - R5
      - Each cell's output pole adds about 53 ps to a spacing, so ss_hot reads
        about 1.0 ns once extracted.
@@ -73,7 +74,7 @@ filtered dummy reference, after the first whole-receiver noise run had read
      - medium
      - The 200 Mb/s range takes inputs up to 10 uApp, and tap1 has its own
        code there (tap1_200).
-     - not run yet: an eye at 200 Mb/s and 10 uApp is listed as pending
+     - ``eye_200`` (own row, 50 mV or more at every corner)
    * - R9
      - The untrimmed output sigma is 20 to 25 mV against a trim of +-40 mV, so
        one seed in ten rails with high probability.
