@@ -289,14 +289,17 @@ Slow-pair headroom at the peak input
 
 Trim reach after pa
    Halving the sum loads halved the trim's reach at the output. The trim
-   reference now feeds I_u into the unit diode, so each unit is I_u/10 and
-   the LSB is about 3.8 mV at the output (tt). The untrimmed output spread
-   with pa in is 22.9 mV sigma at 800 Mb/s and 18.5 mV at 200 Mb/s (tt, ten
-   seeds), so the trim reaches about 2.7 sigma, short of the 4 sigma that an
-   LSB of 4 mV could only reach below 15.5 mV sigma. The spread grows through
-   the line (sigma 6.9 mV at x0, 11.5 at x1, 18.6 at x2, 26.5 at the sum
-   node), so halving it needs about four times the device area of the cells
-   and taps. The offset row holds at its seeds, with codes 5 to 26 at tt.
+   reference now feeds I_u into the unit diode, so each unit is I_u/10. With
+   the extracted line (``signoff run signoff/coife.toml``, 2026-12-20) the LSB
+   at the output is 3.0 to 4.3 mV over the corners and ranges, taken from the
+   untrimmed offsets against the chosen codes of the ten seeds, and the reach
+   is 3.3 to 6.5 standard deviations of the untrimmed offset. The 800 Mb/s
+   range at tt, ss_cold, ss_hot and ff_cold stays under four (3.3 to 3.9),
+   and the chosen codes run from 8 to 24. An LSB of 4 mV reaches four
+   standard deviations only below 15.5 mV, and the spread grows through the
+   line (sigma 6.9 mV at x0, 11.5 at x1, 18.6 at x2 and 26.5 at the sum node
+   on the schematic at tt), so closing the gap needs about four times the
+   device area of the cells and taps. It is not done in this cut.
    At trim codes 0 and 31 apc1's slow pair keeps 72 mV or more at ss_hot
    over the levels conditions. apc3's slow pair falls to 34 mV there, because
    a circuit without mismatch passes the whole trim offset on to apc3. A code

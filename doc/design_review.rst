@@ -154,9 +154,9 @@ filtered dummy reference, after the first whole-receiver noise run had read
        only, so a smaller tap gain halves its reach while the untrimmed spread
        grows.
      - high
-     - The trim unit is I_u/10 (LSB about 3.8 mV at tt). The reach is about
-       2.7 sigma of the untrimmed spread with pa in, not 4 sigma; the design
-       notes give the analysis.
+     - The trim unit is I_u/10 (LSB 3.0 to 4.3 mV). The reach is 3.3 to 6.5
+       sigma of the untrimmed spread with pa in, under 4 sigma in the
+       800 Mb/s range at four corners; the design notes give the analysis.
      - ``offset`` at every corner and range (trim_code)
    * - R20
      - Twice the swing at x0 takes apc1's slow pair to about 20 mV above

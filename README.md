@@ -35,29 +35,53 @@ and source followers drive the comparator.
 
 ## Results
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| Eye at 800 Mb/s, 40 uApp PRBS7 (mV) | at least 50 | 157.9 | 233.4 | 141.0 | 130.5 |
-| Transimpedance, 800 Mb/s range (dBohm) | 64 to 68 | 66.04 | 67.27 | 67.08 | 65.10 |
-| Transimpedance, 200 Mb/s range (dBohm) | reported | 77.97 | 78.86 | 79.01 | 76.95 |
-| Bandwidth, 200 Mb/s range (MHz) | at least 120 | 250.9 | 238.5 | 200.1 | 350.1 |
-| Input-referred noise, 1 to 600 MHz (nA) | at most 200 | | | 286.6 (missed) | |
-| Tap spacing, both spacings at the chosen code (ns) | 0.893 to 0.987 | 0.955, 0.970 | 0.929, 0.948 | 0.935, 0.955 | 0.915, 0.925 |
-| Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 1.18 | 1.50 | 1.01 | 1.02 |
-| Offset before trim, range over samples (mV) | reported | -31.0 to 24.7 | -37.0 to 29.1 | -28.3 to 21.6 | -29.7 to 24.6 |
-| Offset sigma before trim (mV) | stretch, at most 5 | 12.4 to 21.1 | 14.8 to 25.1 | 12.1 to 20.3 | 11.9 to 20.2 |
-| Phase margin, TIA halves (deg) | at least 45 | 83.5 | 83.8 | 88.4 | 75.9 |
-| Phase margin, cm, sum and reference loops (deg) | at least 60 | 72.8 | 73.6 | 76.5 | 68.8 |
-| Bias after a 1 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Smallest Vds - Vdsat of tails, DACs, cascodes and pairs (mV) | at least 50 | 90.1 | 85.5 | 52.7 | 121.5 |
-| Supply power, both ranges (mW) | at most 36 | 19.5 | | | |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Eye at 800 Mb/s, 40 uApp PRBS7 (mV) | at least 50 | 258.9 | 378.1 | 228.7 | 240.6 | 124.4 |
+| Eye at 200 Mb/s, 10 uApp PRBS7, tap1 only (mV) | at least 50 (own row) | 279.5 | 398.1 | 266.7 | 265.9 | 134.8 |
+| Transimpedance, 800 Mb/s range (dBohm) | 64 to 68 | 66.01 | 67.25 | 67.06 | 65.08 | 64.67 |
+| Transimpedance, 200 Mb/s range (dBohm) | reported | 77.94 | 78.84 | 78.99 | 76.93 | 76.73 |
+| Bandwidth, 200 Mb/s range (MHz) | at least 120 | 236.0 | 224.1 | 189.1 | 327.2 | 237.0 |
+| Input-referred noise, 1 to 600 MHz (nA) | at most 200 (stretch 120) | | | 166.2 | | |
+| Tap spacings in the receiver, bank code (ns) | 0.893 to 0.987 | 0.919, 0.917 (3) | 0.962, 0.961 (2) | 0.933, 0.943 (0) | 0.915, 0.904 (6) | 0.930, 0.925 (5) |
+| Tap spacings of the line alone, bank code (ns) | 0.893 to 0.987 | 0.916, 0.914 (3) | 0.956, 0.954 (2) | 0.928, 0.938 (0) | 0.976, 0.961 (7) | 0.929, 0.925 (5) |
+| Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 1.79 | 1.85 | 1.82 | 1.46 | 1.55 |
+| Offset before trim, range over samples (mV) | reported | -23.1 to 24.2 | -24.9 to 29.0 | -19.5 to 23.6 | -24.5 to 22.8 | -17.5 to 18.0 |
+| Offset sigma before trim, 800 and 200 Mb/s (mV) | stretch, at most 5 | 14.9, 11.9 | 17.6, 15.1 | 14.1, 11.2 | 14.6, 11.4 | 10.7, 8.3 |
+| Trim codes chosen | 1 to 30 (design) | 9 to 23 | 8 to 24 | 9 to 22 | 9 to 23 | 10 to 22 |
+| Phase margin, TIA halves (deg) | at least 45 | 87.5 | 86.4 | 90.7 | 81.7 | 91.7 |
+| Phase margin, cm, sum and reference loops (deg) | at least 60 | 73.4 | 73.8 | 76.7 | 69.2 | 72.5 |
+| Bias after a 1 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Smallest Vds - Vdsat at the mean, peak, trough and dark input (mV) | at least 50 (own row) | 101.4 | 66.4 | 55.6 | 142.2 | 102.4 |
+| Supply power, both ranges (mW) | at most 36 | 23.1 | | | | |
+| pa gain into apc1, tap0 and wiring (dB) | 5 or more at ss_hot (design) | 6.63 | 7.31 | 6.62 | 6.82 | 4.81 |
+| pa -3 dB frequency (GHz) | 1.5 or more at ss_hot (design) | 2.96 | 2.52 | 2.42 | 3.94 | 3.69 |
 
-Every figure is from the schematic with estimated wire loads, made by
-`signoff run signoff/coife.toml` on 2026-12-19 (10 minutes on 8 cores). Offset
-rows use ten fixed mismatch seeds at each corner. The tap spacing is judged on
-the extracted delay line, which is not drawn yet. The model, the control
-logic and the datasheet are not built yet. `signoff/pending` lists these
-parts and the noise row, and the verdict is therefore SIGNOFF OPEN.
+The receiver figures were made by `signoff run signoff/coife.toml` on
+2026-12-20, with every block on transistors from its schematic except the delay
+line, which is simulated from its extracted layout (Magic, capacitance only,
+fingers merged by `make extract`). signoff labels these figures "on the
+schematic" because only one block of the configuration is drawn. The line
+alone was run by `signoff run signoff/delay_line.toml` (extracted, SIGNOFF
+PASS), and the levels row by `signoff run signoff/levels.toml` on the
+schematic line, because the extraction renumbers the devices whose operating
+points it reads. Eyes use the fixed codes of `benches/codes.spice`, chosen at
+tt. Offset rows use ten fixed mismatch seeds at each corner and range. The pa
+figures come from `benches/blocks/pa_dev_ac.sp` with the extracted line as its
+load and judge no row.
+
+The drawn delay line covers 198,940 um2 and carries 7,729 fF of extracted
+wiring capacitance. DRC (KLayout and Magic) and LVS are clean, and
+`doc/delay_line.png` shows its plan.
+
+![Drawn delay line](doc/delay_line.png)
+
+The trim's LSB is 3.0 to 4.3 mV at the output and its reach is 3.3 to 6.5
+standard deviations of the untrimmed offset. In the 800 Mb/s range at tt,
+ss_cold, ss_hot and ff_cold the reach is under four standard deviations, as
+`doc/design_notes.rst` explains. The model, the control logic and the
+datasheet are not built yet. `signoff/pending` lists these parts, so the
+verdict of `signoff/coife.toml` is SIGNOFF OPEN.
 
 ## Ports
 
@@ -82,8 +106,8 @@ line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which lists every figure
 not yet met and every part not yet built.
 
-On a fresh machine with the PDK, ngspice and signoff installed, run the eye at
-the typical corner with
+On a fresh machine with the PDK, ngspice, Magic and signoff installed, run the
+eye at the typical corner with
 
     make eye
 
@@ -92,21 +116,26 @@ and the unit tests of the measurement and calibration scripts with
     make test
 
 Each command first makes a Python environment in `build/venv` from
-`requirements.txt`. `make eye` prints the eye opening and every row of that
-testbench, and it ends with an error status for as long as the model rows of
-the same testbench (model_eye and fir_comparison) are not measured, which
-stays so until the model is built. `make BENCH CORNER=ss_hot` runs any testbench at one
-corner, `make block BENCH=tia_dev_ac` runs a development testbench of one
-block (`benches/blocks`), and `bash .ci/run` runs the whole check that CI
-runs.
+`requirements.txt`, and every receiver testbench first draws and extracts the
+delay line (`make extract`, a few seconds). `make eye` prints the eye opening
+and every row of that testbench, and it ends with an error status for as long
+as the model rows of the same testbench (model_eye and fir_comparison) are not
+measured, which stays so until the model is built. `make BENCH CORNER=ss_hot`
+runs any testbench at one corner, `make block BENCH=tia_dev_ac` runs a
+development testbench of one block (`benches/blocks`), `make layout-png`
+redraws `doc/delay_line.png`, and `bash .ci/run` runs the whole check that CI
+runs. `benches/crossed.toml` holds eight crossings of process, supply,
+temperature and passives inside the specification's ranges, for
+`signoff sim benches/crossed.toml BENCH --corner NAME`; CI does not run it.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, `coife.spice` is the top |
+| layout | the delay line's Magic script, its plot script and the finger merge of its extraction |
 | benches | ngspice testbenches and their post scripts |
 | model | measurement, calibration and trim search scripts |
-| signoff | sign-off configuration, locked limits, pending list |
-| tests | unit tests, with their inputs in tests/cases |
-| doc | design review and design notes |
+| signoff | sign-off configurations, locked limits, pending list |
+| tests | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
+| doc | design review, design notes and the plot of the drawn line |
