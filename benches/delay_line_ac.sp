@@ -4,9 +4,9 @@ delay_line_ac: tap spacings of the delay line alone at 20 MHz for every bank cod
 .include cells/tap_half.spice
 .include cells/tap_decode.spice
 .include benches/codes.spice
+.include benches/code_drive.spice
 
 .param vd={0.185*vdd}
-.func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
 vdd vdd 0 {vdd}
 
 * unit currents, v_d across a copy of r_b
@@ -40,25 +40,9 @@ rtrim0 0 trim_0 1k
 xline x0p x0n x1p x1n x2p x2n bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 vdd 0 ib delay_line
 
 * tap inputs at their codes, outputs held at the sum node level
-.subckt tap_code sgn d5 d4 d3 d2 d1 d0 params: code=0
-vs s6 0 {vdd * (code < 0 ? 1 : 0)}
-v5 s5 0 {vdd * bit(abs(code), 5)}
-v4 s4 0 {vdd * bit(abs(code), 4)}
-v3 s3 0 {vdd * bit(abs(code), 3)}
-v2 s2 0 {vdd * bit(abs(code), 2)}
-v1 s1 0 {vdd * bit(abs(code), 1)}
-v0 s0 0 {vdd * bit(abs(code), 0)}
-r6 s6 sgn 1k
-r5 s5 d5 1k
-r4 s4 d4 1k
-r3 s3 d3 1k
-r2 s2 d2 1k
-r1 s1 d1 1k
-r0 s0 d0 1k
-.ends
-xcode0 k0_6 k0_5 k0_4 k0_3 k0_2 k0_1 k0_0 tap_code code={tap0_code}
-xcode1 k1_6 k1_5 k1_4 k1_3 k1_2 k1_1 k1_0 tap_code code={tap1_code}
-xcode2 k2_6 k2_5 k2_4 k2_3 k2_2 k2_1 k2_0 tap_code code={tap2_code}
+xcode0 k0_6 k0_5 k0_4 k0_3 k0_2 k0_1 k0_0 code_drive sign={tap0_code < 0 ? 1 : 0} magnitude={abs(tap0_code)}
+xcode1 k1_6 k1_5 k1_4 k1_3 k1_2 k1_1 k1_0 code_drive sign={tap1_code < 0 ? 1 : 0} magnitude={abs(tap1_code)}
+xcode2 k2_6 k2_5 k2_4 k2_3 k2_2 k2_1 k2_0 code_drive sign={tap2_code < 0 ? 1 : 0} magnitude={abs(tap2_code)}
 xtap0 x0p x0n sump sumn k0_6 k0_5 k0_4 k0_3 k0_2 k0_1 k0_0 vdd 0 ib0 tap_half
 xtap1 x1p x1n sump sumn k1_6 k1_5 k1_4 k1_3 k1_2 k1_1 k1_0 vdd 0 ib1 tap
 xtap2 x2p x2n sump sumn k2_6 k2_5 k2_4 k2_3 k2_2 k2_1 k2_0 vdd 0 ib2 tap_half

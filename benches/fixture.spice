@@ -4,25 +4,7 @@
 .param rng=1
 .param idc=20u
 .param supply_start={vdd}
-.func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
-
-.subckt drive_tap b6 b5 b4 b3 b2 b1 b0 params: code=0
-* sign and magnitude through 1 kohm
-vs s6 0 {vdd * (code < 0 ? 1 : 0)}
-v5 s5 0 {vdd * bit(abs(code), 5)}
-v4 s4 0 {vdd * bit(abs(code), 4)}
-v3 s3 0 {vdd * bit(abs(code), 3)}
-v2 s2 0 {vdd * bit(abs(code), 2)}
-v1 s1 0 {vdd * bit(abs(code), 1)}
-v0 s0 0 {vdd * bit(abs(code), 0)}
-r6 s6 b6 1k
-r5 s5 b5 1k
-r4 s4 b4 1k
-r3 s3 b3 1k
-r2 s2 b2 1k
-r1 s1 b1 1k
-r0 s0 b0 1k
-.ends
+.include benches/code_drive.spice
 
 * supply, steady unless supply_start is altered
 vdd vdd 0 dc {vdd} pwl(0 {supply_start} 1u {vdd})
@@ -31,9 +13,9 @@ vdd vdd 0 dc {vdd} pwl(0 {supply_start} 1u {vdd})
 * static codes
 vrng srng 0 {vdd * rng}
 rrng srng rng 1k
-xtap0 tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0 drive_tap code={rng > 0.5 ? tap0_code : 0}
-xtap1 tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 drive_tap code={rng > 0.5 ? tap1_code : tap1_200_code}
-xtap2 tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 drive_tap code={rng > 0.5 ? tap2_code : 0}
+xtap0 tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0 code_drive sign={(rng > 0.5 ? tap0_code : 0) < 0 ? 1 : 0} magnitude={abs(rng > 0.5 ? tap0_code : 0)}
+xtap1 tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 code_drive sign={(rng > 0.5 ? tap1_code : tap1_200_code) < 0 ? 1 : 0} magnitude={abs(rng > 0.5 ? tap1_code : tap1_200_code)}
+xtap2 tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 code_drive sign={(rng > 0.5 ? tap2_code : 0) < 0 ? 1 : 0} magnitude={abs(rng > 0.5 ? tap2_code : 0)}
 vbank2 sbank2 0 {vdd * bit(bank_code, 2)}
 vbank1 sbank1 0 {vdd * bit(bank_code, 1)}
 vbank0 sbank0 0 {vdd * bit(bank_code, 0)}
