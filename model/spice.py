@@ -1,0 +1,89 @@
+"""Batch ngspice runs of the model's block testbenches at the corner of a command testbench."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICEINIT = f"set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
+FIGURE = re.compile(r"^([A-Za-z_][\w]*) = (\S+)\s*$")
+ERROR = re.compile(r"^\s*(error|.*\berror:)|not available|no such vector|simulation\(s\) aborted", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class Corner:
+    """Header, netlist and run folder that signoff gives a command testbench."""
+
+    def __init__(self, header, netlist, workdir):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.workdir = Path(workdir)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SpiceError(f"missing {path}")
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        (self.workdir / ".spiceinit").write_text(SPICEINIT)
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SpiceError(f"{missing.args[0]} is not set; run through signoff") from None
+
+    @property
+    def vdd(self):
+        found = re.search(r"^\.param vdd\s*=\s*(\S+)", self.header.read_text(), re.MULTILINE)
+        if not found:
+            raise SpiceError(f"{self.header} sets no vdd")
+        return float(found.group(1))
+
+    def deck(self, title, levels, body):
+        lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT / level}" for level in levels]
+        return "\n".join(lines + list(body) + [".end", ""])
+
+    def run(self, name, title, levels, body, timeout=1800):
+        """Run one deck in batch mode and return its log."""
+        path = self.workdir / f"{name}.sp"
+        path.write_text(self.deck(title, levels, body))
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.workdir, text=True,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout)
+        except FileNotFoundError:
+            raise SpiceError("ngspice is not installed") from None
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"{name}: ngspice ran past {timeout} s") from None
+        (self.workdir / f"{name}.log").write_text(result.stdout)
+        if result.returncode != 0:
+            raise SpiceError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+        for line in result.stdout.splitlines():
+            if ERROR.search(line):
+                raise SpiceError(f"{name}: {line.strip()}")
+        return result.stdout
+
+
+def figures(log):
+    """Every 'name = number' line of a log; a later line overrides an earlier one."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise SpiceError(f"unreadable figure: {line.strip()}") from None
+    return found
+
+
+def require(found, names, what):
+    missing = [name for name in names if name not in found]
+    if missing:
+        shown = ", ".join(missing[:5]) + (" and more" if len(missing) > 5 else "")
+        raise SpiceError(f"{what}: no {shown} in the log")
+    return [found[name] for name in names]

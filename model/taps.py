@@ -1,0 +1,168 @@
+"""Tap transconductance against DAC code, its smooth fit, differential nonlinearity and inversion."""
+
+import sys
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from model.spice import Corner, SpiceError, figures, require
+
+TAPS = (0, 1, 2)
+FULL = 63
+CODES = np.arange(-FULL, FULL + 1)
+FREQUENCY = 10e6
+
+
+class TableError(ValueError):
+    pass
+
+
+def bits(code):
+    """Sign bit and magnitude bits 5..0 of a signed code, as 0/1."""
+    magnitude = abs(int(code))
+    if magnitude > FULL:
+        raise TableError(f"code {code} lies outside -{FULL}..{FULL}")
+    return [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)]
+
+
+def control(vdd, codes=CODES, frequency=FREQUENCY):
+    """Control lines that step all three taps through the codes together."""
+    lines = [".control", "set num_threads=1",
+             "save " + " ".join(f"x{k}p x{k}n vm{k}p#branch vm{k}n#branch" for k in TAPS)]
+    for code in codes:
+        for tap in TAPS:
+            for bit, level in zip(range(6, -1, -1), bits(code)):
+                lines.append(f"alter vc{tap}_{bit} dc={vdd * level:g}")
+        lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
+        for tap in TAPS:
+            lines.append(f"let g = real((i(vm{tap}p) - i(vm{tap}n)) / (v(x{tap}p) - v(x{tap}n)))")
+            lines.append(f'echo "gm{tap}_{code_name(code)} = $&g"')
+    lines.append(".endc")
+    return lines
+
+
+def code_name(code):
+    return f"m{-code}" if code < 0 else f"p{code}"
+
+
+def measure(corner, codes=CODES):
+    """Transconductance in S of each tap at every code, from one ngspice run."""
+    log = corner.run("tap_table", "tap transconductance against code", ["benches/model/tap_table.spice"],
+                     control(corner.vdd, codes))
+    found = figures(log)
+    tables = {}
+    for tap in TAPS:
+        values = require(found, [f"gm{tap}_{code_name(c)}" for c in codes], "tap table")
+        tables[tap] = check(codes, values)
+    return tables
+
+
+def check(codes, values):
+    codes = np.asarray(codes, dtype=int)
+    values = np.asarray(values, dtype=float)
+    if codes.ndim != 1 or codes.shape != values.shape or codes.size < 8:
+        raise TableError("a gain table needs one value for each of at least eight codes")
+    if np.any(np.diff(codes) <= 0):
+        raise TableError("table codes are not increasing")
+    if not np.all(np.isfinite(values)):
+        raise TableError("table holds a value that is not finite")
+    return values
+
+
+def pair_gm(current, scale, degeneration, exponent):
+    """Transconductance of a degenerated pair whose own gm follows current**exponent."""
+    raw = scale * np.abs(current) ** exponent
+    return raw / (1.0 + degeneration * raw / scale)
+
+
+def tap_gm(codes, scale, degeneration, exponent, tail):
+    """Difference of the two pairs' gm, with tails tail + c/64 and tail - c/64 (in units of I0)."""
+    share = np.asarray(codes, dtype=float) / (FULL + 1)
+    return pair_gm(tail + share, scale, degeneration, exponent) - pair_gm(tail - share, scale, degeneration, exponent)
+
+
+def fit(codes, values):
+    """Parameters (scale, degeneration, exponent, tail) of tap_gm that best match the table."""
+    values = check(codes, values)
+    span = float(np.max(np.abs(values)))
+    if span == 0:
+        raise TableError("the table is zero at every code")
+    start = [abs(values[-1]) / span, 0.5, 0.8, 1.0]
+    bounds = ([0.0, 0.0, 0.2, (FULL + 0.5) / (FULL + 1)], [np.inf, 10.0, 1.5, 3.0])
+    sign = 1.0 if values[-1] >= values[0] else -1.0
+    result = least_squares(lambda p: tap_gm(codes, *p) - sign * values / span, start, bounds=bounds)
+    if not result.success:
+        raise TableError(f"the table does not fit the degenerated pair: {result.message}")
+    scale, degeneration, exponent, tail = result.x
+    return sign * scale * span, degeneration, exponent, tail
+
+
+def smooth(codes, values):
+    """The table as its fitted degenerated pairs give it, without step errors."""
+    return tap_gm(codes, *fit(codes, values))
+
+
+def dnl(codes, values):
+    """Each step of the table over the same step of its smooth fit, less one, in LSB."""
+    values = check(codes, values)
+    steps = np.diff(smooth(codes, values))
+    if np.any(steps == 0) or np.any(np.sign(steps) != np.sign(steps[len(steps) // 2])):
+        raise TableError("the smooth fit is not monotonic, so the table has no LSB")
+    return np.diff(values) / steps - 1.0
+
+
+def worst(tables, codes=CODES):
+    """(tap, code, dnl) of the largest |dnl| over the tables; the code is the upper end of the step."""
+    best = None
+    for tap in sorted(tables):
+        errors = dnl(codes, tables[tap])
+        index = int(np.argmax(np.abs(errors)))
+        if best is None or abs(errors[index]) > abs(best[2]):
+            best = (tap, int(codes[index + 1]), float(errors[index]))
+    if best is None:
+        raise TableError("no tables")
+    return best
+
+
+def relative(codes, values, full=FULL):
+    """Table over its value at the positive full-scale code."""
+    values = check(codes, values)
+    codes = list(np.asarray(codes))
+    if full not in codes:
+        raise TableError(f"table lacks code {full}")
+    reference = values[codes.index(full)]
+    if reference == 0:
+        raise TableError("full-scale gain is zero")
+    return values / reference
+
+
+def code_for(weight, codes, values):
+    """Code whose gain, relative to full scale, lies nearest the weight; ties take the smaller magnitude."""
+    if not np.isfinite(weight):
+        raise TableError(f"weight {weight} is not finite")
+    ratio = relative(codes, values)
+    order = sorted(range(len(codes)), key=lambda i: (abs(ratio[i] - weight), abs(codes[i])))
+    return int(codes[order[0]])
+
+
+def main():
+    try:
+        corner = Corner.from_environment()
+        tables = measure(corner)
+        for tap in TAPS:
+            values = tables[tap]
+            print(f"tap{tap}_gm_full_ms = {values[-1] * 1e3:.4f}")
+            print(f"tap{tap}_gm_negative_full_ms = {values[0] * 1e3:.4f}")
+            print(f"tap{tap}_dnl_lsb = {np.max(np.abs(dnl(CODES, values))):.4f}")
+        tap, code, value = worst(tables)
+    except (SpiceError, TableError) as error:
+        print(f"taps: {error}", file=sys.stderr)
+        return 1
+    print(f"tap_dnl_tap = {tap}")
+    print(f"tap_dnl_code = {code}")
+    print(f"tap_dnl_lsb = {abs(value):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
