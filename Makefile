@@ -29,6 +29,14 @@ $(BENCHES): setup $(EXTRACTED)
 levels: setup
 	signoff sim signoff/levels.toml $@ --corner $(CORNER)
 
+# control logic: Icarus testbench and the OpenROAD flow, neither with corners
+.PHONY: ctrl-bench ctrl-flow
+ctrl-bench: setup
+	signoff sim $(CONFIG) ctrl_bench
+
+ctrl-flow: setup
+	signoff sim $(CONFIG) ctrl_flow
+
 # development testbench of one block: make block BENCH=tia_dev_ac
 block: setup
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER) --out build/blocks/$(BENCH)
