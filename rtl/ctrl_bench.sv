@@ -137,7 +137,7 @@ module ctrl_bench;
         unknown_outputs += count;
     endtask
 
-    // reset asserted now; checked at once because it is asynchronous
+    // rst_n is asserted and the outputs checked at once, because the reset is asynchronous
     task automatic assert_reset(input string where);
         rst_n = 1'b0;
         #1;
@@ -148,7 +148,7 @@ module ctrl_bench;
     endtask
 
     // serial master, mode 0
-    // bits: clocks in the frame (16 for a whole frame); reset_bit: bit at which rst_n is asserted, or -1
+    // reset_bit is the bit at which rst_n is asserted, or -1 for none
     task automatic frame(input logic read, input logic [6:0] address, input logic [7:0] value, input int bits,
                          input int reset_bit, input logic reset_high, output logic [7:0] read_back);
         logic [15:0] word;

@@ -2,7 +2,7 @@ current_design coife_ctrl
 
 create_clock -name sclk -period 20.0 [get_ports sclk]
 
-# the master changes sdi and csb on the falling edge (mode 0); rst_n is released like csb
+# the master changes sdi and csb on the falling edge (mode 0), and rst_n is timed like csb
 set_input_delay -clock sclk -clock_fall -max 5.0 [get_ports {sdi csb rst_n}]
 set_input_delay -clock sclk -clock_fall -min 0.0 [get_ports {sdi csb rst_n}]
 

@@ -79,9 +79,17 @@ wiring capacitance. DRC (KLayout and Magic) and LVS are clean, and
 The trim's LSB is 3.0 to 4.3 mV at the output and its reach is 3.3 to 6.5
 standard deviations of the untrimmed offset. In the 800 Mb/s range at tt,
 ss_cold, ss_hot and ff_cold the reach is under four standard deviations, as
-`doc/design_notes.rst` explains. The model, the control logic and the
+`doc/design_notes.rst` explains. The model and the
 datasheet are not built yet. `signoff/pending` lists these parts, so the
 verdict of `signoff/coife.toml` is SIGNOFF OPEN.
+
+The control logic `coife_ctrl` is a 4-wire serial register file in
+SystemVerilog that drives rng and the code inputs. Its Icarus testbench ends
+with no failure and no unknown output after reset. The stock OpenROAD flow
+routes it for a 50 MHz serial clock with no violation, 2.18 ns of setup slack
+and 0.32 ns of hold slack, the worst of the slow and fast corners
+(`signoff sim signoff/coife.toml ctrl_flow`, 2026-12-20).
+`doc/coife_ctrl.rst` gives its frame, registers and results.
 
 ## Ports
 
@@ -128,6 +136,12 @@ runs. `benches/crossed.toml` holds eight crossings of process, supply,
 temperature and passives inside the specification's ranges, for
 `signoff sim benches/crossed.toml BENCH --corner NAME`; CI does not run it.
 
+`make ctrl-bench` runs the testbench of the control logic in Icarus Verilog,
+and `make ctrl-flow` takes the block through the OpenROAD flow in `$FLOW_HOME`
+(`/opt/orfs/flow` by default), with NUM_CORES cores or as many as `nproc`
+gives. The flow takes about two minutes on four cores and writes only to
+`build/ctrl_flow`.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -136,6 +150,7 @@ temperature and passives inside the specification's ranges, for
 | layout | the delay line's Magic script, its plot script and the finger merge of its extraction |
 | benches | ngspice testbenches and their post scripts |
 | model | measurement, calibration and trim search scripts |
+| rtl | the control logic, its testbench and flow script, and the flow's configuration in rtl/flow |
 | signoff | sign-off configurations, locked limits, pending list |
 | tests | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc | design review, design notes and the plot of the drawn line |
+| doc | design review, design notes, the control logic's reference and the plot of the drawn line |
