@@ -4,12 +4,12 @@ CORNER ?= tt
 VENV := build/venv
 EXTRACTED := build/merged/delay_line.spice
 PYTHON := $(VENV)/bin/python
-BENCHES := tia_ac loops noise startup delay_ac eye eye_200 offset power
+BENCHES := tia_ac loops noise startup delay_ac taps eye eye_200 offset power
 
 # testbench scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff check-generated block layout extract layout-png levels $(BENCHES)
+.PHONY: setup test signoff check-generated block layout extract layout-png levels records $(BENCHES)
 
 setup: $(VENV)/ready
 
@@ -24,6 +24,14 @@ test: setup
 # the receiver testbenches simulate the extracted delay line
 $(BENCHES): setup $(EXTRACTED)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# long records: model eye and bit error ratio against amplitude at tt and ss_hot, and the
+# calibrated eye on transistors at three mismatch seeds at ss_hot and ff_hot
+records: setup $(EXTRACTED)
+	signoff sim benches/records.toml eye_sweep --corner tt --out build/records/sweep_tt
+	signoff sim benches/records.toml eye_sweep --corner ss_hot --out build/records/sweep_ss_hot
+	signoff sim $(CONFIG) eye --corner ss_hot --samples 3 --out build/records/mismatch_ss_hot
+	signoff sim $(CONFIG) eye --corner ff_hot --samples 3 --out build/records/mismatch_ff_hot
 
 # operating points are judged on the schematic line (signoff/levels.toml)
 levels: setup

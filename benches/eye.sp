@@ -1,14 +1,10 @@
-eye: prbs7 at 800 Mb/s, 40 uApp through a 250 MHz channel, whole receiver on transistors
+eye at fixed codes: prbs7 at 800 Mb/s, 40 uApp through a 250 MHz channel, whole receiver on transistors
 .include cells/delay_line.spice
 .include cells/coife.spice
 .include benches/fixture.spice
 .include benches/dut.spice
 
-* transmitter bits, one-pole channel, photodiode current 0 to 40 uA
-.include benches/stimulus/prbs7_800.spice
-rchannel bits channel 1k
-cchannel channel 0 636.6f
-gpd pdb inp channel 0 40u
+.include benches/model/input_prbs_800.spice
 
 .control
 set num_threads=1

@@ -204,6 +204,20 @@ Sum loop oscillation
    was halved, mpd enlarged, and 1.8 pF of MIM placed on the amplifier
    output.
 
+DAC steps from narrow units
+   The first tap DACs drew bit 5 to bit 2 from fingers 5 um wide and bits 1
+   and 0 from single devices of 2.5 and 1.25 um (0.625 um in tap_half). The
+   narrow devices carried about 20% less current a unit, so every carry into
+   bit 2 and above came out long, and the transconductance tables read 0.53
+   LSB of differential nonlinearity in tap1 and 1.08 in tap_half
+   (``tap_dev_codes``, tt, 2026-12-20). Every unit is now one finger of
+   1.25/0.5 um, bit k is 2^k such fingers, and the reference diode is made of
+   the same fingers (four in tap, eight in tap_half, so that its unit is half
+   as large). The ``taps`` testbench reads 0.17 LSB at tt against a fifth-order
+   polynomial and 0.014 LSB against the degenerated-pair fit of
+   ``model/taps.py``, whose steep end near full scale a polynomial cannot
+   follow.
+
 Receiver
 --------
 

@@ -30,22 +30,35 @@ def eye_opening(time, value, bits, ui, start, first, last, steps_per_ui=40, sear
     if (last - first) < period * ui:
         raise WaveformError("window shorter than one pattern period")
 
-    pattern = np.asarray(bits, dtype=int)
     best = None
     for step in range(int(search_ui * steps_per_ui)):
         delay = step * ui / steps_per_ui
-        index = np.arange(int(np.ceil((first - start - delay) / ui)), int(np.floor((last - start - delay) / ui)) + 1)
-        index = index[index >= 0]
-        samples = np.interp(start + index * ui + delay, time, value)
-        levels = pattern[index % period]
-        ones = samples[levels == 1]
-        zeros = samples[levels == 0]
-        if ones.size == 0 or zeros.size == 0:
-            raise WaveformError("window holds no ones or no zeros")
+        ones, zeros = levels(time, value, bits, ui, start, first, last, delay)
         opening = ones.min() - zeros.max()
         if best is None or opening > best[0]:
             best = (opening, delay)
     return best
+
+
+def levels(time, value, bits, ui, start, first, last, delay):
+    """Samples of the ones and of the zeros at one sampling delay, inside the window."""
+    period = len(bits)
+    pattern = np.asarray(bits, dtype=int)
+    index = np.arange(int(np.ceil((first - start - delay) / ui)), int(np.floor((last - start - delay) / ui)) + 1)
+    index = index[index >= 0]
+    samples = np.interp(start + index * ui + delay, time, value)
+    symbols = pattern[index % period]
+    ones = samples[symbols == 1]
+    zeros = samples[symbols == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise WaveformError("window holds no ones or no zeros")
+    return ones, zeros
+
+
+def main_cursor(time, value, bits, ui, start, first, last, delay):
+    """Mean of the ones less the mean of the zeros: the main cursor, with the other cursors averaged out."""
+    ones, zeros = levels(np.asarray(time, float), np.asarray(value, float), bits, ui, start, first, last, delay)
+    return float(ones.mean() - zeros.mean())
 
 
 def main(argv=None):

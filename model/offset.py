@@ -46,8 +46,9 @@ def parse(line, code):
 class Session:
     """One ngspice process in pipe mode; the sample's mismatch holds across resets."""
 
-    def __init__(self, workdir, header, netlist, mbps, timeout=600):
+    def __init__(self, workdir, header, netlist, mbps, codes=None, timeout=600):
         self.timeout = timeout
+        self.codes = [f"alterparam {name}={value}" for name, value in sorted((codes or {}).items())]
         self.rng = 1 if mbps >= 400 else 0
         path = workdir / f"offset_{mbps:g}.sp"
         path.write_text(deck(header, netlist, mbps))
@@ -65,7 +66,7 @@ class Session:
         self.lines.put(None)
 
     def offset(self, code):
-        commands = [f"alterparam rng={self.rng}", "alterparam idc=0", f"alterparam trim_code={code}", "reset",
+        commands = [f"alterparam rng={self.rng}", "alterparam idc=0", *self.codes, f"alterparam trim_code={code}", "reset",
                     "op", "let offset = v(outp) - v(outn)", 'echo "offset_v = $&offset"']
         self.process.stdin.write("\n".join(commands) + "\n")
         self.process.stdin.flush()

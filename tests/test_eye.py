@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.eye import eye_opening, main
+from model.eye import eye_opening, main, main_cursor
 from model.prbs import prbs7
 from model.waveform import WaveformError
 
@@ -95,3 +95,13 @@ def test_command_fails_on_garbled_file(tmp_path):
     table = tmp_path / "eye.txt"
     table.write_text("time v\n0 0.1\n1e-12 abc\n")
     assert main([str(table), "--start-ns", "0", "--first-ns", "0", "--last-ns", "1"]) == 1
+
+
+def test_main_cursor_is_the_amplitude_with_isi_averaged_out():
+    bits = prbs7()
+    time, value, start = nrz(bits, 0.100, latency=1.7 * UI, post=0.3)
+    first, last = window(start, bits)
+    opening, delay = eye_opening(time, value, bits, UI, start, first, last)
+    assert opening == pytest.approx(0.100 * (1 - 0.3), abs=0.003)
+    assert main_cursor(time, value, bits, UI, start, first, last, delay) == pytest.approx(0.100, rel=0.03)
+    assert main_cursor(time, -value, bits, UI, start, first, last, delay) == pytest.approx(-0.100, rel=0.03)

@@ -1,0 +1,148 @@
+"""Calibration of the receiver from the model, then its eye on transistors with the chosen codes."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from model import eye, fir, fit, receiver, taps
+from model.offset import Session
+from model.spice import Corner, SpiceError
+from model.trim import MID, TrimError, search
+from model.waveform import WaveformError, read_table
+
+START = 5e-9
+WINDOW = {800: (38e-9, 198e-9), 200: (38e-9, 674e-9)}
+RUN = {800: "tran 25p 200n", 200: "tran 100p 675n"}
+NAMES = {800: ("eye_mv", "model_eye_mv", "model_error_pct"),
+         200: ("eye200_mv", "model_eye200_mv", "model_error200_pct")}
+
+
+class Calibration:
+    """Codes of one range at one corner and the model's output with them."""
+
+    def __init__(self, corner, span):
+        self.corner = corner
+        self.span = span
+        self.tables = taps.measure(corner) if len(span.taps) > 1 else {}
+        self.delays = receiver.delay_table(corner)
+        self.bank_code = receiver.choose_bank(self.delays)
+        self.blocks = receiver.responses(corner, span, self.bank_code)
+        receiver.check_responses(self.blocks, span)
+
+        self.pulses = {tap: receiver.pulse(receiver.path(self.blocks[tap], tap, 1.0), span) for tap in span.taps}
+        center = fit.main_time(*self.pulses[1])
+        samples = {tap: fit.cursors(*self.pulses[tap], span.ui, center) for tap in span.taps}
+        self.weights = fit.weights(samples)
+        self.codes = {tap: self.code(tap) for tap in span.taps}
+
+    def code(self, tap):
+        if tap == 1:
+            return taps.FULL
+        return taps.code_for(self.weights[tap], taps.CODES, self.tables[tap])
+
+    def ratio(self, tap):
+        """Gain of a tap at its code over its gain at full scale, from its table."""
+        if not self.tables:
+            return 1.0
+        return float(taps.relative(taps.CODES, self.tables[tap])[list(taps.CODES).index(self.codes[tap])])
+
+    def output(self, bits):
+        response = sum(receiver.path(self.blocks[tap], tap, self.ratio(tap)) for tap in self.span.taps)
+        return receiver.periodic(response, self.span, bits)
+
+    def model_eye(self):
+        bits = receiver.pattern_bits()
+        time, value = self.output(bits)
+        period = self.span.period
+        tiled_time = np.concatenate([time + k * period for k in range(3)])
+        tiled = np.tile(value, 3)
+        opening, _ = eye.eye_opening(tiled_time, tiled, bits, self.span.ui, 0.0, period, 2 * period)
+        return opening
+
+    def fixture_codes(self):
+        codes = {"bank_code": self.bank_code}
+        codes.update(receiver.tap_codes(self.span, {tap: self.codes.get(tap, 0) for tap in (0, 1, 2)}))
+        return codes
+
+    def coefficients(self):
+        """FIR taps in S: each tap's transconductance at its code."""
+        if not self.tables:
+            return {1: 1.0}
+        index = list(taps.CODES)
+        return {tap: float(self.tables[tap][index.index(self.codes[tap])]) for tap in self.span.taps}
+
+
+def trim(corner, span, codes):
+    session = Session(corner.workdir, corner.header, corner.netlist, span.mbps, codes)
+    try:
+        code, trimmed, seen = search(session.offset)
+        untrimmed = seen[MID] if MID in seen else session.offset(MID)
+    finally:
+        session.close()
+    return code, trimmed, untrimmed
+
+
+def transistor_eye(corner, span, codes):
+    """Output and x0 of the whole receiver on transistors for PRBS7 with the given codes."""
+    name = f"eye_{span.mbps}"
+    control = [".control", "set num_threads=1", "set wr_singlescale", "save " + receiver.SAVED]
+    control += span.settings(codes, small_signal=False)
+    control += ["reset", RUN[span.mbps],
+                f"let out = {receiver.NODES['out']}", f"let x0 = {receiver.NODES['x0']}",
+                f"wrdata {name}.txt out x0", ".endc"]
+    corner.run(name, f"eye at {span.mbps} Mb/s with the calibrated codes",
+               receiver.LEVELS + [f"benches/model/input_prbs_{span.mbps}.spice"], control, timeout=3600)
+    rows = np.array(read_table(corner.workdir / f"{name}.txt", 3))
+    return rows[:, 0], rows[:, 1], rows[:, 2]
+
+
+def run(corner, mbps):
+    span = receiver.RANGES[mbps]
+    calibration = Calibration(corner, span)
+    model_eye = calibration.model_eye()
+
+    codes = calibration.fixture_codes()
+    trim_code, trimmed, untrimmed = trim(corner, span, codes)
+    codes[f"trim_code"] = trim_code
+
+    time, out, front = transistor_eye(corner, span, codes)
+    bits = receiver.pattern_bits()
+    first, last = WINDOW[mbps]
+    opening, delay = eye.eye_opening(time, out, bits, span.ui, START, first, last)
+    if opening <= 0:
+        raise WaveformError(f"the transistor eye is closed ({opening * 1e3:.1f} mV), so the model error has no base")
+    cursor = eye.main_cursor(time, out, bits, span.ui, START, first, last, delay)
+    fir_pct, _, _ = fir.error(time, front, out, calibration.coefficients(), cursor, first, last)
+
+    eye_name, model_name, error_name = NAMES[mbps]
+    print(f"{eye_name} = {opening * 1e3:.3f}")
+    print(f"{model_name} = {model_eye * 1e3:.3f}")
+    print(f"{error_name} = {abs(model_eye - opening) / opening * 100:.3f}")
+    print(f"fir_error_pct = {fir_pct:.3f}")
+    print(f"bank_code = {calibration.bank_code}")
+    for tap in span.taps:
+        name = f"tap{tap}_code" if mbps == 800 else "tap1_200_code"
+        print(f"{name} = {calibration.codes[tap]}")
+    print(f"trim_code = {trim_code}")
+    print(f"offset_trimmed_mv = {abs(trimmed) * 1e3:.4f}")
+    print(f"offset_untrimmed_mv = {untrimmed * 1e3:.4f}")
+    print(f"main_cursor_mv = {cursor * 1e3:.3f}")
+    for tap in span.taps:
+        print(f"weight{tap} = {calibration.weights[tap]:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="calibrate the receiver and run its eye on transistors")
+    parser.add_argument("--mbps", type=int, choices=sorted(receiver.RANGES), default=800)
+    args = parser.parse_args(argv)
+    try:
+        run(Corner.from_environment(), args.mbps)
+    except (SpiceError, TrimError, WaveformError, taps.TableError, fit.FitError, ValueError) as error:
+        print(f"eye: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

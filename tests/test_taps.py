@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+from model import taps
+from model.taps import CODES, TableError
+
+PARAMETERS = (4.2e-3, 0.67, 0.88, 0.996)
+
+
+def clean():
+    return taps.tap_gm(CODES, *PARAMETERS)
+
+
+def with_step(values, code, error_lsb):
+    """Shift every code from `code` up by error_lsb of the local step."""
+    index = list(CODES).index(code)
+    lsb = values[index] - values[index - 1]
+    shifted = values.copy()
+    shifted[index:] += error_lsb * lsb
+    return shifted
+
+
+def test_bits_are_sign_and_magnitude():
+    assert taps.bits(-5) == [1, 0, 0, 0, 1, 0, 1]
+    assert taps.bits(63) == [0, 1, 1, 1, 1, 1, 1]
+    assert taps.bits(0) == [0, 0, 0, 0, 0, 0, 0]
+    with pytest.raises(TableError):
+        taps.bits(64)
+
+
+def test_fit_returns_the_pairs_that_made_the_table():
+    found = taps.fit(CODES, clean())
+    assert found[0] == pytest.approx(PARAMETERS[0], rel=0.01)
+    assert found[2] == pytest.approx(PARAMETERS[2], rel=0.02)
+    assert np.max(np.abs(taps.dnl(CODES, clean()))) < 0.01
+
+
+def test_compression_alone_is_not_nonlinearity():
+    values = clean()
+    steps = np.diff(values)
+    assert steps[-1] / steps[len(steps) // 2] > 1.2
+    assert np.max(np.abs(taps.dnl(CODES, values))) < 0.01
+
+
+def test_one_short_step_reads_its_size_and_place():
+    tap, code, value = taps.worst({1: with_step(clean(), 8, -0.6)})
+    assert (tap, code) == (1, 8)
+    assert value == pytest.approx(-0.6, abs=0.05)
+
+
+def test_long_step_reads_positive():
+    tap, code, value = taps.worst({0: with_step(clean(), -24, 0.4)})
+    assert (tap, code) == (0, -24)
+    assert value == pytest.approx(0.4, abs=0.05)
+
+
+def test_worst_tap_in_both_orders():
+    good = clean()
+    bad = with_step(clean(), 32, -0.7)
+    assert taps.worst({0: good, 1: bad})[0] == 1
+    assert taps.worst({0: bad, 1: good})[0] == 0
+
+
+def test_negative_table_is_fitted_too():
+    tap, code, value = taps.worst({2: -with_step(clean(), 16, 0.5)})
+    assert (tap, code) == (2, 16)
+    assert abs(value) == pytest.approx(0.5, abs=0.05)
+
+
+def test_code_for_inverts_the_table():
+    values = CODES * 1e-4
+    assert taps.code_for(1.0, CODES, values) == 63
+    assert taps.code_for(0.2, CODES, values) == 13
+    assert taps.code_for(-0.49, CODES, values) == -31
+    assert taps.code_for(-2.0, CODES, values) == -63
+    compressed = clean()
+    ratio = taps.relative(CODES, compressed)
+    assert taps.code_for(ratio[list(CODES).index(-40)], CODES, compressed) == -40
+
+
+def test_bad_tables_fail():
+    values = clean()
+    values[10] = np.nan
+    with pytest.raises(TableError):
+        taps.dnl(CODES, values)
+    with pytest.raises(TableError):
+        taps.dnl(CODES, clean()[:-1])
+    with pytest.raises(TableError):
+        taps.relative(CODES[:-1], clean()[:-1])
+    with pytest.raises(TableError):
+        taps.fit(CODES, np.zeros(CODES.size))
+    with pytest.raises(TableError):
+        taps.code_for(float("nan"), CODES, clean())
+
+
+def test_control_sets_negative_codes_by_the_sign_bit():
+    lines = taps.control(1.8, codes=[-5])
+    assert "alter vc1_6 dc=1.8" in lines
+    assert "alter vc1_2 dc=1.8" in lines
+    assert "alter vc1_1 dc=0" in lines
+    assert any(line.startswith('echo "gm2_m5 = ') for line in lines)
