@@ -10,6 +10,7 @@ from model.spice import Corner, SpiceError, figures, require
 AMPLITUDES = {800: [10e-6, 20e-6, 30e-6, 40e-6, 60e-6, 80e-6, 100e-6],
               200: [2.5e-6, 5e-6, 7.5e-6, 10e-6, 15e-6, 20e-6]}
 NOISE_BAND = (1e6, 10e9)
+TARGET_Q = 7.034
 
 
 def noise_control(span, codes):
@@ -39,6 +40,13 @@ def bit_error_ratio(eye, sigma):
     return 0.5 * math.erfc(eye / 2 / (sigma * math.sqrt(2)))
 
 
+def sensitivity(eye, sigma, amplitude):
+    """Input amplitude whose eye holds each rail TARGET_Q sigma from the slicer (a ratio of 1e-12)."""
+    if eye <= 0 or sigma <= 0:
+        raise ValueError("sensitivity needs an open eye and positive noise")
+    return amplitude * 2 * TARGET_Q * sigma / eye
+
+
 def main():
     try:
         corner = Corner.from_environment()
@@ -49,6 +57,7 @@ def main():
             codes = calibration.fixture_codes()
             sigma = output_noise(corner, span, codes)
             print(f"noise_{mbps}_mv = {sigma * 1e3:.4f}")
+            print(f"sensitivity_{mbps}_ua = {sensitivity(eye, sigma, span.amplitude) * 1e6:.3f}")
             for amplitude in AMPLITUDES[mbps]:
                 scaled = eye * amplitude / span.amplitude
                 label = f"{mbps}_{amplitude * 1e6:g}ua".replace(".", "p")

@@ -18,3 +18,12 @@ def test_closed_eye_and_bad_noise():
     assert bit_error_ratio(-0.01, 1e-3) == 0.5
     with pytest.raises(ValueError):
         bit_error_ratio(0.01, 0.0)
+
+
+def test_sensitivity_scales_the_amplitude():
+    from model.sweep import sensitivity
+    # an eye of 14.07 mV at 40 uA over 1 mV of noise sits exactly at the target
+    assert sensitivity(0.014068, 1e-3, 40e-6) == pytest.approx(40e-6, rel=1e-3)
+    assert sensitivity(0.028136, 1e-3, 40e-6) == pytest.approx(20e-6, rel=1e-3)
+    with pytest.raises(ValueError):
+        sensitivity(-0.01, 1e-3, 40e-6)

@@ -1,0 +1,144 @@
+Long records
+============
+
+These records take longer than CI allows and are made by ``make records``. The
+figures below are from the runs of 2026-12-20 named with each table, on the
+schematic blocks with the extracted delay line.
+
+Eye and bit error ratio against input amplitude
+-----------------------------------------------
+
+``signoff sim benches/records.toml eye_sweep`` calibrates the receiver at its
+corner in both ranges, takes the model's eye at the nominal amplitude (40 uApp
+at 800 Mb/s, 10 uApp at 200 Mb/s) and scales it to each amplitude. The codes
+stay those of the nominal amplitude, as they would in the receiver. The noise
+is the differential output noise from ``.noise`` over 1 MHz to 10 GHz at the
+calibrated codes. The bit error ratio assumes Gaussian noise on both rails at
+their worst, each half the eye away from a slicer at zero, so it is an
+estimate from a small-signal analysis and not a measured ratio. ngspice has no
+periodic noise analysis, and its devices make no noise in a transient.
+
+The model is linear, so its eye grows in proportion to the amplitude. The
+transistors compress above 40 uApp, where the model read up to 7.8% high at
+the nominal amplitude (ss_cold), so the eyes at 60 to 100 uApp are upper
+bounds.
+
+.. list-table:: 800 Mb/s (``eye_sweep``, tt and ss_hot)
+   :header-rows: 1
+
+   * - Amplitude (uApp)
+     - Eye at tt (mV)
+     - Eye at ss_hot (mV)
+     - Estimated bit error ratio, both corners
+   * - 10
+     - 65.3
+     - 61.0
+     - below 1e-59
+   * - 20
+     - 130.7
+     - 122.0
+     - below 1e-232
+   * - 40
+     - 261.3
+     - 244.0
+     - below 1e-300
+   * - 100
+     - 653.3
+     - 610.0
+     - below 1e-300
+
+.. list-table:: 200 Mb/s, tap1 only (``eye_sweep``, tt and ss_hot)
+   :header-rows: 1
+
+   * - Amplitude (uApp)
+     - Eye at tt (mV)
+     - Eye at ss_hot (mV)
+     - Estimated bit error ratio, both corners
+   * - 2.5
+     - 96.3
+     - 96.9
+     - below 1e-126
+   * - 5
+     - 192.5
+     - 193.8
+     - below 1e-300
+   * - 20
+     - 770.1
+     - 775.3
+     - below 1e-300
+
+The output noise is 1.83 mV rms at tt and 1.87 mV at ss_hot in the 800 Mb/s
+range, and 2.01 and 1.99 mV in the 200 Mb/s range. The amplitude at which the
+estimate reaches 1e-12 is 3.9 uApp at tt and 4.3 uApp at ss_hot at 800 Mb/s,
+and 0.73 and 0.72 uApp at 200 Mb/s. The runs printed every amplitude of the
+make target (10, 20, 30, 40, 60, 80 and 100 uApp, and 2.5, 5, 7.5, 10, 15 and
+20 uApp); the tables keep the ends and the nominal point.
+
+Calibrated eye with mismatch
+----------------------------
+
+``signoff sim signoff/coife.toml eye --samples 3`` runs the whole calibration
+and the transistor eye at three fixed mismatch seeds, so each sample gets its
+own bank, tap and trim codes as a chip would.
+
+.. list-table:: Eye at 800 Mb/s, 40 uApp, after calibration and trim
+   :header-rows: 1
+
+   * - Corner and seed
+     - Eye (mV)
+     - Model error (%)
+     - tap0, tap2
+     - Trim code
+     - Offset after trim (mV)
+   * - ss_hot, nominal
+     - 227.8
+     - 7.1
+     - -8, -42
+     - 16
+     - 0.07
+   * - ss_hot, 1
+     - 230.0
+     - 8.0
+     - -9, -42
+     - 18
+     - 1.21
+   * - ss_hot, 2
+     - 186.9
+     - 8.1
+     - -7, -46
+     - 17
+     - 0.54
+   * - ss_hot, 3
+     - 229.9
+     - 7.3
+     - -8, -41
+     - 17
+     - 1.42
+   * - ff_hot, nominal
+     - 125.2
+     - 1.5
+     - 0, -41
+     - 16
+     - 0.18
+   * - ff_hot, 1
+     - 124.4
+     - 3.5
+     - 0, -42
+     - 17
+     - 0.93
+   * - ff_hot, 2
+     - 112.5
+     - 2.4
+     - 1, -44
+     - 17
+     - 1.16
+   * - ff_hot, 3
+     - 124.6
+     - 3.2
+     - 1, -41
+     - 17
+     - 0.86
+
+Every sample chose bank code 0 at ss_hot and 5 at ff_hot, and tap1 at full
+scale. No sample failed a row. The smallest eye, 112.5 mV at ff_hot seed 2,
+is 2.2 times the specification's 50 mV.
