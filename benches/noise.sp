@@ -14,6 +14,7 @@ noise v(outp, outn) ipd dec 40 1meg 600meg
 setplot noise2
 let inoise_na = inoise_total * 1e9
 echo "inoise_na = $&inoise_na"
+wrdata inoise_density.txt noise1.inoise_spectrum
 
 * to x0, x1 and the sum node, for the budget
 noise v(xdut.xcore.x0p, xdut.xcore.x0n) ipd dec 40 1meg 600meg

@@ -18,6 +18,7 @@ reset
 ac dec 50 1meg 10g
 let zt = db(v(xdut.x0d) - v(xdut.x0s))
 meas ac zt800 find zt at=10meg
+wrdata zt800.txt zt
 let edge = zt800 - 3
 meas ac bw800 when zt=edge fall=1
 let bw800_mhz = bw800 / 1e6
@@ -31,6 +32,7 @@ reset
 ac dec 50 1meg 10g
 let zt = db(v(xdut.x0d) - v(xdut.x0s))
 meas ac zt200 find zt at=10meg
+wrdata zt200.txt zt
 let edge = zt200 - 3
 meas ac bw200 when zt=edge fall=1
 let bw200_mhz = bw200 / 1e6
