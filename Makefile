@@ -74,3 +74,9 @@ $(EXTRACTED): layout/delay_line.tcl layout/merge_fingers.py
 # plan view of the drawn line for the documents, through klayout's python module
 layout-png: layout
 	$(PYTHON_EXE) layout/delay_line_png.py build/layout/delay_line.gds doc/delay_line.png
+
+# datasheet plots, drawn from a run's spec folder (signoff sim ... --out DIR leaves DIR/spec)
+RUN ?= build/signoff/coife/spec
+.PHONY: datasheet
+datasheet: setup
+	$(PYTHON) doc/plots.py $(RUN)
