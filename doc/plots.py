@@ -68,7 +68,8 @@ def draw_transimpedance(data, axes):
 
 def draw_noise(data, axes):
     frequency, density = data
-    axes.loglog(frequency, density * 1e12, color="black", linewidth=1)
+    axes.semilogx(frequency, density * 1e12, color="black", linewidth=1)
+    axes.set_ylim(bottom=0)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (pA/rtHz)")
     axes.set_title("Input-referred noise density, 800 Mb/s range, ss_hot", fontsize=10)
@@ -88,8 +89,11 @@ def draw_delay(data, axes):
 
 def draw_taps(data, axes):
     codes, table = data
-    for tap, colour in zip(runs.TAPS, ("tab:blue", "black", "tab:red")):
-        axes.plot(codes, table[tap] * 1e3, color=colour, linewidth=1, label=f"tap{tap}")
+    # tap0 and tap2 are the same half-scale circuit, so tap2 is dashed over a wider tap0
+    styles = {0: ("tab:blue", "-", 3), 1: ("black", "-", 1), 2: ("tab:red", "--", 1)}
+    for tap in runs.TAPS:
+        colour, line, width = styles[tap]
+        axes.plot(codes, table[tap] * 1e3, line, color=colour, linewidth=width, label=f"tap{tap}")
     axes.set_xlabel("signed code")
     axes.set_ylabel("transconductance at 10 MHz (mS)")
     axes.set_title("Tap transconductance at tt", fontsize=10)

@@ -138,7 +138,7 @@ def eye_openings(root, corners=CORNERS):
 
 
 def smallest(openings):
-    """Corner of the smallest eye; a closed (negative) eye is smaller than any open one."""
+    """Corner of the smallest eye. A closed (negative) eye is smaller than any open one."""
     if not openings:
         raise RunError("no eye openings to compare")
     return min(openings, key=openings.get)
@@ -157,7 +157,7 @@ def eye_trace(root, corner, first=38e-9, last=198e-9):
 def fold(time, value, start, first, last, span):
     """Pieces of the waveform between first and last, each one span long, on a time axis 0 to span.
 
-    Piece k runs from start + k*span; its ends are interpolated so that the traces reach both edges.
+    Piece k runs from start + k*span, and its ends are interpolated so that the traces reach both edges.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
