@@ -77,6 +77,7 @@ layout-png: layout
 
 # datasheet plots, drawn from a run's spec folder (signoff sim ... --out DIR leaves DIR/spec)
 RUN ?= build/signoff/coife/spec
+PLOTS ?=
 .PHONY: datasheet
 datasheet: setup
-	$(PYTHON) doc/plots.py $(RUN)
+	$(PYTHON) doc/plots.py $(RUN) $(PLOTS)

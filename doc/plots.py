@@ -101,6 +101,7 @@ def draw_taps(data, axes):
 
 
 def draw_offset(data, figure):
+    figure.set_layout_engine("constrained")
     panels = figure.subplots(1, 2, sharey=True)
     for axes, mbps in zip(panels, runs.RANGES):
         for position, corner in enumerate(runs.CORNERS):
@@ -114,7 +115,7 @@ def draw_offset(data, figure):
         axes.set_xticks(range(len(runs.CORNERS)), runs.CORNERS, fontsize=7)
         axes.set_title(f"{mbps} Mb/s range", fontsize=10)
     panels[0].set_ylabel("output offset (mV)")
-    panels[0].legend(fontsize=7)
+    figure.legend(*panels[0].get_legend_handles_labels(), loc="outside lower center", ncol=3, fontsize=8)
 
 
 def draw_eye(data, figure):
@@ -142,7 +143,8 @@ def render(name, data):
             axes = figure.add_subplot()
             draw(data, axes)
             axes.grid(True, which="both", linewidth=0.3)
-        figure.tight_layout()
+        if figure.get_layout_engine() is None:
+            figure.tight_layout()
         return compact(figure)
     finally:
         plt.close(figure)
