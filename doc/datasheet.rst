@@ -482,7 +482,7 @@ codes are written to the registers of ``coife_ctrl`` (tap0, tap1, tap2,
 tap1_200, bank, trim800, trim200).
 
 The trim LSB at the output is 3.0 to 4.3 mV over the corners and ranges, and
-the chosen codes run from 8 to 24 of 0 to 31.
+the chosen trim codes lie between 8 and 24 of the range 0 to 31.
 
 Typical characteristics
 -----------------------
