@@ -81,6 +81,7 @@ $(EXTRACTED): layout/delay_line.tcl layout/merge_fingers.py
 
 # plan view of the drawn line for the documents, through klayout's python module
 layout-png: layout
+	@test -n "$(PYTHON_EXE)" || { echo "layout-png: set PYTHON_EXE to a python with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) layout/delay_line_png.py build/layout/delay_line.gds doc/delay_line.png
 
 # datasheet plots, drawn from a run's spec folder (signoff sim ... --out DIR leaves DIR/spec)

@@ -80,7 +80,7 @@ low, so it is not tri-stated and cannot share a line with another device.
 
 csb high clears the frame. A frame that ends before its sixteenth rising edge
 changes nothing, and rising edges after the sixteenth are ignored. rst_n may be
-asserted at any time and clears every register at once. It must be released
+asserted at any time and loads every register with its reset value at once. It must be released
 while csb is high.
 
 Timing

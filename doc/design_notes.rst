@@ -299,7 +299,8 @@ Slow-pair headroom at the peak input
    Vdsat at ss_hot (apc3 28 mV). The cascodes were doubled to 64 um (32 um in
    the half cells), which puts them near weak inversion and raises the bank
    node. The margin is now 61 mV (57 mV in apc3) at the ss_hot peak, and the
-   spacing fell by about 8%, so ss_hot picks bank code 1 and ff_cold code 7.
+   spacing fell by about 8%, so the schematic line picked bank code 1 at ss_hot
+   and code 7 at ff_cold. The extracted line picks 0 and 6.
 
 Trim reach after pa
    Halving the sum loads halved the trim's reach at the output. The trim
