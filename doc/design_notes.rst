@@ -327,6 +327,17 @@ pa output level
    tail runs at a lower Vds than its diode. The tail is 100 I_u for loads of
    R_B/48, which gives 331.7 mV at tt against 333 mV.
 
+Trim step in the 200 Mb/s range
+   The first calibration set tap1_200 at full scale, like tap1. That raised
+   the 200 Mb/s gain from the line to the output by about 30% against the
+   earlier fixed code of 48, so the trim step at the output grew to about
+   6.3 mV at ss_cold, and sample 5 kept 3.08 mV after trim against the 3 mV
+   limit (``signoff run signoff/coife.toml``, 2026-12-20). The calibration now
+   sets tap1_200 so that the main pulse at 200 Mb/s peaks where tap1's does at
+   800 Mb/s at full scale, which gives code 53 at tt and the same level to the
+   comparator in both ranges. The worst sample at ss_cold then keeps 2.30 mV
+   (``signoff sim signoff/coife.toml offset --corner ss_cold``).
+
 Crossed corners
 ---------------
 

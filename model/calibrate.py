@@ -24,27 +24,41 @@ class Calibration:
     def __init__(self, corner, span):
         self.corner = corner
         self.span = span
-        self.tables = taps.measure(corner) if len(span.taps) > 1 else {}
+        self.tables = taps.measure(corner)
         self.delays = receiver.delay_table(corner)
         self.bank_code = receiver.choose_bank(self.delays)
         self.blocks = receiver.responses(corner, span, self.bank_code)
-        receiver.check_responses(self.blocks, span)
-
+        receiver.check_responses(self.blocks, span.taps)
         self.pulses = {tap: receiver.pulse(receiver.path(self.blocks[tap], tap, 1.0), span) for tap in span.taps}
-        center = fit.main_time(*self.pulses[1])
-        samples = {tap: fit.cursors(*self.pulses[tap], span.ui, center) for tap in span.taps}
-        self.weights = fit.weights(samples)
+
+        if span.mbps == 800:
+            center = fit.main_time(*self.pulses[1])
+            samples = {tap: fit.cursors(*self.pulses[tap], span.ui, center) for tap in span.taps}
+            self.weights = fit.weights(samples)
+        else:
+            self.weights = {1: self.level_of_800()}
         self.codes = {tap: self.code(tap) for tap in span.taps}
 
+    def level_of_800(self):
+        """Weight of tap1_200 that gives the main pulse the peak it has at 800 Mb/s with tap1 at full scale.
+
+        Both ranges then present the same level to the comparator, and the trim step at the
+        output stays as small as at 800 Mb/s.
+        """
+        fast = receiver.RANGES[800]
+        blocks = receiver.responses(self.corner, fast, self.bank_code, tap_list=(1,))
+        receiver.check_responses(blocks, (1,))
+        peak_800 = fit.main_peak(receiver.pulse(receiver.path(blocks[1], 1, 1.0), fast)[1])
+        peak_200 = fit.main_peak(self.pulses[1][1])
+        return min(1.0, peak_800 / peak_200)
+
     def code(self, tap):
-        if tap == 1:
+        if tap == 1 and self.span.mbps == 800:
             return taps.FULL
         return taps.code_for(self.weights[tap], taps.CODES, self.tables[tap])
 
     def ratio(self, tap):
         """Gain of a tap at its code over its gain at full scale, from its table."""
-        if not self.tables:
-            return 1.0
         return float(taps.relative(taps.CODES, self.tables[tap])[list(taps.CODES).index(self.codes[tap])])
 
     def output(self, bits):
@@ -67,8 +81,6 @@ class Calibration:
 
     def coefficients(self):
         """FIR taps in S: each tap's transconductance at its code."""
-        if not self.tables:
-            return {1: 1.0}
         index = list(taps.CODES)
         return {tap: float(self.tables[tap][index.index(self.codes[tap])]) for tap in self.span.taps}
 
@@ -104,7 +116,7 @@ def run(corner, mbps):
 
     codes = calibration.fixture_codes()
     trim_code, trimmed, untrimmed = trim(corner, span, codes)
-    codes[f"trim_code"] = trim_code
+    codes["trim_code"] = trim_code
 
     time, out, front = transistor_eye(corner, span, codes)
     bits = receiver.pattern_bits()

@@ -33,6 +33,14 @@ def main_time(time, value):
     return float(np.asarray(time)[int(np.argmax(value))])
 
 
+def main_peak(value):
+    """Height of the main tap's pulse response."""
+    value = np.asarray(value, dtype=float)
+    if value.size == 0 or not np.all(np.isfinite(value)) or value.max() <= 0:
+        raise FitError("main pulse response has no positive peak")
+    return float(value.max())
+
+
 def weights(samples, main=1, pre=PRE):
     """Weights of the other taps, with the main tap at 1, that least-squares zero every cursor but the main.
 

@@ -31,7 +31,6 @@ class Range:
     rng: int
     amplitude: float
     taps: tuple
-    main_code: str
 
     @property
     def ui(self):
@@ -54,8 +53,8 @@ class Range:
 
 
 RANGES = {
-    800: Range(800, 1, 40e-6, (0, 1, 2), "tap1_code"),
-    200: Range(200, 0, 10e-6, (1,), "tap1_200_code"),
+    800: Range(800, 1, 40e-6, (0, 1, 2)),
+    200: Range(200, 0, 10e-6, (1,)),
 }
 
 
@@ -146,10 +145,10 @@ def read_response(path, harmonics):
     return Blocks(rows[:, 0], nodes)
 
 
-def responses(corner, span, bank_code):
+def responses(corner, span, bank_code, tap_list=None):
     """Blocks of each running tap's path, one AC run a tap."""
     found = {}
-    for tap in span.taps:
+    for tap in tap_list or span.taps:
         name = f"response_{span.mbps}_tap{tap}"
         corner.run(name, f"block responses with tap{tap} alone", LEVELS + ["benches/model/input_ac.spice"],
                    response_control(span, bank_code, tap, name))
@@ -203,8 +202,8 @@ def pattern_bits():
     return prbs7(SEED)
 
 
-def check_responses(found, span):
-    for tap in span.taps:
+def check_responses(found, tap_list):
+    for tap in tap_list:
         if tap not in found:
             raise SpiceError(f"no response for tap{tap}")
         for node, values in found[tap].nodes.items():

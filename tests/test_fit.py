@@ -60,3 +60,11 @@ def test_bad_inputs_fail():
         fit.weights({0: cursor(-1)[:-1], 1: cursor(0)})
     with pytest.raises(FitError):
         fit.cursors([0.0, 1.0], [0.0, float("nan")], 0.1, 0.5)
+
+
+def test_main_peak():
+    assert fit.main_peak([0.0, 0.2, 0.5, 0.1]) == 0.5
+    with pytest.raises(FitError):
+        fit.main_peak([-0.1, -0.2])
+    with pytest.raises(FitError):
+        fit.main_peak([])
