@@ -231,18 +231,19 @@ Electrical characteristics
 --------------------------
 
 The figures below were made by ``signoff run signoff/coife.toml`` on
-2026-12-20, except the line alone, from ``signoff run signoff/delay_line.toml``,
-and the levels margin, from ``signoff run signoff/levels.toml``, on the same
-day. Minimum and maximum are taken over the five corners, with the corner in
-parentheses. Where a row covers ten mismatch samples, typical is the worst
-sample at tt and maximum the worst over the corners. The eye rows, the model
-rows and the tap DNL will be measured by the eye and taps testbenches of the
-calibration command, which has not yet run in a sign-off run, so they read
-"not yet measured".
+2026-12-20 (SIGNOFF PASS), except the line alone, from ``signoff run
+signoff/delay_line.toml``, and the levels margin, from ``signoff run
+signoff/levels.toml``, on the same day. Minimum and maximum are taken over the
+five corners, with the corner in parentheses. Where a row covers ten mismatch
+samples, typical is the worst sample at tt and maximum the worst over the
+corners. The eye rows come from the eye testbenches, which calibrate the
+receiver at each corner before the transistor run, so every corner has its
+own codes.
 
 The source column says what was simulated. "Schematic, extracted line" means
 every block on transistors from its schematic, except the delay line, which is
 simulated from its extracted layout (Magic, capacitance only, fingers merged).
+"Model" rows compare the Python model with the transistors at the same codes.
 
 .. list-table::
    :header-rows: 1
@@ -256,37 +257,44 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - Unit
      - Source
    * - Eye at 800 Mb/s, 40 uApp PRBS7, at tt
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     -
+     - 249.5
+     -
      - at least 50
      - mV
      - schematic, extracted line
    * - Eye at 800 Mb/s, 40 uApp PRBS7, every corner
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 125.2 (ff_hot)
+     - 249.5
+     - 365.7 (ss_cold)
      - at least 50
      - mV
      - schematic, extracted line
    * - Eye at 200 Mb/s, 10 uApp PRBS7, tap1 only (own row)
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 151.1 (ff_hot)
+     - 309.5
+     - 446.3 (ss_cold)
      - at least 50
      - mV
      - schematic, extracted line
-   * - Model eye against the transistor eye
-     - not yet measured
-     - not yet measured
-     - not yet measured
+   * - Model eye against the transistor eye, 800 Mb/s
+     - 1.5 (ff_hot)
+     - 4.8
+     - 7.8 (ss_cold)
      - at most 15
      - %
      - model
-   * - Ideal FIR from the chosen codes against the transistor pulse response
-     - not yet measured
-     - not yet measured
-     - not yet measured
+   * - Model eye against the transistor eye, 200 Mb/s
+     - 1.2 (ss_cold)
+     - 4.9
+     - 11.2 (ff_cold)
+     - reported
+     - %
+     - model
+   * - Ideal FIR from the chosen codes against the transistor output, 800 Mb/s
+     - 1.9 (ss_hot)
+     - 3.2
+     - 6.8 (ff_cold)
      - reported
      - %
      - model
@@ -314,14 +322,14 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
    * - Input-referred noise, 1 to 600 MHz, 800 Mb/s range, at ss_hot
      -
      -
-     - 166.2 (ss_hot)
+     - 167.0 (ss_hot)
      - at most 200
      - nA
      - schematic, extracted line
    * - Input-referred noise, stretch
      -
      -
-     - 166.2 (ss_hot)
+     - 167.0 (ss_hot)
      - at most 120
      - nA
      - schematic, extracted line
@@ -339,38 +347,45 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - 0.893 to 0.987
      - ns
      - extracted
+   * - Tap transconductance DNL, largest of the three tables (own row)
+     - 0.014 (tt)
+     - 0.014
+     - 0.385 (ss_cold)
+     - at most 0.5
+     - LSB
+     - schematic
    * - Output offset after trim, ten samples, both ranges
      -
-     - 1.79
-     - 1.85 (ss_cold)
+     - 2.22
+     - 2.30 (ss_cold, 200)
      - at most 3
      - mV
      - schematic, extracted line
    * - Output offset before trim, ten samples, both ranges
-     - -24.9 (ss_cold)
-     - -23.1 to 24.2
-     - 29.0 (ss_cold)
+     - -24.4 (ss_cold)
+     - -22.5 to 25.2
+     - 29.8 (ss_cold)
      - reported
      - mV
      - schematic, extracted line
    * - Output offset sigma before trim, 800 and 200 Mb/s, stretch
-     - 8.3 (ff_hot, 200)
-     - 14.9, 11.9
-     - 17.6 (ss_cold, 800)
+     - 9.2 (ff_hot, 200)
+     - 14.4, 13.3
+     - 17.0 (ss_cold, 800)
      - at most 5
      - mV
      - schematic, extracted line
    * - Phase margin of each TIA half, both ranges
      - 81.7 (ff_cold)
      - 87.5
-     - 91.7 (ff_hot)
+     - 102.8 (ff_hot)
      - at least 45
      - deg
      - schematic, extracted line
    * - Phase margin of the cm, sum-node and reference loops, both ranges
      - 69.2 (ff_cold)
      - 73.4
-     - 76.7 (ss_hot)
+     - 108.3 (ff_cold)
      - at least 60
      - deg
      - schematic, extracted line
@@ -384,20 +399,13 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
    * - Smallest Vds - Vdsat at the mean, peak, trough and dark input (own row)
      - 55.6 (ss_hot)
      - 101.4
-     - 142.2 (ff_cold)
+     - 141.1 (ff_cold)
      - at least 50
      - mV
      - schematic
-   * - Tap transconductance DNL, largest of the three tables (own row)
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - at most 0.5
-     - LSB
-     - schematic
    * - Supply power, both ranges, at tt
      -
-     - 23.1
+     - 23.12, 23.18
      -
      - at most 36
      - mW
@@ -441,16 +449,61 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
 The noise row is specified at the slow corner and 85 C only, and the power row
 at tt only. ngspice has no periodic noise analysis, so the noise figure is the
 integral of the small-signal ``.noise`` density from the photodiode to
-outp - outn at the 800 Mb/s codes. The offset rows use ten fixed mismatch
-seeds at each corner and range, with both inputs dark. The logic rows do not
-depend on the analog corners, and the slacks are the worst of the kit's slow
-(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5%
-derate.
+outp - outn at the tt codes. The offset rows use ten fixed mismatch seeds at
+each corner and range, with both inputs dark and the tt codes. The phase
+margins are the smallest and largest of all loops at each corner, so the
+maximum is the best loop. The logic rows do not depend on the analog corners,
+and the slacks are the worst of the kit's slow (ss, -40 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) Liberty corners with a 5% derate. The model's eye reads
+high at most corners because the transistors compress at the peak of the
+pattern. The 200 Mb/s model error is printed by ``eye_200`` and judged by no
+row.
 
-In the same sign-off run the eye testbenches, which still used fixed codes
-chosen at tt (``benches/codes.spice``), opened 124.4 mV (ff_hot) to 378.1 mV
-at 800 Mb/s and 134.8 mV (ff_hot) to 398.1 mV at 200 Mb/s. The calibration
-command replaces them, so these figures are not entered in the table.
+.. list-table:: Codes chosen by the calibration (``eye`` and ``eye_200``)
+   :header-rows: 1
+
+   * - Corner
+     - bank
+     - tap0
+     - tap1
+     - tap2
+     - tap1_200
+     - trim800, trim200 (no mismatch)
+   * - tt
+     - 3
+     - -2
+     - 63
+     - -37
+     - 53
+     - 16, 16
+   * - ss_cold
+     - 2
+     - -6
+     - 63
+     - -33
+     - 54
+     - 16, 16
+   * - ss_hot
+     - 0
+     - -8
+     - 63
+     - -42
+     - 50
+     - 16, 16
+   * - ff_cold
+     - 6
+     - 10
+     - 63
+     - -36
+     - 55
+     - 16, 16
+   * - ff_hot
+     - 5
+     - 0
+     - 63
+     - -41
+     - 53
+     - 16, 16
 
 Calibration and trim
 --------------------
@@ -477,12 +530,30 @@ corner, and the trim is searched on the transistors. The procedure is:
    The search runs in each range, because the trim reaches the output only
    through tap1 and tap2.
 
-In the 200 Mb/s range only tap1 runs, at full scale, so step 3 is skipped. The
+In the 200 Mb/s range only tap1 runs. Its code tap1_200 is set so that the
+peak of the main pulse at 200 Mb/s and 10 uApp equals that of tap1 at full
+scale at 800 Mb/s and 40 uApp, so the comparator sees the same level in both
+ranges and the trim step at the output stays as small as at 800 Mb/s. The
 codes are written to the registers of ``coife_ctrl`` (tap0, tap1, tap2,
 tap1_200, bank, trim800, trim200).
 
-The trim LSB at the output is 3.0 to 4.3 mV over the corners and ranges, and
-the chosen trim codes lie between 8 and 24 of the range 0 to 31.
+The eye testbenches (``eye`` and ``eye_200``) run this procedure at each
+corner and then the PRBS7 pattern on the whole receiver on transistors with
+the chosen codes. They also print the model's eye for the same codes, and the
+ideal three-tap FIR built from the chosen codes (taps spaced 0.94 ns, each the
+transconductance of its code) applied to the transistors' signal at x0 and
+compared with their output. Its common gain, an output offset and the latency
+of the tap and output stages are fitted, and the error is the rms over one
+pattern period in percent of the main cursor. The offset, noise, power and
+levels testbenches use the codes that the calibration picks at tt
+(``benches/codes.spice``) at every corner and mismatch sample. A calibration
+for each of the 100 offset runs would add about a minute of block
+simulations to each, and the eye testbench runs the same trim search at its
+own corner with its own codes.
+
+The trim LSB at the output is 3.1 to 4.5 mV over the corners and ranges
+(the slope of the untrimmed offsets against the chosen codes of the ten
+seeds), and the chosen trim codes lie between 7 and 24 of the range 0 to 31.
 
 Typical characteristics
 -----------------------
@@ -493,17 +564,14 @@ The plots are generated files. ``make datasheet`` draws them with
 ``RUN=DIR/spec`` after ``signoff sim ... --out DIR``, and stops with the name
 of the first run or file that is missing. ``PLOTS`` selects some of them.
 
-The plots below were drawn from ``signoff sim`` runs of this revision on
-2026-12-20, whose spec folders were gathered into one folder:
+The plots below were drawn by ``make datasheet`` from the run folders of the
+sign-off run of the table (``signoff run signoff/coife.toml``, 2026-12-20).
 
-* ``signoff sim signoff/coife.toml BENCH -j 2`` for tia_ac, delay_ac and taps
-  at every corner,
-* ``signoff sim signoff/coife.toml noise --corner ss_hot -j 2``,
-* ``signoff sim signoff/coife.toml offset --samples 10 -j 2`` at every corner.
+.. figure:: eye.png
 
-These runs are later than the sign-off run of the table, and some figures
-differ slightly. The largest difference is the worst offset after trim, which
-is 2.06 mV in these runs (ss_cold, 200 Mb/s, sample 7) against 1.85 mV.
+   outp - outn and x0 folded over two bit periods at 800 Mb/s and 40 uApp
+   PRBS7, at tt and at the corner with the smallest eye (ff_hot), each with
+   its calibrated codes (``eye``).
 
 .. figure:: transimpedance.png
 
@@ -529,11 +597,6 @@ is 2.06 mV in these runs (ss_cold, 200 Mb/s, sample 7) against 1.85 mV.
 
    Output offset of the ten mismatch samples before trim and after the trim
    search, dark input, at every corner and in both ranges (``offset``).
-
-The eye plot (``doc/eye.png``) shows outp - outn and x0 folded over two bit
-periods at tt and at the corner with the smallest eye. It is drawn from the
-eye command's runs, which have not yet been made at every corner, so it is not
-in this revision.
 
 Drawn delay line
 ----------------
@@ -571,24 +634,31 @@ These figures come from ``signoff run signoff/delay_line.toml`` on
 Unmet rows and open items
 -------------------------
 
+Every row of the specification and every own row is met at every corner, and
+the 2026-12-20 sign-off runs of ``signoff/coife.toml``,
+``signoff/delay_line.toml`` and ``signoff/levels.toml`` ended SIGNOFF PASS.
 Two stretch rows are missed, and they gate nothing:
 
-* The input-referred noise is 166.2 nA at ss_hot against the stretch limit of
+* The input-referred noise is 167.0 nA at ss_hot against the stretch limit of
   120 nA. The TIA's signal half and the first two delay cells make the largest
   shares (about 100 and 90 nA), as the design notes show under "Noise above
   its limit".
-* The output offset sigma before trim is 8.3 to 17.6 mV against the stretch
+* The output offset sigma before trim is 9.2 to 17.0 mV against the stretch
   limit of 5 mV. The spread grows through the line and the taps, and the trim
   removes it, so every sample meets the 3 mV limit after trim.
 
-The trim reaches 3.3 to 6.5 standard deviations of the untrimmed offset. In
-the 800 Mb/s range at tt, ss_cold, ss_hot and ff_cold it reaches fewer than
-four (3.3 to 3.9), which is under the design target but is not a limit row.
-Closing it needs about four times the device area of the cells and taps, and
-it is not done in this revision.
+The trim reaches 3.2 to 6.1 standard deviations of the untrimmed offset. In
+the 800 Mb/s range at tt, ss_cold and ff_cold it reaches fewer than four (3.2
+to 3.9), which is under the design target but is not a limit row. Closing it
+needs about four times the device area of the cells and taps, and it is not
+done in this revision.
 
-The eye rows at 800 and 200 Mb/s, the model rows and the tap DNL are not yet
-measured with the calibration command. The model, its eye row, the planted
-circuit fault that moves a model figure and this datasheet stand in
-``signoff/pending``, so the 2026-12-20 sign-off run of ``signoff/coife.toml``
-ended SIGNOFF OPEN.
+The tap DACs read up to 0.385 LSB of differential nonlinearity away from tt,
+because the kit scales the corner threshold shift of each device by its total
+width and the DAC bits are multi-finger devices of different widths. The
+design notes give the cause under "DAC steps from narrow units".
+
+Long records (eye and estimated bit error ratio against input amplitude, and
+the calibrated eye at three mismatch seeds at ss_hot and ff_hot) are kept in
+``doc/records.rst``. The smallest calibrated eye over those seeds is 112.5 mV
+(ff_hot), and the model puts the 1e-12 sensitivity near 4 uApp at 800 Mb/s.

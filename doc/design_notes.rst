@@ -216,7 +216,14 @@ DAC steps from narrow units
    as large). The ``taps`` testbench reads 0.17 LSB at tt against a fifth-order
    polynomial and 0.014 LSB against the degenerated-pair fit of
    ``model/taps.py``, whose steep end near full scale a polynomial cannot
-   follow.
+   follow. At the other corners it reads 0.30 to 0.38 LSB (``signoff run
+   signoff/coife.toml``, 2026-12-20), with bit 0 about 9% light at ss_cold.
+   The kit scales each device's corner threshold shift by its total width,
+   so a 40 um bit-5 device moves less than the 1.25 um bit-0 device. Only
+   separate devices of one width for all 63 units of each DAC side would
+   remove it, which adds about 750 transistors to the receiver and slows
+   every testbench that holds it, so the DACs are left as multi-finger
+   devices and the tap_dnl row (at most 0.5) is met with this error.
 
 Receiver
 --------

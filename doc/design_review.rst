@@ -121,8 +121,8 @@ filtered dummy reference, after the first whole-receiver noise run had read
        low. model_error_pct has the same gap.
      - medium
      - trimmed_mv is a magnitude and untrimmed_mv is signed. model_error_pct
-       will be a magnitude.
-     - ``model/offset.py``, ``tests/test_trim.py``
+       is the magnitude of the difference over the transistor eye.
+     - ``model/offset.py``, ``tests/test_trim.py``, ``model/calibrate.py``
    * - R16
      - The line has two spacings (x0 to x1 through full cells, x1 to x2 through
        half cells) with one bank code, and wiring does not halve with the

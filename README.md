@@ -35,40 +35,55 @@ and source followers drive the comparator.
 
 ## Results
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Eye at 800 Mb/s, 40 uApp PRBS7 (mV) | at least 50 | 258.9 | 378.1 | 228.7 | 240.6 | 124.4 |
-| Eye at 200 Mb/s, 10 uApp PRBS7, tap1 only (mV) | at least 50 (own row) | 279.5 | 398.1 | 266.7 | 265.9 | 134.8 |
-| Transimpedance, 800 Mb/s range (dBohm) | 64 to 68 | 66.01 | 67.25 | 67.06 | 65.08 | 64.67 |
-| Transimpedance, 200 Mb/s range (dBohm) | reported | 77.94 | 78.84 | 78.99 | 76.93 | 76.73 |
-| Bandwidth, 200 Mb/s range (MHz) | at least 120 | 236.0 | 224.1 | 189.1 | 327.2 | 237.0 |
-| Input-referred noise, 1 to 600 MHz (nA) | at most 200 (stretch 120) | | | 166.2 | | |
-| Tap spacings in the receiver, bank code (ns) | 0.893 to 0.987 | 0.919, 0.917 (3) | 0.962, 0.961 (2) | 0.933, 0.943 (0) | 0.915, 0.904 (6) | 0.930, 0.925 (5) |
-| Tap spacings of the line alone, bank code (ns) | 0.893 to 0.987 | 0.916, 0.914 (3) | 0.956, 0.954 (2) | 0.928, 0.938 (0) | 0.976, 0.961 (7) | 0.929, 0.925 (5) |
-| Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 1.79 | 1.85 | 1.82 | 1.46 | 1.55 |
-| Offset before trim, range over samples (mV) | reported | -23.1 to 24.2 | -24.9 to 29.0 | -19.5 to 23.6 | -24.5 to 22.8 | -17.5 to 18.0 |
-| Offset sigma before trim, 800 and 200 Mb/s (mV) | stretch, at most 5 | 14.9, 11.9 | 17.6, 15.1 | 14.1, 11.2 | 14.6, 11.4 | 10.7, 8.3 |
-| Trim codes chosen | 1 to 30 (design) | 9 to 23 | 8 to 24 | 9 to 22 | 9 to 23 | 10 to 22 |
-| Phase margin, TIA halves (deg) | at least 45 | 87.5 | 86.4 | 90.7 | 81.7 | 91.7 |
-| Phase margin, cm, sum and reference loops (deg) | at least 60 | 73.4 | 73.8 | 76.7 | 69.2 | 72.5 |
-| Bias after a 1 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Smallest Vds - Vdsat at the mean, peak, trough and dark input (mV) | at least 50 (own row) | 101.4 | 66.4 | 55.6 | 142.2 | 102.4 |
-| Supply power, both ranges (mW) | at most 36 | 23.1 | | | | |
-| pa gain into apc1, tap0 and wiring (dB) | 5 or more at ss_hot (design) | 6.63 | 7.31 | 6.62 | 6.82 | 4.81 |
-| pa -3 dB frequency (GHz) | 1.5 or more at ss_hot (design) | 2.96 | 2.52 | 2.42 | 3.94 | 3.69 |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Eye at 800 Mb/s, 40 uApp PRBS7, calibrated codes (mV) | at least 50 | 249.5 | 365.7 | 227.8 | 244.1 | 125.2 | transistors |
+| Model eye, same codes (mV) | | 261.3 | 394.1 | 244.0 | 250.2 | 127.0 | model |
+| Model eye against the transistor eye (%) | at most 15 | 4.8 | 7.8 | 7.1 | 2.5 | 1.5 | model |
+| Ideal FIR from the codes against the transistor output (%) | reported | 3.2 | 2.2 | 1.9 | 6.8 | 3.8 | model |
+| Codes: bank, tap0, tap1, tap2 | | 3, -2, 63, -37 | 2, -6, 63, -33 | 0, -8, 63, -42 | 6, 10, 63, -36 | 5, 0, 63, -41 | model |
+| Eye at 200 Mb/s, 10 uApp PRBS7, tap1 only (mV) | at least 50 (own row) | 309.5 | 446.3 | 276.5 | 305.8 | 151.1 | transistors |
+| tap1_200 code, and model against transistor eye at 200 Mb/s (%) | reported | 53, 4.9 | 54, 1.2 | 50, 3.0 | 55, 11.2 | 53, 3.3 | model |
+| Transimpedance, 800 Mb/s range (dBohm) | 64 to 68 | 66.01 | 67.25 | 67.06 | 65.08 | 64.67 | transistors |
+| Transimpedance, 200 Mb/s range (dBohm) | reported | 77.94 | 78.84 | 78.99 | 76.93 | 76.73 | transistors |
+| Bandwidth, 200 Mb/s range (MHz) | at least 120 | 236.0 | 224.1 | 189.1 | 327.2 | 237.0 | transistors |
+| Input-referred noise, 1 to 600 MHz (nA) | at most 200 (stretch 120) | | | 167.0 | | | transistors |
+| Tap spacings in the receiver, bank code (ns) | 0.893 to 0.987 | 0.919, 0.917 (3) | 0.962, 0.961 (2) | 0.933, 0.943 (0) | 0.915, 0.904 (6) | 0.930, 0.925 (5) | transistors |
+| Tap spacings of the line alone, bank code (ns) | 0.893 to 0.987 | 0.916, 0.914 (3) | 0.956, 0.954 (2) | 0.928, 0.938 (0) | 0.976, 0.961 (7) | 0.929, 0.925 (5) | extracted |
+| Tap DNL, largest of three tables (LSB) | at most 0.5 (own row) | 0.014 | 0.385 | 0.326 | 0.321 | 0.304 | transistors |
+| Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 2.22 | 2.30 | 1.71 | 1.91 | 1.51 | transistors |
+| Offset before trim, range over samples (mV) | reported | -22.5 to 25.2 | -24.4 to 29.8 | -18.8 to 24.5 | -23.9 to 23.7 | -16.8 to 18.8 | transistors |
+| Offset sigma before trim, 800 and 200 Mb/s (mV) | stretch, at most 5 | 14.4, 13.3 | 17.0, 16.9 | 13.5, 12.4 | 14.1, 12.8 | 10.4, 9.2 | transistors |
+| Trim codes chosen | 1 to 30 (design) | 9 to 23 | 7 to 24 | 9 to 22 | 9 to 23 | 10 to 21 | transistors |
+| Phase margin, TIA halves, smallest (deg) | at least 45 | 87.5 | 86.4 | 90.7 | 81.7 | 91.7 | transistors |
+| Phase margin, cm, sum and reference loops, smallest (deg) | at least 60 | 73.4 | 73.8 | 76.7 | 69.2 | 72.5 | transistors |
+| Bias after a 1 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | transistors |
+| Smallest Vds - Vdsat at the mean, peak, trough and dark input (mV) | at least 50 (own row) | 101.4 | 66.4 | 55.6 | 141.1 | 100.5 | schematic line |
+| Supply power, both ranges (mW) | at most 36 | 23.12, 23.18 | | | | | transistors |
+| pa gain into apc1, tap0 and wiring (dB) | 5 or more at ss_hot (design) | 6.63 | 7.31 | 6.62 | 6.82 | 4.81 | transistors |
+| pa -3 dB frequency (GHz) | 1.5 or more at ss_hot (design) | 2.96 | 2.52 | 2.42 | 3.94 | 3.69 | transistors |
 
-The receiver figures were made by `signoff run signoff/coife.toml` on
-2026-12-20, with every block on transistors from its schematic except the delay
-line, which is simulated from its extracted layout (Magic, capacitance only,
-fingers merged by `make extract`). signoff labels these figures "on the
-schematic" because only one block of the configuration is drawn. The line
-alone was run by `signoff run signoff/delay_line.toml` (extracted, SIGNOFF
-PASS), and the levels row by `signoff run signoff/levels.toml` on the
-schematic line, because the extraction renumbers the devices whose operating
-points it reads. Eyes use the fixed codes of `benches/codes.spice`, chosen at
-tt. Offset rows use ten fixed mismatch seeds at each corner and range. The pa
-figures come from `benches/blocks/pa_dev_ac.sp` with the extracted line as its
-load and judge no row.
+"Transistors" means every block on transistors from its schematic except the
+delay line, which is simulated from its extracted layout (Magic, capacitance
+only, fingers merged by `make extract`). "Model" figures come from the Python
+model in `model/`, fed by block simulations that the same testbench runs at
+the same corner. The figures were made by `signoff run signoff/coife.toml` on
+2026-12-20, which ended SIGNOFF PASS. signoff labels them "on the schematic"
+because only one block of the configuration is drawn. The line alone was run
+by `signoff run signoff/delay_line.toml` (extracted, SIGNOFF PASS), and the
+levels row by `signoff run signoff/levels.toml` on the schematic line
+(SIGNOFF PASS), because the extraction renumbers the devices whose operating
+points it reads. The pa figures come from `benches/blocks/pa_dev_ac.sp` with
+the extracted line as its load (2026-12-20, before the tap DACs were redrawn)
+and judge no row.
+
+The control logic `coife_ctrl` is a 4-wire serial register file in
+SystemVerilog that drives rng and the code inputs. In the same run its Icarus
+testbench ended with 0 failures and 0 unknown outputs after reset, and the
+stock OpenROAD flow routed it for a 50 MHz serial clock with 0 violations,
+2.18 ns of setup slack and 0.32 ns of hold slack, the worst of the slow and
+fast corners with a 5% derate. `doc/coife_ctrl.rst` gives its frame,
+registers and results.
 
 The drawn delay line covers 198,940 um2 and carries 7,729 fF of extracted
 wiring capacitance. DRC (KLayout and Magic) and LVS are clean, and
@@ -76,20 +91,38 @@ wiring capacitance. DRC (KLayout and Magic) and LVS are clean, and
 
 ![Drawn delay line](doc/delay_line.png)
 
-The trim's LSB is 3.0 to 4.3 mV at the output and its reach is 3.3 to 6.5
+The trim's LSB is 3.1 to 4.5 mV at the output and its reach is 3.2 to 6.1
 standard deviations of the untrimmed offset. In the 800 Mb/s range at tt,
-ss_cold, ss_hot and ff_cold the reach is under four standard deviations, as
-`doc/design_notes.rst` explains. The model and the
-datasheet are not built yet. `signoff/pending` lists these parts, so the
-verdict of `signoff/coife.toml` is SIGNOFF OPEN.
+ss_cold and ff_cold the reach is under four standard deviations, as
+`doc/design_notes.rst` explains. The two stretch rows, noise (167.0 nA
+against 120 nA) and offset sigma before trim (9.2 to 17.0 mV against 5 mV),
+are missed and gate nothing. `doc/datasheet.rst` is the reference manual,
+and `doc/records.rst` holds the records too long for CI.
 
-The control logic `coife_ctrl` is a 4-wire serial register file in
-SystemVerilog that drives rng and the code inputs. Its Icarus testbench ends
-with no failure and no unknown output after reset. The stock OpenROAD flow
-routes it for a 50 MHz serial clock with no violation, 2.18 ns of setup slack
-and 0.32 ns of hold slack, the worst of the slow and fast corners
-(`signoff sim signoff/coife.toml ctrl_flow`, 2026-12-20).
-`doc/coife_ctrl.rst` gives its frame, registers and results.
+## Calibration
+
+The eye testbenches are commands (`python3 -m model.calibrate`). At each
+corner they simulate the blocks, fit the model and choose the codes, then run
+PRBS7 on the whole receiver on transistors with those codes:
+
+1. The bank code is the entry of the delay table (eight AC runs of the line in
+   the receiver at 20 MHz) whose worse spacing lies nearest 0.94 ns.
+2. The model composes the AC responses of the front end (channel, TIA and pa
+   to x0), the line (x0 to x1 and x2), each tap at full scale and the output
+   stage (sum node and follower into the comparator input).
+3. tap0 and tap2 come from closed-form least squares on the pulse responses
+   sampled at the bit period, with tap1 at full scale, mapped to codes through
+   each tap's transconductance table (every code of both signs at 10 MHz).
+   At 200 Mb/s tap1_200 gives the main pulse the peak that tap1 gives it at
+   800 Mb/s at full scale.
+4. The trim is the one search, a binary search on the transistors with both
+   inputs dark and the tap codes set.
+
+The offset, noise, power and levels testbenches use the codes that the
+calibration picks at tt (`benches/codes.spice`) at every corner and sample.
+Calibrating each of the 100 offset runs would add about a minute of block
+simulations to each, and the eye testbench already runs the same trim search
+with the codes of its own corner.
 
 ## Ports
 
@@ -115,26 +148,31 @@ that every failing item stands in `signoff/pending`, which lists every figure
 not yet met and every part not yet built.
 
 On a fresh machine with the PDK, ngspice, Magic and signoff installed, run the
-eye at the typical corner with
+calibrated eye at the typical corner with
 
     make eye
 
-and the unit tests of the measurement and calibration scripts with
+and the unit tests of the measurement, model and calibration scripts with
 
     make test
 
 Each command first makes a Python environment in `build/venv` from
 `requirements.txt`, and every receiver testbench first draws and extracts the
-delay line (`make extract`, a few seconds). `make eye` prints the eye opening
-and every row of that testbench, and it ends with an error status for as long
-as the model rows of the same testbench (model_eye and fir_comparison) are not
-measured, which stays so until the model is built. `make BENCH CORNER=ss_hot`
-runs any testbench at one corner, `make block BENCH=tia_dev_ac` runs a
-development testbench of one block (`benches/blocks`), `make layout-png`
-redraws `doc/delay_line.png`, and `bash .ci/run` runs the whole check that CI
-runs. `benches/crossed.toml` holds eight crossings of process, supply,
+delay line (`make extract`, a few seconds). `make eye` takes about four
+minutes and prints the transistor eye, the model's eye and their difference,
+the FIR comparison and the chosen bank, tap and trim codes, and it exits 0
+when every row of the testbench is met. `make BENCH CORNER=ss_hot` runs any
+testbench at one corner (`make taps` prints the tap tables' nonlinearity),
+`make block BENCH=tia_dev_ac` runs a development testbench of one block
+(`benches/blocks`), `make layout-png` redraws `doc/delay_line.png`, and
+`bash .ci/run` runs the whole check that CI runs, in about 20 minutes on 8
+cores. `make datasheet` draws the datasheet's plots from the folders of the
+last `signoff run signoff/coife.toml` (`RUN=DIR/spec` takes another), and
+`make records` makes the long records of `doc/records.rst` in about 25
+minutes. `benches/crossed.toml` holds eight crossings of process, supply,
 temperature and passives inside the specification's ranges, for
-`signoff sim benches/crossed.toml BENCH --corner NAME`; CI does not run it.
+`signoff sim benches/crossed.toml BENCH --corner NAME`; CI does not run it,
+and its eye testbench uses the fixed codes of `benches/codes.spice`.
 
 `make ctrl-bench` runs the testbench of the control logic in Icarus Verilog,
 and `make ctrl-flow` takes the block through the OpenROAD flow in `$FLOW_HOME`
@@ -148,9 +186,9 @@ gives. The flow takes about two minutes on four cores and writes only to
 |---|---|
 | cells | one SPICE subcircuit a block, `coife.spice` is the top |
 | layout | the delay line's Magic script, its plot script and the finger merge of its extraction |
-| benches | ngspice testbenches and their post scripts |
-| model | measurement, calibration and trim search scripts |
+| benches | ngspice testbenches, their post scripts, and the model's block decks in benches/model |
+| model | the Python model, calibration, trim search and measurement scripts |
 | rtl | the control logic, its testbench and flow script, and the flow's configuration in rtl/flow |
 | signoff | sign-off configurations, locked limits, pending list |
 | tests | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc | design review, design notes, the control logic's reference and the plot of the drawn line |
+| doc | datasheet and its plot script, design review, design notes, long records, the control logic's reference |
