@@ -55,22 +55,23 @@ bounds.
      - Eye at ss_hot (mV)
      - Estimated bit error ratio, both corners
    * - 2.5
-     - 96.3
-     - 96.9
-     - below 1e-126
+     - 73.6
+     - 71.2
+     - below 1e-110
    * - 5
-     - 192.5
-     - 193.8
+     - 147.2
+     - 142.4
      - below 1e-300
    * - 20
-     - 770.1
-     - 775.3
+     - 588.7
+     - 569.5
      - below 1e-300
 
 The output noise is 1.83 mV rms at tt and 1.87 mV at ss_hot in the 800 Mb/s
-range, and 2.01 and 1.99 mV in the 200 Mb/s range. The amplitude at which the
-estimate reaches 1e-12 is 3.9 uApp at tt and 4.3 uApp at ss_hot at 800 Mb/s,
-and 0.73 and 0.72 uApp at 200 Mb/s. The runs printed every amplitude of the
+range, and 1.63 and 1.59 mV in the 200 Mb/s range with tap1_200 at its
+calibrated code (53 at tt, 50 at ss_hot). The amplitude at which the estimate
+reaches 1e-12 is 3.9 uApp at tt and 4.3 uApp at ss_hot at 800 Mb/s, and 0.78
+and 0.79 uApp at 200 Mb/s. The runs printed every amplitude of the
 make target (10, 20, 30, 40, 60, 80 and 100 uApp, and 2.5, 5, 7.5, 10, 15 and
 20 uApp); the tables keep the ends and the nominal point.
 
