@@ -5,10 +5,9 @@ import sys
 
 import numpy as np
 
-from model import eye, fir, fit, receiver, taps
-from model.offset import Session
+from model import bank, eye, fir, fit, offset, receiver, taps
 from model.spice import Corner, SpiceError
-from model.trim import MID, TrimError, search
+from model.trim import TrimError
 from model.waveform import WaveformError, read_table
 
 START = 5e-9
@@ -26,9 +25,8 @@ class Calibration:
         self.span = span
         self.tables = taps.measure(corner)
         self.delays = receiver.delay_table(corner)
-        self.bank_code = receiver.choose_bank(self.delays)
+        self.bank_code = bank.choose(self.delays)
         self.blocks = receiver.responses(corner, span, self.bank_code)
-        receiver.check_responses(self.blocks, span.taps)
         self.pulses = {tap: receiver.pulse(receiver.path(self.blocks[tap], tap, 1.0), span) for tap in span.taps}
 
         if span.mbps == 800:
@@ -47,7 +45,6 @@ class Calibration:
         """
         fast = receiver.RANGES[800]
         blocks = receiver.responses(self.corner, fast, self.bank_code, tap_list=(1,))
-        receiver.check_responses(blocks, (1,))
         peak_800 = fit.main_peak(receiver.pulse(receiver.path(blocks[1], 1, 1.0), fast)[1])
         peak_200 = fit.main_peak(self.pulses[1][1])
         return min(1.0, peak_800 / peak_200)
@@ -59,7 +56,7 @@ class Calibration:
 
     def ratio(self, tap):
         """Gain of a tap at its code over its gain at full scale, from its table."""
-        return float(taps.relative(taps.CODES, self.tables[tap])[list(taps.CODES).index(self.codes[tap])])
+        return taps.at(taps.relative(taps.CODES, self.tables[tap]), self.codes[tap])
 
     def output(self, bits):
         response = sum(receiver.path(self.blocks[tap], tap, self.ratio(tap)) for tap in self.span.taps)
@@ -81,18 +78,15 @@ class Calibration:
 
     def coefficients(self):
         """FIR taps in S: each tap's transconductance at its code."""
-        index = list(taps.CODES)
-        return {tap: float(self.tables[tap][index.index(self.codes[tap])]) for tap in self.span.taps}
+        return {tap: taps.at(self.tables[tap], self.codes[tap]) for tap in self.span.taps}
 
 
 def trim(corner, span, codes):
-    session = Session(corner.workdir, corner.header, corner.netlist, span.mbps, codes)
+    session = offset.Session(corner.workdir, corner.header, corner.netlist, span.mbps, codes)
     try:
-        code, trimmed, seen = search(session.offset)
-        untrimmed = seen[MID] if MID in seen else session.offset(MID)
+        return offset.trim(session)
     finally:
         session.close()
-    return code, trimmed, untrimmed
 
 
 def transistor_eye(corner, span, codes):

@@ -14,11 +14,10 @@ import sys
 import threading
 from pathlib import Path
 
+from model.receiver import LEVELS
+from model.spice import ROOT, SPICEINIT
 from model.trim import MID, TrimError, search
 
-ROOT = Path(__file__).resolve().parent.parent
-SPICEINIT = f"set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
-LEVELS = ["cells/coife.spice", "benches/fixture.spice", "benches/dut.spice"]
 OFFSET = re.compile(r"^offset_v\s*=\s*(\S+)$")
 
 
@@ -93,6 +92,13 @@ class Session:
         self.log.close()
 
 
+def trim(session):
+    """(code, trimmed, untrimmed) of one sample: the search, and the offset at the mid code."""
+    code, trimmed, seen = search(session.offset)
+    untrimmed = seen[MID] if MID in seen else session.offset(MID)
+    return code, trimmed, untrimmed
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -106,8 +112,7 @@ def main():
 
     session = Session(workdir, header, netlist, mbps)
     try:
-        code, trimmed, seen = search(session.offset)
-        untrimmed = seen[MID] if MID in seen else session.offset(MID)
+        code, trimmed, untrimmed = trim(session)
     except TrimError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import bank
 from model.prbs import PERIOD, prbs7
 from model.spice import SpiceError, figures, require
 from model.waveform import WaveformError, read_table
@@ -95,15 +94,11 @@ def delay_table(corner, span=None):
     return table
 
 
-def choose_bank(table):
-    return bank.choose(table)
-
-
 # block responses
 
 def response_control(span, bank_code, tap, name):
     codes = {"bank_code": bank_code, "tap0_code": 0, "tap1_code": 0, "tap2_code": 0, "tap1_200_code": 0}
-    codes.update(tap_codes(span, {0: 0, 1: 0, 2: 0, tap: 63}) if span.mbps == 800 else {"tap1_200_code": 63})
+    codes.update(tap_codes(span, {0: 0, 1: 0, 2: 0, tap: 63}))
     first = 1.0 / span.period
     lines = [".control", "set num_threads=1", "set wr_singlescale", "save " + SAVED]
     lines += span.settings(codes)
@@ -153,6 +148,7 @@ def responses(corner, span, bank_code, tap_list=None):
         corner.run(name, f"block responses with tap{tap} alone", LEVELS + ["benches/model/input_ac.spice"],
                    response_control(span, bank_code, tap, name))
         found[tap] = read_response(corner.workdir / f"{name}.txt", span.harmonics)
+    check_responses(found, tap_list or span.taps)
     return found
 
 

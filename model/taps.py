@@ -111,17 +111,24 @@ def dnl(codes, values):
     return np.diff(values) / steps - 1.0
 
 
+def largest_step(codes, values):
+    """(code, dnl) of the table's largest |dnl|; the code is the upper end of the step."""
+    errors = dnl(codes, values)
+    index = int(np.argmax(np.abs(errors)))
+    return int(codes[index + 1]), float(errors[index])
+
+
 def worst(tables, codes=CODES):
-    """(tap, code, dnl) of the largest |dnl| over the tables; the code is the upper end of the step."""
-    best = None
-    for tap in sorted(tables):
-        errors = dnl(codes, tables[tap])
-        index = int(np.argmax(np.abs(errors)))
-        if best is None or abs(errors[index]) > abs(best[2]):
-            best = (tap, int(codes[index + 1]), float(errors[index]))
-    if best is None:
+    """(tap, code, dnl) of the largest |dnl| over the tables."""
+    return pick({tap: largest_step(codes, tables[tap]) for tap in tables})
+
+
+def pick(steps):
+    """(tap, code, dnl) of the largest |dnl| among each tap's largest steps; ties take the lower tap."""
+    if not steps:
         raise TableError("no tables")
-    return best
+    tap = max(steps, key=lambda t: (abs(steps[t][1]), -t))
+    return (tap, *steps[tap])
 
 
 def relative(codes, values, full=FULL):
@@ -134,6 +141,14 @@ def relative(codes, values, full=FULL):
     if reference == 0:
         raise TableError("full-scale gain is zero")
     return values / reference
+
+
+def at(values, code, codes=CODES):
+    """Table value at one code."""
+    codes = list(np.asarray(codes))
+    if code not in codes:
+        raise TableError(f"table lacks code {code}")
+    return float(values[codes.index(code)])
 
 
 def code_for(weight, codes, values):
@@ -149,15 +164,16 @@ def main():
     try:
         corner = Corner.from_environment()
         tables = measure(corner)
-        for tap in TAPS:
-            values = tables[tap]
-            print(f"tap{tap}_gm_full_ms = {values[-1] * 1e3:.4f}")
-            print(f"tap{tap}_gm_negative_full_ms = {values[0] * 1e3:.4f}")
-            print(f"tap{tap}_dnl_lsb = {np.max(np.abs(dnl(CODES, values))):.4f}")
-        tap, code, value = worst(tables)
+        steps = {tap: largest_step(CODES, tables[tap]) for tap in TAPS}
     except (SpiceError, TableError) as error:
         print(f"taps: {error}", file=sys.stderr)
         return 1
+    for tap in TAPS:
+        values = tables[tap]
+        print(f"tap{tap}_gm_full_ms = {values[-1] * 1e3:.4f}")
+        print(f"tap{tap}_gm_negative_full_ms = {values[0] * 1e3:.4f}")
+        print(f"tap{tap}_dnl_lsb = {abs(steps[tap][1]):.4f}")
+    tap, code, value = pick(steps)
     print(f"tap_dnl_tap = {tap}")
     print(f"tap_dnl_code = {code}")
     print(f"tap_dnl_lsb = {abs(value):.4f}")

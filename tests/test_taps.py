@@ -99,3 +99,11 @@ def test_control_sets_negative_codes_by_the_sign_bit():
     assert "alter vc1_2 dc=1.8" in lines
     assert "alter vc1_1 dc=0" in lines
     assert any(line.startswith('echo "gm2_m5 = ') for line in lines)
+
+
+def test_value_at_a_code():
+    values = CODES * 1e-4
+    assert taps.at(values, -7) == pytest.approx(-7e-4)
+    assert taps.at(values, 63) == pytest.approx(63e-4)
+    with pytest.raises(TableError):
+        taps.at(values, 64)
