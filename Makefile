@@ -1,5 +1,6 @@
 # coife: python environment, unit tests, one testbench at one corner, sign-off
 CONFIG := signoff/coife.toml
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CORNER ?= tt
 VENV := build/venv
 EXTRACTED := build/merged/delay_line.spice
@@ -25,13 +26,48 @@ test: setup
 $(BENCHES): setup $(EXTRACTED)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# long records: model eye and bit error ratio against amplitude at tt and ss_hot, and the
-# calibrated eye on transistors at three mismatch seeds at ss_hot and ff_hot
+# long records, RECORD_JOBS testbenches at once, each into build/records/BENCH/CORNER:
+#   model eye and bit error ratio against amplitude up to the nominal input (tt, ss_hot);
+#   calibrated eye on transistors at three mismatch seeds (ss_hot, ff_hot);
+#   input range on transistors and levels at the largest input (tt, ss_hot, ff_cold);
+#   capacitance at inp (noise and bandwidth at ss_hot, eye at tt and ss_hot);
+#   dc restore accuracy (every corner) and settling (tt, ss_hot)
+RECORD_JOBS ?= 6
+RANGE_CORNERS := tt ss_hot ff_cold
+RECORDS := $(foreach corner,tt ss_hot,eye_sweep/$(corner)) \
+	$(foreach corner,$(RANGE_CORNERS),eye_range_800/$(corner) eye_range_200/$(corner) levels_input/$(corner)) \
+	$(foreach cpd,300 400,noise_cpd$(cpd)/ss_hot tia_ac_cpd$(cpd)/ss_hot eye_cpd$(cpd)/tt eye_cpd$(cpd)/ss_hot) \
+	$(foreach corner,$(CORNERS),dc_restore/$(corner)) settling/tt settling/ss_hot
+.PHONY: records
 records: setup $(EXTRACTED)
-	signoff sim benches/records.toml eye_sweep --corner tt --out build/records/sweep_tt
-	signoff sim benches/records.toml eye_sweep --corner ss_hot --out build/records/sweep_ss_hot
-	signoff sim $(CONFIG) eye --corner ss_hot --samples 3 --out build/records/mismatch_ss_hot
-	signoff sim $(CONFIG) eye --corner ff_hot --samples 3 --out build/records/mismatch_ff_hot
+	rm -rf build/records
+	$(MAKE) -j$(RECORD_JOBS) -k $(RECORDS:%=build/records/%.done) build/records/mismatch/ss_hot.done build/records/mismatch/ff_hot.done
+
+build/records/mismatch/%.done:
+	signoff sim $(CONFIG) eye --corner $* --samples 3 --out build/records/mismatch/$* > build/records/mismatch_$*.txt
+	touch $@
+
+build/records/%.done:
+	mkdir -p $(dir $@)
+	signoff sim benches/records.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) --out build/records/$* > build/records/$*.txt
+	touch $@
+
+# calibrated codes of every corner: the eye and eye_200 testbenches choose them, and each
+# testbench includes its corner's file (model.deck). CODE_JOBS testbenches run at once.
+CODE_JOBS ?= 4
+.PHONY: codes
+codes: setup $(EXTRACTED)
+	rm -rf build/codes
+	$(MAKE) -j$(CODE_JOBS) $(foreach corner,$(CORNERS),build/codes/$(corner)/eye.done build/codes/$(corner)/eye_200.done) \
+		|| { grep -l "^\* start of make codes" benches/codes/*.spice | xargs -r rm -f; exit 1; }
+	for corner in $(CORNERS); do \
+		$(PYTHON) -m model.codes $$corner build/codes/$$corner/eye/spec/eye/$$corner/command.log \
+			build/codes/$$corner/eye_200/spec/eye_200/$$corner/command.log || exit 1; \
+	done
+
+build/codes/%.done:
+	signoff sim $(CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --out build/codes/$* > /dev/null
+	touch $@
 
 # operating points are judged on the schematic line (signoff/levels.toml)
 levels: setup

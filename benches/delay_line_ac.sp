@@ -3,7 +3,6 @@ delay_line_ac: tap spacings of the delay line alone at 20 MHz for every bank cod
 .include cells/tap.spice
 .include cells/tap_half.spice
 .include cells/tap_decode.spice
-.include benches/codes.spice
 .include benches/code_drive.spice
 
 .param vd={0.185*vdd}

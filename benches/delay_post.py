@@ -1,6 +1,5 @@
-"""Bank code choice and tap spacings of the delay_ac testbench, read from its log."""
+"""Bank code choice and tap spacings of the delay_ac testbench, read from the log given."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -12,13 +11,16 @@ from model.bank import choose  # noqa: E402
 CODES = range(8)
 LINE = re.compile(r"^(delay|delay12)_code(\d)_ns = (\S+)$", re.MULTILINE)
 
-log = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text()
+if len(sys.argv) != 2:
+    print("usage: delay_post.py LOG", file=sys.stderr)
+    sys.exit(2)
+log = Path(sys.argv[1]).read_text()
 found = {}
 for name, code, value in LINE.findall(log):
     found[(name, int(code))] = float(value)
 missing = [f"{name}_code{code}" for code in CODES for name in ("delay", "delay12") if (name, code) not in found]
 if missing:
-    print(f"delay_post: run.log lacks {', '.join(missing)}", file=sys.stderr)
+    print(f"delay_post: {sys.argv[1]} lacks {', '.join(missing)}", file=sys.stderr)
     sys.exit(1)
 
 table = {code: (found[("delay", code)], found[("delay12", code)]) for code in CODES}

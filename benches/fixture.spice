@@ -1,9 +1,12 @@
 * common testbench around coife: supply, code drivers, photodiode and comparator load
-.include benches/codes.spice
+* bank and tap codes come from the corner's code file (benches/codes), which model.deck and
+* the model's testbenches include; the trim stays at its mid code unless a testbench searches it
+.param trim_code=16
 
 .param rng=1
 .param idc=20u
 .param supply_start={vdd}
+.param cpd=200f
 .include benches/code_drive.spice
 
 * supply, steady unless supply_start is altered
@@ -35,7 +38,7 @@ rtrim0 strim0 trim_0 1k
 
 * photodiode bias and capacitance, dummy restore current
 vpdb pdb 0 {vdd + 0.7}
-cpd inp pdb 200f
+cpd inp pdb {cpd}
 idum pdb inn dc {idc}
 
 * comparator input pair and wire

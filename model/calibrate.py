@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from model import bank, eye, fir, fit, offset, receiver, taps
+from model import bank, codes, eye, fir, fit, offset, receiver, taps
 from model.spice import Corner, SpiceError
 from model.trim import TrimError
 from model.waveform import WaveformError, read_table
@@ -82,18 +82,21 @@ class Calibration:
 
 
 def trim(corner, span, codes):
-    session = offset.Session(corner.workdir, corner.header, corner.netlist, span.mbps, codes)
+    session = offset.Session(corner, span.mbps, codes)
     try:
         return offset.trim(session)
     finally:
         session.close()
 
 
-def transistor_eye(corner, span, codes):
-    """Output and x0 of the whole receiver on transistors for PRBS7 with the given codes."""
+def transistor_eye(corner, span, settings, amplitude):
+    """Output and x0 of the whole receiver on transistors for PRBS7 with the given codes and amplitude."""
     name = f"eye_{span.mbps}"
+    if amplitude != span.amplitude:
+        name += f"_{amplitude * 1e6:g}ua".replace(".", "p")
     control = [".control", "set num_threads=1", "set wr_singlescale", "save " + receiver.SAVED]
-    control += span.settings(codes, small_signal=False)
+    control += span.settings(settings, small_signal=False)
+    control += [f"alterparam amplitude={amplitude:g}", f"alterparam idc={amplitude / 2:g}"]
     control += ["reset", RUN[span.mbps],
                 f"let out = {receiver.NODES['out']}", f"let x0 = {receiver.NODES['x0']}",
                 f"wrdata {name}.txt out x0", ".endc"]
@@ -103,23 +106,32 @@ def transistor_eye(corner, span, codes):
     return rows[:, 0], rows[:, 1], rows[:, 2]
 
 
+def measure_eye(corner, span, calibration, settings, amplitude):
+    """(opening, main cursor, FIR error in %) of the transistor eye at one amplitude."""
+    time, out, front = transistor_eye(corner, span, settings, amplitude)
+    bits = receiver.pattern_bits()
+    first, last = WINDOW[span.mbps]
+    opening, delay = eye.eye_opening(time, out, bits, span.ui, START, first, last)
+    if opening <= 0:
+        raise WaveformError(f"the transistor eye is closed ({opening * 1e3:.1f} mV) at {amplitude * 1e6:g} uApp, "
+                            "so the model error has no base")
+    cursor = eye.main_cursor(time, out, bits, span.ui, START, first, last, delay)
+    fir_pct, _, _ = fir.error(time, front, out, calibration.coefficients(), cursor, first, last)
+    return opening, cursor, fir_pct
+
+
 def run(corner, mbps):
     span = receiver.RANGES[mbps]
     calibration = Calibration(corner, span)
     model_eye = calibration.model_eye()
 
-    codes = calibration.fixture_codes()
-    trim_code, trimmed, untrimmed = trim(corner, span, codes)
-    codes["trim_code"] = trim_code
+    settings = calibration.fixture_codes()
+    trim_code, trimmed, untrimmed = trim(corner, span, settings)
+    settings["trim_code"] = trim_code
+    opening, cursor, fir_pct = measure_eye(corner, span, calibration, settings, span.amplitude)
 
-    time, out, front = transistor_eye(corner, span, codes)
-    bits = receiver.pattern_bits()
-    first, last = WINDOW[mbps]
-    opening, delay = eye.eye_opening(time, out, bits, span.ui, START, first, last)
-    if opening <= 0:
-        raise WaveformError(f"the transistor eye is closed ({opening * 1e3:.1f} mV), so the model error has no base")
-    cursor = eye.main_cursor(time, out, bits, span.ui, START, first, last, delay)
-    fir_pct, _, _ = fir.error(time, front, out, calibration.coefficients(), cursor, first, last)
+    committed = codes.read(corner.name)
+    drift_name, drift = codes.drift(calibration.fixture_codes(), committed, list(codes.RANGE_NAMES[mbps]))
 
     eye_name, model_name, error_name = NAMES[mbps]
     print(f"{eye_name} = {opening * 1e3:.3f}")
@@ -131,6 +143,8 @@ def run(corner, mbps):
         name = f"tap{tap}_code" if mbps == 800 else "tap1_200_code"
         print(f"{name} = {calibration.codes[tap]}")
     print(f"trim_code = {trim_code}")
+    print(f"code_drift_lsb = {drift}")
+    print(f"# largest drift from {codes.path(corner.name).name} at {drift_name}")
     print(f"offset_trimmed_mv = {abs(trimmed) * 1e3:.4f}")
     print(f"offset_untrimmed_mv = {untrimmed * 1e3:.4f}")
     print(f"main_cursor_mv = {cursor * 1e3:.3f}")
@@ -138,13 +152,54 @@ def run(corner, mbps):
         print(f"weight{tap} = {calibration.weights[tap]:.4f}")
 
 
+def input_range(corner, mbps, amplitudes):
+    """Transistor eyes at other input amplitudes with the codes calibrated at the nominal one.
+
+    The model is linear, so its eye scales with the amplitude; its error against each
+    transistor eye says where its figures stand.
+    """
+    span = receiver.RANGES[mbps]
+    calibration = Calibration(corner, span)
+    model_eye = calibration.model_eye()
+    settings = calibration.fixture_codes()
+    trim_code, _, _ = trim(corner, span, settings)
+    settings["trim_code"] = trim_code
+    print(f"bank_code = {calibration.bank_code}")
+    print(f"trim_code = {trim_code}")
+    for amplitude in amplitudes:
+        label = f"{mbps}_{amplitude * 1e6:g}ua".replace(".", "p")
+        opening, _, _ = measure_eye(corner, span, calibration, settings, amplitude)
+        scaled = model_eye * amplitude / span.amplitude
+        print(f"eye_{label}_mv = {opening * 1e3:.3f}")
+        print(f"model_eye_{label}_mv = {scaled * 1e3:.3f}")
+        print(f"model_error_{label}_pct = {abs(scaled - opening) / opening * 100:.3f}")
+
+
+def amplitudes(text):
+    try:
+        values = [float(item) * 1e-6 for item in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of amplitudes in uApp") from None
+    if not values or any(not value > 0 for value in values):
+        raise argparse.ArgumentTypeError(f"'{text}' holds an amplitude that is not positive")
+    return values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="calibrate the receiver and run its eye on transistors")
     parser.add_argument("--mbps", type=int, choices=sorted(receiver.RANGES), default=800)
+    parser.add_argument("--uapp", type=amplitudes,
+                        help="other input amplitudes in uApp, comma separated, for the input range record")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="override a testbench parameter, for records (cpd=300f)")
     args = parser.parse_args(argv)
     try:
-        run(Corner.from_environment(), args.mbps)
-    except (SpiceError, TrimError, WaveformError, taps.TableError, fit.FitError, ValueError) as error:
+        corner = Corner.from_environment(args.param)
+        if args.uapp:
+            input_range(corner, args.mbps, args.uapp)
+        else:
+            run(corner, args.mbps)
+    except (SpiceError, TrimError, WaveformError, taps.TableError, fit.FitError, codes.CodeError, ValueError) as error:
         print(f"eye: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,20 +12,18 @@ import re
 import subprocess
 import sys
 import threading
-from pathlib import Path
 
 from model.receiver import LEVELS
-from model.spice import ROOT, SPICEINIT
+from model.spice import ROOT, Corner, SpiceError
 from model.trim import MID, TrimError, search
 
 OFFSET = re.compile(r"^offset_v\s*=\s*(\S+)$")
 
 
-def deck(header, netlist, mbps):
-    lines = [f"dark offset at {mbps:g} Mb/s",
-             f".include {header}", f".include {netlist}"]
+def deck(corner, mbps):
+    lines = [f"dark offset at {mbps:g} Mb/s", *corner.includes()]
     lines += [f".include {ROOT / level}" for level in LEVELS]
-    lines += [".end", ""]
+    lines += corner.parameters() + [".end", ""]
     return "\n".join(lines)
 
 
@@ -45,14 +43,14 @@ def parse(line, code):
 class Session:
     """One ngspice process in pipe mode; the sample's mismatch holds across resets."""
 
-    def __init__(self, workdir, header, netlist, mbps, codes=None, timeout=600):
+    def __init__(self, corner, mbps, codes=None, timeout=600):
         self.timeout = timeout
         self.codes = [f"alterparam {name}={value}" for name, value in sorted((codes or {}).items())]
         self.rng = 1 if mbps >= 400 else 0
-        path = workdir / f"offset_{mbps:g}.sp"
-        path.write_text(deck(header, netlist, mbps))
-        self.log = open(workdir / f"offset_{mbps:g}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=workdir, text=True, bufsize=1,
+        path = corner.workdir / f"offset_{mbps:g}.sp"
+        path.write_text(deck(corner, mbps))
+        self.log = open(corner.workdir / f"offset_{mbps:g}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=corner.workdir, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.lines = queue.Queue()
         self.reader = threading.Thread(target=self._read, daemon=True)
@@ -101,16 +99,13 @@ def trim(session):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"offset: {missing} is not set", file=sys.stderr)
+        corner = Corner.from_environment()
+    except SpiceError as error:
+        print(f"offset: {error}", file=sys.stderr)
         return 2
     mbps = float(os.environ.get("SIGNOFF_MBPS", "800"))
-    (workdir / ".spiceinit").write_text(SPICEINIT)
 
-    session = Session(workdir, header, netlist, mbps)
+    session = Session(corner, mbps)
     try:
         code, trimmed, untrimmed = trim(session)
     except TrimError as error:

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from model import codes
+
 ROOT = Path(__file__).resolve().parent.parent
 SPICEINIT = f"set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
 FIGURE = re.compile(r"^([A-Za-z_][\w]*) = (\S+)\s*$")
@@ -15,25 +17,44 @@ class SpiceError(RuntimeError):
     pass
 
 
-class Corner:
-    """Header, netlist and run folder that signoff gives a command testbench."""
+def parameter(text):
+    """(name, value) of a NAME=VALUE override."""
+    match = re.fullmatch(r"([A-Za-z_]\w*)=([\w.+-]+)", text.strip())
+    if not match:
+        raise SpiceError(f"'{text}' is not a parameter override NAME=VALUE")
+    return match.group(1), match.group(2)
 
-    def __init__(self, header, netlist, workdir):
+
+class Corner:
+    """Header, netlist, run folder and code file that a command testbench runs with."""
+
+    def __init__(self, header, netlist, workdir, name, code_folder=None, overrides=()):
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.workdir = Path(workdir)
+        self.name = name
+        self.overrides = [parameter(text) for text in overrides]
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SpiceError(f"missing {path}")
+        try:
+            self.codes = codes.checked_path(name, code_folder)
+        except codes.CodeError as error:
+            raise SpiceError(str(error)) from None
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / ".spiceinit").write_text(SPICEINIT)
 
     @classmethod
-    def from_environment(cls):
+    def from_environment(cls, overrides=()):
         try:
-            return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+            return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+                       os.environ["SIGNOFF_CORNER"], overrides=overrides)
         except KeyError as missing:
             raise SpiceError(f"{missing.args[0]} is not set; run through signoff") from None
+
+    def includes(self):
+        """Models and corner, cells, and the corner's own calibrated codes."""
+        return [f".include {self.header}", f".include {self.netlist}", f".include {self.codes}"]
 
     @property
     def vdd(self):
@@ -43,9 +64,13 @@ class Corner:
         return float(found.group(1))
 
     def deck(self, title, levels, body):
-        lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        lines = [title, *self.includes()]
         lines += [f".include {ROOT / level}" for level in levels]
-        return "\n".join(lines + list(body) + [".end", ""])
+        return "\n".join(lines + self.parameters() + list(body) + [".end", ""])
+
+    def parameters(self):
+        """Overrides of the testbench's parameters; the last .param of a name is the one ngspice keeps."""
+        return [f".param {name}={value}" for name, value in self.overrides]
 
     def run(self, name, title, levels, body, timeout=1800):
         """Run one deck in batch mode and return its log."""

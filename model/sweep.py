@@ -1,4 +1,9 @@
-"""Model eye against input amplitude in both ranges, with a bit error ratio estimated from .noise."""
+"""Model eye against input amplitude in both ranges, with a bit error ratio estimated from .noise.
+
+The model is linear, so it scales the eye only up to each range's nominal input: above it the
+transistor eye compresses, and the input range record (model.calibrate --uapp) gives the eye
+on transistors there.
+"""
 
 import math
 import sys
@@ -7,8 +12,7 @@ from model import receiver
 from model.calibrate import Calibration
 from model.spice import Corner, SpiceError, figures, require
 
-AMPLITUDES = {800: [10e-6, 20e-6, 30e-6, 40e-6, 60e-6, 80e-6, 100e-6],
-              200: [2.5e-6, 5e-6, 7.5e-6, 10e-6, 15e-6, 20e-6]}
+AMPLITUDES = {800: [10e-6, 20e-6, 30e-6, 40e-6], 200: [2.5e-6, 5e-6, 7.5e-6, 10e-6]}
 NOISE_BAND = (1e6, 10e9)
 TARGET_Q = 7.034
 
@@ -59,6 +63,8 @@ def main():
             print(f"noise_{mbps}_mv = {sigma * 1e3:.4f}")
             print(f"sensitivity_{mbps}_ua = {sensitivity(eye, sigma, span.amplitude) * 1e6:.3f}")
             for amplitude in AMPLITUDES[mbps]:
+                if amplitude > span.amplitude:
+                    raise ValueError(f"the linear model does not scale the eye above {span.amplitude * 1e6:g} uApp")
                 scaled = eye * amplitude / span.amplitude
                 label = f"{mbps}_{amplitude * 1e6:g}ua".replace(".", "p")
                 print(f"eye_{label}_mv = {scaled * 1e3:.3f}")

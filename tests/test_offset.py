@@ -1,14 +1,18 @@
 import pytest
 
 from model import offset
+from model.spice import Corner
 from model.trim import TrimError
 
 
 @pytest.fixture
 def run_folder(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* tt\n.param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_MBPS", "800")
     return tmp_path
 
@@ -66,7 +70,14 @@ def test_output_lines_are_read_strictly():
         offset.parse("Error: no such vector outp\n", 16)
 
 
-def test_deck_includes_the_corner_and_the_receiver():
-    text = offset.deck("h.spice", "n.spice", 200)
-    assert ".include h.spice" in text and ".include n.spice" in text
+def test_deck_includes_the_corner_and_the_receiver(run_folder):
+    corner = Corner(run_folder / "header.spice", run_folder / "cells.spice", run_folder, "ss_hot")
+    text = offset.deck(corner, 200)
+    assert f".include {run_folder / 'header.spice'}" in text and f".include {run_folder / 'cells.spice'}" in text
+    assert text.count("ss_hot.spice") == 1 and "tt.spice" not in text
     assert text.count("coife.spice") == 1 and text.rstrip().endswith(".end")
+
+
+def test_corner_without_its_codes_fails(run_folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
+    assert offset.main() == 2

@@ -20,16 +20,21 @@ def test_missing_figure_fails():
     assert spice.require({"a": 1.0, "b": 2.0}, ["b", "a"], "table") == [2.0, 1.0]
 
 
+CODES = ".param bank_code=3 tap0_code=-2 tap1_code=63 tap2_code=-37 tap1_200_code=53\n"
+
+
 def test_corner_needs_its_files(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.temp 27\n.param vdd=1.62\n")
     netlist = tmp_path / "netlist.spice"
     netlist.write_text("* cells\n")
-    corner = spice.Corner(header, netlist, tmp_path / "run")
+    (tmp_path / "ss_hot.spice").write_text(CODES)
+    corner = spice.Corner(header, netlist, tmp_path / "run", "ss_hot", tmp_path)
     assert corner.vdd == 1.62
     assert (tmp_path / "run" / ".spiceinit").is_file()
+    assert corner.includes()[-1] == f".include {tmp_path / 'ss_hot.spice'}"
     with pytest.raises(SpiceError):
-        spice.Corner(tmp_path / "none.spice", netlist, tmp_path / "run")
+        spice.Corner(tmp_path / "none.spice", netlist, tmp_path / "run", "ss_hot", tmp_path)
     header.write_text("* no supply\n")
     with pytest.raises(SpiceError):
         corner.vdd
@@ -39,3 +44,14 @@ def test_environment_must_be_set(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SpiceError):
         spice.Corner.from_environment()
+
+
+def test_corner_never_borrows_another_corners_codes(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.62\n")
+    (tmp_path / "tt.spice").write_text(CODES)
+    with pytest.raises(SpiceError, match="ss_hot.spice"):
+        spice.Corner(header, header, tmp_path / "run", "ss_hot", tmp_path)
+    (tmp_path / "ss_hot.spice").write_text(CODES.replace("tap1_200_code=53", ""))
+    with pytest.raises(SpiceError, match="tap1_200_code"):
+        spice.Corner(header, header, tmp_path / "run", "ss_hot", tmp_path)

@@ -1,5 +1,6 @@
-* transmitter bits, one-pole channel, photodiode current 0 to 40 uA
+* transmitter bits, one-pole channel, photodiode current 0 to the amplitude
+.param amplitude=40u
 .include benches/stimulus/prbs7_800.spice
 rchannel bits channel 1k
 cchannel channel 0 636.6f
-gpd pdb inp channel 0 40u
+gpd pdb inp channel 0 {amplitude}
