@@ -52,13 +52,13 @@ def compose(deck, corner, root=ROOT):
     return "\n".join([lines[0], *corner.includes(), *body, *corner.parameters(), ".end", ""])
 
 
-def check_log(log):
-    """Figures of a deck's log; any ngspice error or a log without figures fails."""
+def check_log(log, need_figures=True):
+    """Figures of a deck's log; any ngspice error, or a log without figures where they are needed, fails."""
     for line in log.splitlines():
         if ERROR.search(line):
             raise SpiceError(line.strip())
     found = [line.strip() for line in log.splitlines() if FIGURE.match(line.strip())]
-    if not found:
+    if not found and need_figures:
         raise SpiceError("the deck printed no figure")
     for line in found:
         value = FIGURE.match(line).group(2)
@@ -84,7 +84,7 @@ def run(deck_path, corner, post=None, timeout=3600):
     (corner.workdir / LOG).write_text(result.stdout)
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited with {result.returncode}, see {LOG}")
-    lines = check_log(result.stdout)
+    lines = check_log(result.stdout, need_figures=not post)
     if post:
         environment = dict(os.environ, SIGNOFF_DIR=str(corner.workdir))
         done = subprocess.run([sys.executable, str(ROOT / post), str(corner.workdir / LOG)], cwd=ROOT, text=True,
@@ -92,6 +92,8 @@ def run(deck_path, corner, post=None, timeout=3600):
         if done.returncode != 0:
             raise SpiceError(f"{post} failed: {done.stdout.strip()}")
         lines += [line for line in done.stdout.splitlines() if line.strip()]
+        if not any(FIGURE.match(line.strip()) for line in lines):
+            raise SpiceError(f"neither the deck nor {post} printed a figure")
     return lines
 
 

@@ -56,6 +56,9 @@ def test_log_figures_are_kept_and_errors_fail():
         deck.check_log(log + "Error: measure current tran : failed\n")
     with pytest.raises(SpiceError):
         deck.check_log("Circuit: noise\n")
+    assert deck.check_log("Circuit: settling\n", need_figures=False) == []
+    with pytest.raises(SpiceError):
+        deck.check_log("Error: no such vector out\n", need_figures=False)
     with pytest.raises(SpiceError):
         deck.check_log("inoise_na = 1.0e-7x\n")
 
