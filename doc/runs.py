@@ -96,9 +96,9 @@ def noise_density(root, corner="ss_hot"):
 
 
 def delay_table(root, corner):
-    """Delays x0 to x1 and x1 to x2 (ns) at each bank code, from delay_ac's run.log."""
+    """Delays x0 to x1 and x1 to x2 (ns) at each bank code, from delay_ac's command.log."""
     names = [f"{prefix}_code{code}_ns" for code in BANK_CODES for prefix in ("delay", "delay12")]
-    found = figures(run_folder(root, "delay_ac", corner) / "run.log", names)
+    found = figures(run_folder(root, "delay_ac", corner) / "command.log", names)
     first = np.array([found[f"delay_code{code}_ns"] for code in BANK_CODES])
     second = np.array([found[f"delay12_code{code}_ns"] for code in BANK_CODES])
     return first, second

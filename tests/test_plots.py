@@ -59,7 +59,7 @@ def whole_run(root):
         tia = folder(root, "tia_ac", corner)
         write_curve(tia / "zt800.txt", frequency, 66.0 - 0.1 * position - (frequency / 1e9) ** 2)
         write_curve(tia / "zt200.txt", frequency, 78.0 - 0.1 * position - (frequency / 2e8) ** 2)
-        shutil.copy(CASES / "delay_ac_run.log", folder(root, "delay_ac", corner) / "run.log")
+        shutil.copy(CASES / "delay_ac_run.log", folder(root, "delay_ac", corner) / "command.log")
         for mbps in runs.RANGES:
             for sample in range(1, runs.SAMPLES + 1):
                 write_offset(root, corner, mbps, sample, 3.0 * sample - 15, 0.1 * sample, 16)
@@ -166,7 +166,7 @@ def test_noise_density_fails_on_a_nonpositive_value(tmp_path):
 # delay table
 
 def test_delay_table_from_a_testbench_log(tmp_path):
-    shutil.copy(CASES / "delay_ac_run.log", folder(tmp_path, "delay_ac", "ss_cold") / "run.log")
+    shutil.copy(CASES / "delay_ac_run.log", folder(tmp_path, "delay_ac", "ss_cold") / "command.log")
     first, second = runs.delay_table(tmp_path, "ss_cold")
     assert first.shape == second.shape == (8,)
     assert first[0] == pytest.approx(0.853728, abs=1e-6)
@@ -178,7 +178,7 @@ def test_delay_table_from_a_testbench_log(tmp_path):
 def test_delay_table_fails_without_one_code(tmp_path):
     text = (CASES / "delay_ac_run.log").read_text()
     text = "\n".join(line for line in text.splitlines() if not line.startswith("delay12_code5_ns"))
-    (folder(tmp_path, "delay_ac", "tt") / "run.log").write_text(text)
+    (folder(tmp_path, "delay_ac", "tt") / "command.log").write_text(text)
     with pytest.raises(RunError, match="delay12_code5_ns"):
         runs.delay_table(tmp_path, "tt")
 
