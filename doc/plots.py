@@ -25,6 +25,7 @@ OFFSET_LIMIT_MV = 3
 EYE_START = 5e-9
 EYE_WINDOW = (38e-9, 198e-9)
 UI = 1.25e-9
+SUPPLY_LIMIT_DB = -12
 
 
 def read_transimpedance(root):
@@ -33,6 +34,10 @@ def read_transimpedance(root):
 
 def read_noise(root):
     return runs.noise_density(root, "ss_hot")
+
+
+def read_psrr(root):
+    return {corner: runs.supply_rejection(root, corner) for corner in runs.CORNERS}
 
 
 def read_delay(root):
@@ -73,6 +78,25 @@ def draw_noise(data, axes):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (pA/rtHz)")
     axes.set_title("Input-referred noise density, 800 Mb/s range, ss_hot", fontsize=10)
+
+
+def draw_psrr(data, figure):
+    figure.set_layout_engine("constrained")
+    panels = figure.subplots(1, 2, sharey=True)
+    for axes, mbps in zip(panels, runs.RANGES):
+        for corner, curves in data.items():
+            frequency, gain = curves[(mbps, "following")]
+            axes.semilogx(frequency, gain, color=COLOURS[corner], linewidth=1, label=corner)
+            frequency, gain = curves[(mbps, "quiet")]
+            axes.semilogx(frequency, gain, ":", color=COLOURS[corner], linewidth=1)
+        axes.axhline(SUPPLY_LIMIT_DB, color="tab:red", linewidth=0.8, linestyle="--")
+        axes.grid(True, which="both", linewidth=0.3)
+        axes.set_xlabel("frequency (Hz)", fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.set_title(f"{mbps} Mb/s range", fontsize=9)
+    panels[0].set_ylabel("(outp - outn) / vdd (dB)", fontsize=8)
+    figure.suptitle("Supply to output, cathode following the supply (solid) and quiet (dotted)", fontsize=10)
+    figure.legend(*panels[0].get_legend_handles_labels(), loc="outside lower center", ncol=5, fontsize=8)
 
 
 def draw_delay(data, axes):
@@ -166,6 +190,7 @@ def compact(figure):
 PLOTS = {
     "transimpedance": (read_transimpedance, draw_transimpedance, False),
     "noise": (read_noise, draw_noise, False),
+    "psrr": (read_psrr, draw_psrr, True),
     "delay": (read_delay, draw_delay, False),
     "taps": (read_taps, draw_taps, False),
     "offset": (read_offset, draw_offset, True),

@@ -95,6 +95,16 @@ def noise_density(root, corner="ss_hot"):
     return frequency, density
 
 
+def supply_rejection(root, corner):
+    """Frequency (Hz) and (outp - outn)/vdd (dB) of psrr in each range, cathode following and quiet."""
+    folder = run_folder(root, "psrr", corner)
+    found = {}
+    for mbps, bit in zip(RANGES, (1, 0)):
+        for case, prefix in (("following", "psrr"), ("quiet", "psrr_quiet")):
+            found[(mbps, case)] = curve(folder / f"{prefix}_{bit}.txt")
+    return found
+
+
 def delay_table(root, corner):
     """Delays x0 to x1 and x1 to x2 (ns) at each bank code, from delay_ac's command.log."""
     names = [f"{prefix}_code{code}_ns" for code in BANK_CODES for prefix in ("delay", "delay12")]

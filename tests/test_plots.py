@@ -64,6 +64,10 @@ def whole_run(root):
             for sample in range(1, runs.SAMPLES + 1):
                 write_offset(root, corner, mbps, sample, 3.0 * sample - 15, 0.1 * sample, 16)
         write_eye(root, corner, 150 - 10 * position)
+        psrr = folder(root, "psrr", corner)
+        for bit in (1, 0):
+            write_curve(psrr / f"psrr_{bit}.txt", frequency[:31], -30 + 20 * np.log10(1 + frequency[:31] / 1e8))
+            write_curve(psrr / f"psrr_quiet_{bit}.txt", frequency[:31], -20 + 20 * np.log10(1 + frequency[:31] / 1e7))
     noise = folder(root, "noise", "ss_hot")
     write_curve(noise / "inoise_density.txt", frequency[:20], np.full(20, 5e-12))
     write_taps(root)
@@ -181,6 +185,23 @@ def test_delay_table_fails_without_one_code(tmp_path):
     (folder(tmp_path, "delay_ac", "tt") / "command.log").write_text(text)
     with pytest.raises(RunError, match="delay12_code5_ns"):
         runs.delay_table(tmp_path, "tt")
+
+
+# supply rejection
+
+def test_supply_rejection_keeps_ranges_and_cases_apart(tmp_path):
+    psrr = folder(tmp_path, "psrr", "ff_hot")
+    frequency = np.logspace(6, 9, 4)
+    write_curve(psrr / "psrr_1.txt", frequency, [-40, -30, -20, -13])
+    write_curve(psrr / "psrr_0.txt", frequency, [-41, -31, -21, -14])
+    write_curve(psrr / "psrr_quiet_1.txt", frequency, [-30, -20, -5, 10])
+    write_curve(psrr / "psrr_quiet_0.txt", frequency, [-31, -21, -6, 9])
+    found = runs.supply_rejection(tmp_path, "ff_hot")
+    assert found[(800, "following")][1][-1] == -13 and found[(200, "following")][1][-1] == -14
+    assert found[(800, "quiet")][1][0] == -30 and found[(200, "quiet")][1][0] == -31
+    (psrr / "psrr_quiet_0.txt").unlink()
+    with pytest.raises(RunError, match="psrr_quiet_0"):
+        runs.supply_rejection(tmp_path, "ff_hot")
 
 
 # tap transconductance
