@@ -1,4 +1,4 @@
-levels: smallest Vds - Vdsat of the tails, DAC units, cascodes, pairs and load sources, both ranges, mean, peak, trough and dark input
+levels: smallest Vds - Vdsat of the tails, DAC units, cascodes, pairs and load sources, trim codes 16, 0 and 31, both ranges, mean, peak, trough and dark input
 .include cells/delay_line.spice
 .include cells/coife.spice
 .include benches/fixture.spice
@@ -12,53 +12,57 @@ set num_threads=1
 set nfets = ( xpa.xtail xpa.xmp xpa.xmn xtia.xm3p xtia.xm3n xtia.xm6p xtia.xm6n xtia.xm1p xtia.xm1n xline.xapc1.xts xline.xapc1.xtf xline.xapc1.xcp xline.xapc1.xcn xline.xapc1.xsp xline.xapc1.xsn xline.xapc1.xfp xline.xapc1.xfn xline.xapc2.xts xline.xapc2.xtf xline.xapc2.xcp xline.xapc2.xcn xline.xapc2.xsp xline.xapc2.xsn xline.xapc2.xfp xline.xapc2.xfn xline.xapc3.xts xline.xapc3.xtf xline.xapc3.xcp xline.xapc3.xcn xline.xapc3.xsp xline.xapc3.xsn xline.xapc3.xfp xline.xapc3.xfn xline.xapc4.xts xline.xapc4.xtf xline.xapc4.xcp xline.xapc4.xcn xline.xapc4.xsp xline.xapc4.xsn xline.xapc4.xfp xline.xapc4.xfn xline.xtrim1a.xb0u0 xline.xtrim1a.xb4u0 xline.xtrim1b.xb4u0 xline.xdmt xtap0.xmp1 xtap0.xmp2 xtap0.xmn1 xtap0.xmn2 xtap0.xmunit_a5_1 xtap0.xmunit_b5_1 xtap0.xmunit_a0_1 xtap0.xmunit_b0_1 xtap1.xmp1 xtap1.xmp2 xtap1.xmn1 xtap1.xmn2 xtap1.xmunit_a5_1 xtap1.xmunit_b5_1 xtap1.xmunit_a0_1 xtap1.xmunit_b0_1 xtap2.xmp1 xtap2.xmp2 xtap2.xmn1 xtap2.xmn2 xtap2.xmunit_a5_1 xtap2.xmunit_b5_1 xtap2.xmunit_a0_1 xtap2.xmunit_b0_1 xsum.xmkp xsum.xmkn xsum.xmfp xsum.xmfn xsum.xmtail )
 set pfets = ( xbias.xmo1 xbias.xmo2 xbias.xmo3 xbias.xmo4 xbias.xmo5 xbias.xmo6 xbias.xmpt xbias.xmpp xtia.xm4p xtia.xm4n xsum.xmpp xsum.xmpn )
 
-* inp current at the mean, the peak and the trough with the mean on inn, then both inputs dark
-foreach range 1 0
-  alterparam rng = $range
-  if $range = 1
-    set mean = 20
-    set inputs = ( 20 40 0 dark )
-  else
-    set mean = 5
-    set inputs = ( 5 10 0 dark )
-  end
-  foreach current $inputs
-    strcmp other $current dark
-    if $other = 0
-      set inn = 0
-      set inp = 0
+* inp current at the mean, the peak and the trough with the mean on inn, then both inputs dark,
+* at the mid trim code and at both ends
+foreach trim 16 0 31
+  alterparam trim_code = $trim
+  foreach range 1 0
+    alterparam rng = $range
+    if $range = 1
+      set mean = 20
+      set inputs = ( 20 40 0 dark )
     else
-      set inn = $mean
-      set inp = $current
+      set mean = 5
+      set inputs = ( 5 10 0 dark )
     end
-    alterparam idc = {$inn}u
-    alterparam iphoto = {$inp}u
-    reset
-    op
+    foreach current $inputs
+      strcmp other $current dark
+      if $other = 0
+        set inn = 0
+        set inp = 0
+      else
+        set inn = $mean
+        set inp = $current
+      end
+      alterparam idc = {$inn}u
+      alterparam iphoto = {$inp}u
+      reset
+      op
 
-    let worst = 1e3
-    * a tap pair whose dac units have all moved to the other pair carries no current and has
-    * no saturation to keep, so devices under 1 ua are passed over
-    foreach device $nfets
-      let margin = (abs(@m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-      let current = abs(@m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[id])
-      if current < 1e-6
-        let margin = 1e3
+      let worst = 1e3
+      * a tap pair whose dac units have all moved to the other pair carries no current and has
+      * no saturation to keep, so devices under 1 ua are passed over
+      foreach device $nfets
+        let margin = (abs(@m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+        let current = abs(@m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[id])
+        if current < 1e-6
+          let margin = 1e3
+        end
+        if margin < worst
+          let worst = margin
+          set worst_device = $device
+        end
       end
-      if margin < worst
-        let worst = margin
-        set worst_device = $device
+      foreach device $pfets
+        let margin = (abs(@m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+        if margin < worst
+          let worst = margin
+          set worst_device = $device
+        end
       end
+      echo "min_margin_mv = $&worst"
+      echo "# trim $trim, rng $range, inp $inp uA, inn $inn uA, smallest margin at $worst_device"
     end
-    foreach device $pfets
-      let margin = (abs(@m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-      if margin < worst
-        let worst = margin
-        set worst_device = $device
-      end
-    end
-    echo "min_margin_mv = $&worst"
-    echo "# rng $range, inp $inp uA, inn $inn uA, smallest margin at $worst_device"
   end
 end
 .endc
