@@ -109,7 +109,8 @@ def run(corner, mbps):
     model_eye = calibration.model_eye()
 
     codes = calibration.fixture_codes()
-    trim_code, trimmed, untrimmed = trim(corner, span, codes)
+    trim_code, trimmed, ends = trim(corner, span, codes)
+    untrimmed = ends[offset.MID]
     codes["trim_code"] = trim_code
 
     time, out, front = transistor_eye(corner, span, codes)

@@ -16,9 +16,10 @@ from pathlib import Path
 
 from model.receiver import LEVELS
 from model.spice import ROOT, SPICEINIT
-from model.trim import MID, TrimError, search
+from model.trim import BITS, MID, TrimError, search
 
 OFFSET = re.compile(r"^offset_v\s*=\s*(\S+)$")
+TOP = (1 << BITS) - 1
 
 
 def deck(header, netlist, mbps):
@@ -93,10 +94,10 @@ class Session:
 
 
 def trim(session):
-    """(code, trimmed, untrimmed) of one sample: the search, and the offset at the mid code."""
+    """(code, trimmed, offsets) of one sample: the search, and the offsets at the mid and end codes."""
     code, trimmed, seen = search(session.offset)
-    untrimmed = seen[MID] if MID in seen else session.offset(MID)
-    return code, trimmed, untrimmed
+    ends = {at: seen[at] if at in seen else session.offset(at) for at in (MID, 0, TOP)}
+    return code, trimmed, ends
 
 
 def main():
@@ -112,7 +113,7 @@ def main():
 
     session = Session(workdir, header, netlist, mbps)
     try:
-        code, trimmed, untrimmed = trim(session)
+        code, trimmed, ends = trim(session)
     except TrimError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
@@ -120,8 +121,10 @@ def main():
         session.close()
 
     print(f"trimmed_mv = {abs(trimmed) * 1e3:.4f}")
-    print(f"untrimmed_mv = {untrimmed * 1e3:.4f}")
+    print(f"untrimmed_mv = {ends[MID] * 1e3:.4f}")
     print(f"trim_code = {code}")
+    print(f"offset_trim0_mv = {ends[0] * 1e3:.4f}")
+    print(f"offset_trim{TOP}_mv = {ends[TOP] * 1e3:.4f}")
     return 0
 
 

@@ -70,3 +70,34 @@ def test_deck_includes_the_corner_and_the_receiver():
     text = offset.deck("h.spice", "n.spice", 200)
     assert ".include h.spice" in text and ".include n.spice" in text
     assert text.count("coife.spice") == 1 and text.rstrip().endswith(".end")
+
+
+def test_end_offsets_print_with_their_signs(run_folder, monkeypatch, capsys):
+    monkeypatch.setattr(offset, "Session", table_session([2.5e-3 * (code - 20.3) for code in range(32)]))
+    assert offset.main() == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["offset_trim0_mv"] == pytest.approx(-50.75, abs=1e-3)
+    assert printed["offset_trim31_mv"] == pytest.approx(26.75, abs=1e-3)
+
+
+def test_end_offsets_follow_a_falling_trim(run_folder, monkeypatch, capsys):
+    monkeypatch.setattr(offset, "Session", table_session([-1.5e-3 * (code - 12) for code in range(32)]))
+    assert offset.main() == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["offset_trim0_mv"] == pytest.approx(18.0, abs=1e-3)
+    assert printed["offset_trim31_mv"] == pytest.approx(-28.5, abs=1e-3)
+    assert printed["untrimmed_mv"] == pytest.approx(-6.0, abs=1e-3)
+
+
+def test_trim_measures_each_code_once():
+    calls = []
+
+    class Counting:
+        def offset(self, code):
+            calls.append(code)
+            return 1e-3 * (code - 16.4)
+
+    code, trimmed, ends = offset.trim(Counting())
+    assert code == 16 and sorted(ends) == [0, offset.MID, offset.TOP]
+    assert ends[0] == pytest.approx(-16.4e-3) and ends[offset.TOP] == pytest.approx(14.6e-3)
+    assert len(calls) == len(set(calls))
