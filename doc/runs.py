@@ -131,6 +131,38 @@ def offsets(root, corner, mbps, samples=SAMPLES):
     return np.array(untrimmed), np.array(trimmed), np.array(codes)
 
 
+def trim_spans(root, corner, mbps, samples=SAMPLES):
+    """Output offset (mV, signed) of each sample at the mid trim code and at codes 0 and 31."""
+    names = ["untrimmed_mv", "offset_trim0_mv", "offset_trim31_mv"]
+    rows = []
+    for sample in range(1, samples + 1):
+        log = run_folder(root, "offset", corner, mbps, sample) / "command.log"
+        found = figures(log, names)
+        rows.append([found[name] for name in names])
+    middle, low, high = np.array(rows).T
+    return middle, low, high
+
+
+def reach(middle, low, high):
+    """Trim reach against the untrimmed spread of a set of samples.
+
+    Returns the sigma of the untrimmed offsets, the smallest side of any sample's span (the
+    distance from its untrimmed offset to the nearer of its two end offsets), their ratio,
+    and the smallest and largest LSB (the span over 31 steps).
+    """
+    middle, low, high = (np.asarray(values, dtype=float) for values in (middle, low, high))
+    if middle.size < 2 or not middle.shape == low.shape == high.shape:
+        raise RunError("reach needs at least two samples, each with both end offsets")
+    if np.any((low - middle) * (high - middle) >= 0):
+        raise RunError("a trim span does not reach both sides of its untrimmed offset")
+    sigma = np.std(middle, ddof=1)
+    if sigma <= 0:
+        raise RunError("the untrimmed offsets do not spread")
+    side = np.min(np.minimum(np.abs(low - middle), np.abs(high - middle)))
+    lsb = np.abs(high - low) / 31
+    return sigma, side, side / sigma, lsb.min(), lsb.max()
+
+
 def eye_openings(root, corners=CORNERS):
     """eye_mv that the eye command printed at each corner."""
     return {corner: figures(run_folder(root, "eye", corner) / "command.log", ["eye_mv"])["eye_mv"]

@@ -1,0 +1,36 @@
+"""Trim reach in standard deviations of the untrimmed offset, from an offset run folder.
+
+    python3 doc/reach.py build/signoff/coife/spec
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import runs  # noqa: E402
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("root", help="spec folder of a signoff run, or of signoff sim --out")
+    parser.add_argument("--corner", action="append", help="only these corners (default: all five)")
+    args = parser.parse_args(argv)
+
+    print("corner   Mb/s  sigma_mv  side_mv  reach_sigma  lsb_mv")
+    failed = False
+    for corner in args.corner or runs.CORNERS:
+        for mbps in runs.RANGES:
+            try:
+                sigma, side, ratio, lsb_low, lsb_high = runs.reach(*runs.trim_spans(args.root, corner, mbps))
+            except runs.RunError as error:
+                print(f"reach: {corner} {mbps}: {error}", file=sys.stderr)
+                failed = True
+                continue
+            print(f"{corner:8s} {mbps:4d}  {sigma:8.2f}  {side:7.2f}  {ratio:11.2f}  {lsb_low:.2f} to {lsb_high:.2f}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
