@@ -9,12 +9,12 @@ xfn outn inn fast vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 
 * from ss_hot to ff_cold, more than eight bank codes can cover.
 xsp bsn inp tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9  $ 2.25x fast pair, covers the loss in pair gds
 xsn bsp inn tail vss sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9  $ matched to xsp
-xrspa bsp csp vss sky130_fd_pr__res_high_po w=2.85 l=1.77  $ series part of tau, follows the resistor corner
-xrspb bsp csp vss sky130_fd_pr__res_high_po w=2.85 l=1.77  $ two drawable units, 170 ohm together at tt, 10% under twice the full cell's for the longer wiring of the second spacing
-xrsna bsn csn vss sky130_fd_pr__res_high_po w=2.85 l=1.77  $ matched to xrspa
-xrsnb bsn csn vss sky130_fd_pr__res_high_po w=2.85 l=1.77  $ matched to xrspb
-xcp outp vcas csp vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ 8.5 ua/um, near weak inversion, so the bank node moves little with the slow current
-xcn outn vcas csn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matched to xcp
+xrspa bsp csp vss sky130_fd_pr__res_high_po w=2.85 l=1.93  $ series part of tau, follows the resistor corner
+xrspb bsp csp vss sky130_fd_pr__res_high_po w=2.85 l=1.93  $ two drawable units, about 179 ohm together at tt, sized with the cascodes for the second spacing
+xrsna bsn csn vss sky130_fd_pr__res_high_po w=2.85 l=1.93  $ matched to xrspa
+xrsnb bsn csn vss sky130_fd_pr__res_high_po w=2.85 l=1.93  $ matched to xrspb
+xcp outp vcas csp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ 6.8 ua/um, near weak inversion, so the bank node keeps its headroom at the trim ends
+xcn outn vcas csn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ matched to xcp
 
 * tails
 xtf fast nbias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5  $ 12 i_u, finger of the bias diode

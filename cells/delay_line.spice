@@ -25,8 +25,10 @@ xbank2nb b2n sel1 sel2 sel3 sel4 sel5 sel6 sel7 t2 vdd vss bank
 * second spacing
 xapc3 x1p x1n n3p n3n b3p b3n t3 vdd vdd vss ib apc_half
 xapc4 n3p n3n x2p x2n b4p b4n t4 vdd vdd vss ib apc_half
-* the copy stays at code 16 so that apc3 carries the same share of trim current as apc1
-xtrim3 b3n b3p vdd vss vss vss vss vdd vss ib trim
+* the copy takes the trim code with its outputs crossed. at code 16 apc3 carries apc1's share of
+* trim current. toward the ends it draws off the side that the trim offset loads, and x2 keeps
+* little of the offset, which tap2 would otherwise subtract from tap1's
+xtrim3 b3p b3n trim_4 trim_3 trim_2 trim_1 trim_0 vdd vss ib trim
 xbank3p b3p sel1 sel2 sel3 sel4 sel5 sel6 sel7 t3 vdd vss bank
 xbank3n b3n sel1 sel2 sel3 sel4 sel5 sel6 sel7 t3 vdd vss bank
 xbank4p b4p sel1 sel2 sel3 sel4 sel5 sel6 sel7 t4 vdd vss bank

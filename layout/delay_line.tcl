@@ -19,9 +19,9 @@ array set size {
     fast_h   {2.5 0.15}
     cascode_h {4 0.15}
     load     {2p85 6.24}
-    series   {5p73 2.15}
+    series   {5p73 2.34}
     load_h   {1p41 6.34}
-    series_h {2p85 1.77}
+    series_h {2p85 1.93}
     unit1    {2.625 0.5}
     unit2    {2.81 0.5}
     unit3    {3.02 0.5}
@@ -50,10 +50,10 @@ set fingers(tail_h) 27
 set fingers(fast_tail_h) 24
 set fingers(slow) 9
 set fingers(fast) 4
-set fingers(cascode) 8
+set fingers(cascode) 10
 set fingers(slow_h) 5
 set fingers(fast_h) 2
-set fingers(cascode_h) 4
+set fingers(cascode_h) 5
 
 # internal units of 5 nm
 proc u {um} {expr {int(round($um * 200.0))}}
@@ -895,10 +895,10 @@ set upper [concat \
 set seam [llength $lower]
 set x [build_block first [concat $lower [flipped $upper]] 0 0 [list [list $seam x1p right low] [list $seam x1n right high]]]
 
-# second spacing: half cells, the trim copy held at code 16, apc4 with the dummy input above apc3
+# second spacing: half cells, the trim copy with its outputs crossed, apc4 with the dummy input above apc3
 set lower [concat \
     [tail_rows 1 t3 f3 a3] \
-    [trim_rows b3n b3p {vdd vss vss vss vss} m3] \
+    [trim_rows b3p b3n {trim_4 trim_3 trim_2 trim_1 trim_0} m3] \
     [bank_rows b3p b3n t3 k3p k3n {} {}] \
     [core_rows 1 x1p x1n n3p n3n b3p b3n t3 f3 c3p c3n a3]]
 set upper [concat \
