@@ -126,7 +126,8 @@ def run(corner, mbps):
     model_eye = calibration.model_eye()
 
     settings = calibration.fixture_codes()
-    trim_code, trimmed, untrimmed = trim(corner, span, settings)
+    trim_code, trimmed, ends = trim(corner, span, settings)
+    untrimmed = ends[offset.MID]
     settings["trim_code"] = trim_code
     opening, cursor, fir_pct = measure_eye(corner, span, calibration, settings, span.amplitude)
 
