@@ -75,26 +75,57 @@ def pair_gm(current, scale, degeneration, exponent):
     return raw / (1.0 + degeneration * raw / scale)
 
 
-def tap_gm(codes, scale, degeneration, exponent, tail):
+def tap_gm(codes, scale, degeneration, exponent, tail, offset=0.0):
     """Difference of the two pairs' gm, with tails tail + c/64 and tail - c/64 (in units of I0)."""
     share = np.asarray(codes, dtype=float) / (FULL + 1)
-    return pair_gm(tail + share, scale, degeneration, exponent) - pair_gm(tail - share, scale, degeneration, exponent)
+    difference = pair_gm(tail + share, scale, degeneration, exponent) - pair_gm(tail - share, scale, degeneration, exponent)
+    return difference + offset
+
+
+LOWER = (0.0, 0.0, 0.2, (FULL + 0.5) / (FULL + 1), -np.inf)
+UPPER = (np.inf, 10.0, 1.5, 3.0, np.inf)
+EVALUATIONS = 5000
+
+# grid for the starting point; scale and offset are solved linearly at each node
+DEGENERATIONS = np.linspace(0.0, 4.0, 17)
+EXPONENTS = np.linspace(0.3, 1.4, 12)
+TAILS = np.array([1.0, 1.05, 1.15, 1.3, 1.6, 2.0, 2.6])
+
+
+def start(codes, target):
+    """Grid point of (degeneration, exponent, tail) with its best scale and offset."""
+    best = None
+    ones = np.ones(len(codes))
+    for degeneration in DEGENERATIONS:
+        for exponent in EXPONENTS:
+            for tail in TAILS:
+                shape = tap_gm(codes, 1.0, degeneration, exponent, tail)
+                basis = np.column_stack([shape, ones])
+                (scale, offset), *_ = np.linalg.lstsq(basis, target, rcond=None)
+                if scale <= 0:
+                    continue
+                error = float(np.sum((basis @ [scale, offset] - target) ** 2))
+                if best is None or error < best[0]:
+                    best = (error, [scale, degeneration, exponent, max(tail, LOWER[3]), offset])
+    if best is None:
+        raise TableError("no starting point fits the table")
+    return best[1]
 
 
 def fit(codes, values):
-    """Parameters (scale, degeneration, exponent, tail) of tap_gm that best match the table."""
+    """Parameters (scale, degeneration, exponent, tail, offset) of tap_gm that best match the table."""
     values = check(codes, values)
     span = float(np.max(np.abs(values)))
     if span == 0:
         raise TableError("the table is zero at every code")
-    start = [abs(values[-1]) / span, 0.5, 0.8, 1.0]
-    bounds = ([0.0, 0.0, 0.2, (FULL + 0.5) / (FULL + 1)], [np.inf, 10.0, 1.5, 3.0])
     sign = 1.0 if values[-1] >= values[0] else -1.0
-    result = least_squares(lambda p: tap_gm(codes, *p) - sign * values / span, start, bounds=bounds)
+    target = sign * values / span
+    result = least_squares(lambda p: tap_gm(codes, *p) - target, start(codes, target),
+                           bounds=(LOWER, UPPER), x_scale="jac", max_nfev=EVALUATIONS)
     if not result.success:
         raise TableError(f"the table does not fit the degenerated pair: {result.message}")
-    scale, degeneration, exponent, tail = result.x
-    return sign * scale * span, degeneration, exponent, tail
+    scale, degeneration, exponent, tail, offset = result.x
+    return sign * scale * span, degeneration, exponent, tail, sign * offset * span
 
 
 def smooth(codes, values):
@@ -109,6 +140,15 @@ def dnl(codes, values):
     if np.any(steps == 0) or np.any(np.sign(steps) != np.sign(steps[len(steps) // 2])):
         raise TableError("the smooth fit is not monotonic, so the table has no LSB")
     return np.diff(values) / steps - 1.0
+
+
+def negative_steps(codes, values):
+    """Number of steps against the table's direction, over both signs of the code."""
+    values = check(codes, values)
+    direction = np.sign(values[-1] - values[0])
+    if direction == 0:
+        raise TableError("the table ends at the value it starts from, so it has no direction")
+    return int(np.count_nonzero(np.sign(np.diff(values)) == -direction))
 
 
 def largest_step(codes, values):
@@ -165,6 +205,7 @@ def main():
         corner = Corner.from_environment()
         tables = measure(corner)
         steps = {tap: largest_step(CODES, tables[tap]) for tap in TAPS}
+        negative = {tap: negative_steps(CODES, tables[tap]) for tap in TAPS}
     except (SpiceError, TableError) as error:
         print(f"taps: {error}", file=sys.stderr)
         return 1
@@ -173,10 +214,12 @@ def main():
         print(f"tap{tap}_gm_full_ms = {values[-1] * 1e3:.4f}")
         print(f"tap{tap}_gm_negative_full_ms = {values[0] * 1e3:.4f}")
         print(f"tap{tap}_dnl_lsb = {abs(steps[tap][1]):.4f}")
+        print(f"tap{tap}_negative_steps = {negative[tap]}")
     tap, code, value = pick(steps)
     print(f"tap_dnl_tap = {tap}")
     print(f"tap_dnl_code = {code}")
     print(f"tap_dnl_lsb = {abs(value):.4f}")
+    print(f"tap_negative_steps = {sum(negative.values())}")
     return 0
 
 

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -107,3 +109,69 @@ def test_value_at_a_code():
     assert taps.at(values, 63) == pytest.approx(63e-4)
     with pytest.raises(TableError):
         taps.at(values, 64)
+
+
+def with_dip(values, code, size_lsb):
+    """Lower the value at one code by size_lsb of the local step, so the step into it goes back."""
+    index = list(CODES).index(code)
+    lsb = values[index] - values[index - 1]
+    dipped = values.copy()
+    dipped[index] -= size_lsb * lsb
+    return dipped
+
+
+def test_clean_table_has_no_negative_steps():
+    assert taps.negative_steps(CODES, clean()) == 0
+    assert taps.negative_steps(CODES, -clean()) == 0
+
+
+def test_negative_steps_on_both_signs_are_counted():
+    values = with_dip(with_dip(clean(), 40, 1.5), -12, 1.2)
+    assert taps.negative_steps(CODES, values) == 2
+
+
+def test_negative_steps_of_a_falling_table():
+    values = -with_dip(clean(), -30, 1.4)
+    assert taps.negative_steps(CODES, values) == 1
+
+
+def test_flat_step_is_not_negative():
+    values = clean()
+    index = list(CODES).index(20)
+    values[index] = values[index - 1]
+    assert taps.negative_steps(CODES, values) == 0
+
+
+def test_negative_steps_of_unequal_tables_in_both_orders():
+    good = clean()
+    bad = with_dip(with_dip(with_dip(clean(), 5, 1.3), 33, 2.0), -50, 1.1)
+    assert [taps.negative_steps(CODES, table) for table in (good, bad)] == [0, 3]
+    assert [taps.negative_steps(CODES, table) for table in (bad, good)] == [3, 0]
+
+
+def test_garbled_tables_have_no_negative_step_count():
+    values = clean()
+    values[70] = np.inf
+    with pytest.raises(TableError):
+        taps.negative_steps(CODES, values)
+    with pytest.raises(TableError):
+        taps.negative_steps(CODES, clean()[1:])
+    with pytest.raises(TableError):
+        taps.negative_steps(CODES, np.full(CODES.size, 1e-3))
+    with pytest.raises(TableError):
+        taps.negative_steps(CODES[::-1], clean())
+
+
+def test_fit_returns_on_a_sampled_table():
+    # tap0 of a mismatch sample on which a fit of at most 400 evaluations from a fixed start gave up
+    table = np.loadtxt(Path(__file__).parent / "cases" / "tap0_table_mismatch.txt")
+    codes, values = table[:, 0].astype(int), table[:, 1]
+    assert codes.tolist() == CODES.tolist()
+    offset = taps.fit(codes, values)[-1]
+    assert abs(offset) < 0.02 * values[-1]
+    smooth = taps.smooth(codes, values)
+    assert np.all(np.diff(smooth) > 0)
+    assert np.max(np.abs(smooth - values)) < 0.02 * values[-1]
+    tap, code, value = taps.worst({0: values})
+    assert code == -15
+    assert abs(value) == pytest.approx(0.344, abs=0.01)
