@@ -39,8 +39,8 @@ The delay line is four first-order all-pass cells, two for each tap spacing of
 0.94 ns. Each cell subtracts an inverted fast path from a gain-2 slow path
 whose cascode source carries a 3-bit switched pfet accumulation bank, so the
 bank code sets the delay. apc1 carries the 5-bit offset trim under its
-slow-path cascode. Three degenerated tap transconductors with 6-bit plus sign
-current DACs take x0, x1 and x2, sum into a resistive load, and source
+slow-path cascode. Three degenerated tap transconductors with segmented 6-bit
+plus sign current DACs take x0, x1 and x2, sum into a resistive load, and source
 followers drive the comparator. tap1 is the main tap, so the signal passes
 apc1 and apc2 and the trim reaches the output through the main path. In the
 200 Mb/s range only tap1 runs, and the delay line stays biased.

@@ -27,7 +27,8 @@ def bits(code):
 
 def control(vdd, codes=CODES, frequency=FREQUENCY):
     """Control lines that step all three taps through the codes together."""
-    lines = [".control", "set num_threads=1",
+    # direct newton fails at almost every code and gmin stepping finds the point, so go straight to it
+    lines = [".control", "set num_threads=1", "option noopiter",
              "save " + " ".join(f"x{k}p x{k}n vm{k}p#branch vm{k}n#branch" for k in TAPS)]
     for code in codes:
         for tap in TAPS:

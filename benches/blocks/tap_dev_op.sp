@@ -28,9 +28,51 @@ e2n x2n vcm x2p vcm -1
 .include benches/blocks/tap_codes.spice
 
 * taps and summing load as in coife_core
-xtap0 x0p x0n s0p s0n t0_6 t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 vdd 0 ib0 tap_half
-xtap1 x1p x1n s1p s1n t1_6 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 vdd 0 ib1 tap
-xtap2 x2p x2n s2p s2n t2_6 t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 vdd 0 ib2 tap_half
+xdecode0 t0_6 t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 dac0_keep_a_s7 dac0_keep_a_s6 dac0_keep_a_s5
++ dac0_keep_a_s4 dac0_keep_a_s3 dac0_keep_a_s2 dac0_keep_a_s1 dac0_keep_a_2 dac0_keep_a_1
++ dac0_keep_a_0 dac0_keep_b_s7 dac0_keep_b_s6 dac0_keep_b_s5 dac0_keep_b_s4 dac0_keep_b_s3
++ dac0_keep_b_s2 dac0_keep_b_s1 dac0_keep_b_2 dac0_keep_b_1 dac0_keep_b_0 dac0_move_a_s7
++ dac0_move_a_s6 dac0_move_a_s5 dac0_move_a_s4 dac0_move_a_s3 dac0_move_a_s2 dac0_move_a_s1
++ dac0_move_a_2 dac0_move_a_1 dac0_move_a_0 dac0_move_b_s7 dac0_move_b_s6 dac0_move_b_s5
++ dac0_move_b_s4 dac0_move_b_s3 dac0_move_b_s2 dac0_move_b_s1 dac0_move_b_2 dac0_move_b_1
++ dac0_move_b_0 vdd 0 tap_decode
+xtap0 x0p x0n s0p s0n dac0_keep_a_s7 dac0_keep_a_s6 dac0_keep_a_s5 dac0_keep_a_s4 dac0_keep_a_s3
++ dac0_keep_a_s2 dac0_keep_a_s1 dac0_keep_a_2 dac0_keep_a_1 dac0_keep_a_0 dac0_keep_b_s7
++ dac0_keep_b_s6 dac0_keep_b_s5 dac0_keep_b_s4 dac0_keep_b_s3 dac0_keep_b_s2 dac0_keep_b_s1
++ dac0_keep_b_2 dac0_keep_b_1 dac0_keep_b_0 dac0_move_a_s7 dac0_move_a_s6 dac0_move_a_s5
++ dac0_move_a_s4 dac0_move_a_s3 dac0_move_a_s2 dac0_move_a_s1 dac0_move_a_2 dac0_move_a_1
++ dac0_move_a_0 dac0_move_b_s7 dac0_move_b_s6 dac0_move_b_s5 dac0_move_b_s4 dac0_move_b_s3
++ dac0_move_b_s2 dac0_move_b_s1 dac0_move_b_2 dac0_move_b_1 dac0_move_b_0 vdd 0 ib0 tap_half
+xdecode1 t1_6 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 dac1_keep_a_s7 dac1_keep_a_s6 dac1_keep_a_s5
++ dac1_keep_a_s4 dac1_keep_a_s3 dac1_keep_a_s2 dac1_keep_a_s1 dac1_keep_a_2 dac1_keep_a_1
++ dac1_keep_a_0 dac1_keep_b_s7 dac1_keep_b_s6 dac1_keep_b_s5 dac1_keep_b_s4 dac1_keep_b_s3
++ dac1_keep_b_s2 dac1_keep_b_s1 dac1_keep_b_2 dac1_keep_b_1 dac1_keep_b_0 dac1_move_a_s7
++ dac1_move_a_s6 dac1_move_a_s5 dac1_move_a_s4 dac1_move_a_s3 dac1_move_a_s2 dac1_move_a_s1
++ dac1_move_a_2 dac1_move_a_1 dac1_move_a_0 dac1_move_b_s7 dac1_move_b_s6 dac1_move_b_s5
++ dac1_move_b_s4 dac1_move_b_s3 dac1_move_b_s2 dac1_move_b_s1 dac1_move_b_2 dac1_move_b_1
++ dac1_move_b_0 vdd 0 tap_decode
+xtap1 x1p x1n s1p s1n dac1_keep_a_s7 dac1_keep_a_s6 dac1_keep_a_s5 dac1_keep_a_s4 dac1_keep_a_s3
++ dac1_keep_a_s2 dac1_keep_a_s1 dac1_keep_a_2 dac1_keep_a_1 dac1_keep_a_0 dac1_keep_b_s7
++ dac1_keep_b_s6 dac1_keep_b_s5 dac1_keep_b_s4 dac1_keep_b_s3 dac1_keep_b_s2 dac1_keep_b_s1
++ dac1_keep_b_2 dac1_keep_b_1 dac1_keep_b_0 dac1_move_a_s7 dac1_move_a_s6 dac1_move_a_s5
++ dac1_move_a_s4 dac1_move_a_s3 dac1_move_a_s2 dac1_move_a_s1 dac1_move_a_2 dac1_move_a_1
++ dac1_move_a_0 dac1_move_b_s7 dac1_move_b_s6 dac1_move_b_s5 dac1_move_b_s4 dac1_move_b_s3
++ dac1_move_b_s2 dac1_move_b_s1 dac1_move_b_2 dac1_move_b_1 dac1_move_b_0 vdd 0 ib1 tap
+xdecode2 t2_6 t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 dac2_keep_a_s7 dac2_keep_a_s6 dac2_keep_a_s5
++ dac2_keep_a_s4 dac2_keep_a_s3 dac2_keep_a_s2 dac2_keep_a_s1 dac2_keep_a_2 dac2_keep_a_1
++ dac2_keep_a_0 dac2_keep_b_s7 dac2_keep_b_s6 dac2_keep_b_s5 dac2_keep_b_s4 dac2_keep_b_s3
++ dac2_keep_b_s2 dac2_keep_b_s1 dac2_keep_b_2 dac2_keep_b_1 dac2_keep_b_0 dac2_move_a_s7
++ dac2_move_a_s6 dac2_move_a_s5 dac2_move_a_s4 dac2_move_a_s3 dac2_move_a_s2 dac2_move_a_s1
++ dac2_move_a_2 dac2_move_a_1 dac2_move_a_0 dac2_move_b_s7 dac2_move_b_s6 dac2_move_b_s5
++ dac2_move_b_s4 dac2_move_b_s3 dac2_move_b_s2 dac2_move_b_s1 dac2_move_b_2 dac2_move_b_1
++ dac2_move_b_0 vdd 0 tap_decode
+xtap2 x2p x2n s2p s2n dac2_keep_a_s7 dac2_keep_a_s6 dac2_keep_a_s5 dac2_keep_a_s4 dac2_keep_a_s3
++ dac2_keep_a_s2 dac2_keep_a_s1 dac2_keep_a_2 dac2_keep_a_1 dac2_keep_a_0 dac2_keep_b_s7
++ dac2_keep_b_s6 dac2_keep_b_s5 dac2_keep_b_s4 dac2_keep_b_s3 dac2_keep_b_s2 dac2_keep_b_s1
++ dac2_keep_b_2 dac2_keep_b_1 dac2_keep_b_0 dac2_move_a_s7 dac2_move_a_s6 dac2_move_a_s5
++ dac2_move_a_s4 dac2_move_a_s3 dac2_move_a_s2 dac2_move_a_s1 dac2_move_a_2 dac2_move_a_1
++ dac2_move_a_0 dac2_move_b_s7 dac2_move_b_s6 dac2_move_b_s5 dac2_move_b_s4 dac2_move_b_s3
++ dac2_move_b_s2 dac2_move_b_s1 dac2_move_b_2 dac2_move_b_1 dac2_move_b_0 vdd 0 ib2 tap_half
 xsum sump sumn outp outn pg pg vdds 0 ibs sum_sf
 cwsump sump 0 30f
 cwsumn sumn 0 30f
@@ -66,7 +108,7 @@ foreach code 0 32 63
   * dac units
   let dac_min = 1e3
   foreach tapn 0 1 2
-    foreach unit a5_1 a5_2 b5_1 b5_2 a4_1 a4_2 b4_1 b4_2 a3_1 a3_2 b3_1 b3_2 a2_1 a2_2 b2_1 b2_2 a1_1 a1_2 b1_1 b1_2 a0_1 a0_2 b0_1 b0_2
+    foreach unit a_s7_1 a_s7_2 b_s7_1 b_s7_2 a_s1_1 a_s1_2 b_s1_1 b_s1_2 a_2_1 a_2_2 b_2_1 b_2_2 a_1_1 a_1_2 b_1_1 b_1_2 a_0_1 a_0_2 b_0_1 b_0_2
       let margin = 1000*(v(xtap{$tapn}.unit_{$unit}) - @m.xtap{$tapn}.xmunit_{$unit}.msky130_fd_pr__nfet_01v8[vdsat])
       echo {$case}_tap{$tapn}_unit_{$unit}_mv = $&margin
       if margin < dac_min
@@ -98,10 +140,10 @@ foreach code 0 32 63
   let margin = 1000*(v(xsum.vref_mirror) - @m.xsum.xmvd.msky130_fd_pr__nfet_01v8[vdsat])
   echo {$case}_sum_mvd_mv = $&margin
 
-  * keep switch drop, bit 5
+  * keep switch drop, segment 7
   if $sign = 0
-    let drop = 1000*(v(xtap1.tail_p1) - v(xtap1.unit_a5_1))
-    echo {$case}_tap1_switch_a5_mv = $&drop
+    let drop = 1000*(v(xtap1.tail_p1) - v(xtap1.unit_a_s7_1))
+    echo {$case}_tap1_switch_a_s7_mv = $&drop
   end
 
   * currents and levels

@@ -65,9 +65,51 @@ rc2_1 sc2_1 c2_1 1k
 rc2_0 sc2_0 c2_0 1k
 
 * taps and summing load as in coife_core, each tap's output current through its own ammeters
-xtap0 x0p x0n o0p o0n c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 vdd 0 ib_tap0 tap_half
-xtap1 x1p x1n o1p o1n c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 vdd 0 ib_tap1 tap
-xtap2 x2p x2n o2p o2n c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 vdd 0 ib_tap2 tap_half
+xdecode0 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 dac0_keep_a_s7 dac0_keep_a_s6 dac0_keep_a_s5
++ dac0_keep_a_s4 dac0_keep_a_s3 dac0_keep_a_s2 dac0_keep_a_s1 dac0_keep_a_2 dac0_keep_a_1
++ dac0_keep_a_0 dac0_keep_b_s7 dac0_keep_b_s6 dac0_keep_b_s5 dac0_keep_b_s4 dac0_keep_b_s3
++ dac0_keep_b_s2 dac0_keep_b_s1 dac0_keep_b_2 dac0_keep_b_1 dac0_keep_b_0 dac0_move_a_s7
++ dac0_move_a_s6 dac0_move_a_s5 dac0_move_a_s4 dac0_move_a_s3 dac0_move_a_s2 dac0_move_a_s1
++ dac0_move_a_2 dac0_move_a_1 dac0_move_a_0 dac0_move_b_s7 dac0_move_b_s6 dac0_move_b_s5
++ dac0_move_b_s4 dac0_move_b_s3 dac0_move_b_s2 dac0_move_b_s1 dac0_move_b_2 dac0_move_b_1
++ dac0_move_b_0 vdd 0 tap_decode
+xtap0 x0p x0n o0p o0n dac0_keep_a_s7 dac0_keep_a_s6 dac0_keep_a_s5 dac0_keep_a_s4 dac0_keep_a_s3
++ dac0_keep_a_s2 dac0_keep_a_s1 dac0_keep_a_2 dac0_keep_a_1 dac0_keep_a_0 dac0_keep_b_s7
++ dac0_keep_b_s6 dac0_keep_b_s5 dac0_keep_b_s4 dac0_keep_b_s3 dac0_keep_b_s2 dac0_keep_b_s1
++ dac0_keep_b_2 dac0_keep_b_1 dac0_keep_b_0 dac0_move_a_s7 dac0_move_a_s6 dac0_move_a_s5
++ dac0_move_a_s4 dac0_move_a_s3 dac0_move_a_s2 dac0_move_a_s1 dac0_move_a_2 dac0_move_a_1
++ dac0_move_a_0 dac0_move_b_s7 dac0_move_b_s6 dac0_move_b_s5 dac0_move_b_s4 dac0_move_b_s3
++ dac0_move_b_s2 dac0_move_b_s1 dac0_move_b_2 dac0_move_b_1 dac0_move_b_0 vdd 0 ib_tap0 tap_half
+xdecode1 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 dac1_keep_a_s7 dac1_keep_a_s6 dac1_keep_a_s5
++ dac1_keep_a_s4 dac1_keep_a_s3 dac1_keep_a_s2 dac1_keep_a_s1 dac1_keep_a_2 dac1_keep_a_1
++ dac1_keep_a_0 dac1_keep_b_s7 dac1_keep_b_s6 dac1_keep_b_s5 dac1_keep_b_s4 dac1_keep_b_s3
++ dac1_keep_b_s2 dac1_keep_b_s1 dac1_keep_b_2 dac1_keep_b_1 dac1_keep_b_0 dac1_move_a_s7
++ dac1_move_a_s6 dac1_move_a_s5 dac1_move_a_s4 dac1_move_a_s3 dac1_move_a_s2 dac1_move_a_s1
++ dac1_move_a_2 dac1_move_a_1 dac1_move_a_0 dac1_move_b_s7 dac1_move_b_s6 dac1_move_b_s5
++ dac1_move_b_s4 dac1_move_b_s3 dac1_move_b_s2 dac1_move_b_s1 dac1_move_b_2 dac1_move_b_1
++ dac1_move_b_0 vdd 0 tap_decode
+xtap1 x1p x1n o1p o1n dac1_keep_a_s7 dac1_keep_a_s6 dac1_keep_a_s5 dac1_keep_a_s4 dac1_keep_a_s3
++ dac1_keep_a_s2 dac1_keep_a_s1 dac1_keep_a_2 dac1_keep_a_1 dac1_keep_a_0 dac1_keep_b_s7
++ dac1_keep_b_s6 dac1_keep_b_s5 dac1_keep_b_s4 dac1_keep_b_s3 dac1_keep_b_s2 dac1_keep_b_s1
++ dac1_keep_b_2 dac1_keep_b_1 dac1_keep_b_0 dac1_move_a_s7 dac1_move_a_s6 dac1_move_a_s5
++ dac1_move_a_s4 dac1_move_a_s3 dac1_move_a_s2 dac1_move_a_s1 dac1_move_a_2 dac1_move_a_1
++ dac1_move_a_0 dac1_move_b_s7 dac1_move_b_s6 dac1_move_b_s5 dac1_move_b_s4 dac1_move_b_s3
++ dac1_move_b_s2 dac1_move_b_s1 dac1_move_b_2 dac1_move_b_1 dac1_move_b_0 vdd 0 ib_tap1 tap
+xdecode2 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 dac2_keep_a_s7 dac2_keep_a_s6 dac2_keep_a_s5
++ dac2_keep_a_s4 dac2_keep_a_s3 dac2_keep_a_s2 dac2_keep_a_s1 dac2_keep_a_2 dac2_keep_a_1
++ dac2_keep_a_0 dac2_keep_b_s7 dac2_keep_b_s6 dac2_keep_b_s5 dac2_keep_b_s4 dac2_keep_b_s3
++ dac2_keep_b_s2 dac2_keep_b_s1 dac2_keep_b_2 dac2_keep_b_1 dac2_keep_b_0 dac2_move_a_s7
++ dac2_move_a_s6 dac2_move_a_s5 dac2_move_a_s4 dac2_move_a_s3 dac2_move_a_s2 dac2_move_a_s1
++ dac2_move_a_2 dac2_move_a_1 dac2_move_a_0 dac2_move_b_s7 dac2_move_b_s6 dac2_move_b_s5
++ dac2_move_b_s4 dac2_move_b_s3 dac2_move_b_s2 dac2_move_b_s1 dac2_move_b_2 dac2_move_b_1
++ dac2_move_b_0 vdd 0 tap_decode
+xtap2 x2p x2n o2p o2n dac2_keep_a_s7 dac2_keep_a_s6 dac2_keep_a_s5 dac2_keep_a_s4 dac2_keep_a_s3
++ dac2_keep_a_s2 dac2_keep_a_s1 dac2_keep_a_2 dac2_keep_a_1 dac2_keep_a_0 dac2_keep_b_s7
++ dac2_keep_b_s6 dac2_keep_b_s5 dac2_keep_b_s4 dac2_keep_b_s3 dac2_keep_b_s2 dac2_keep_b_s1
++ dac2_keep_b_2 dac2_keep_b_1 dac2_keep_b_0 dac2_move_a_s7 dac2_move_a_s6 dac2_move_a_s5
++ dac2_move_a_s4 dac2_move_a_s3 dac2_move_a_s2 dac2_move_a_s1 dac2_move_a_2 dac2_move_a_1
++ dac2_move_a_0 dac2_move_b_s7 dac2_move_b_s6 dac2_move_b_s5 dac2_move_b_s4 dac2_move_b_s3
++ dac2_move_b_s2 dac2_move_b_s1 dac2_move_b_2 dac2_move_b_1 dac2_move_b_0 vdd 0 ib_tap2 tap_half
 vm0p o0p sump 0
 vm0n o0n sumn 0
 vm1p o1p sump 0

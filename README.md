@@ -30,8 +30,10 @@ resistor loads and 6.6 dB of gain at tt, which divides the noise of every later
 stage. The delay line is four first-order all-pass cells, two for each tap
 spacing of 0.94 ns, each with a switched pfet accumulation bank at its
 slow-path cascode. apc1 carries the 5-bit offset trim. Three degenerated tap
-transconductors with 6-bit plus sign current DACs sum into a resistive load,
-and source followers drive the comparator.
+transconductors with segmented 6-bit plus sign current DACs (seven thermometer
+segments for the top three bits, binary units below) sum into a resistive load,
+and source followers drive the comparator. Each tap's sign and magnitude
+decoder (tap_decode) sits beside it in coife_core.
 
 ## Results
 
