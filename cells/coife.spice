@@ -40,9 +40,9 @@ xtap2 x2p x2n sump sumn tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 vdd vss
 * summing load and follower
 xsum sump sumn outp outn pg_o pg_i vdd vss ib_sum sum_sf
 
-* wire estimates, tap feeds and sum bus
-cwx0d x0d vss 5f
-cwx0s x0s vss 5f
+* wire estimates, tap feeds and sum bus. x0s and x0d run over the tia's vdd plate.
+cwx0d x0d vdd 5f
+cwx0s x0s vdd 5f
 cwx0p x0p vss 15f
 cwx0n x0n vss 15f
 cwx1p x1p vss 25f
