@@ -29,8 +29,9 @@ xtia inp inn x0s x0d x0r fbs fbd vr_o vr_i rng vdd vss ib_tia tia
 * the signal half falls with light, so x0s drives the side whose load gives x0p
 xpa x0r x0s x0p x0n vdd vss ib_pa pa
 
-* delay line
-xline x0p x0n x1p x1n x2p x2n bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 vdd vss ib_dl delay_line
+* delay line, its codes on vdd
+xcodes bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 bank_q2 bank_q1 bank_q0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 vdd vss code_buf
+xline x0p x0n x1p x1n x2p x2n bank_q2 bank_q1 bank_q0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 vdd vss ib_dl delay_line
 
 * taps, pre-cursor on x0, main on x1, post-cursor on x2
 xtap0 x0p x0n sump sumn tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0 vdd vss ib_tap0 tap_half
