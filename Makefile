@@ -43,6 +43,11 @@ records: setup $(EXTRACTED)
 	rm -rf build/records
 	$(MAKE) -j$(RECORD_JOBS) -k $(RECORDS:%=build/records/%.done) build/records/mismatch/ss_hot.done build/records/mismatch/ff_hot.done
 
+build/records/levels_input/%.done:
+	mkdir -p $(dir $@)
+	signoff sim benches/records_levels.toml levels_input --corner $* --out build/records/levels_input/$* > build/records/levels_input/$*.txt
+	touch $@
+
 build/records/mismatch/%.done:
 	signoff sim $(CONFIG) eye --corner $* --samples 3 --out build/records/mismatch/$* > build/records/mismatch_$*.txt
 	touch $@

@@ -7,6 +7,11 @@ levels: smallest Vds - Vdsat of the tails, DAC units, cascodes, pairs and load s
 .param iphoto=20u
 ipd pdb inp dc {iphoto}
 
+* peak-to-peak input of each range in ua, raised by the input range record
+.param input_800=40 input_200=10
+.csparam peak_800={input_800}
+.csparam peak_200={input_200}
+
 .control
 set num_threads=1
 set nfets = ( xpa.xtail xpa.xmp xpa.xmn xtia.xm3p xtia.xm3n xtia.xm6p xtia.xm6n xtia.xm1p xtia.xm1n xline.xapc1.xts xline.xapc1.xtf xline.xapc1.xcp xline.xapc1.xcn xline.xapc1.xsp xline.xapc1.xsn xline.xapc1.xfp xline.xapc1.xfn xline.xapc2.xts xline.xapc2.xtf xline.xapc2.xcp xline.xapc2.xcn xline.xapc2.xsp xline.xapc2.xsn xline.xapc2.xfp xline.xapc2.xfn xline.xapc3.xts xline.xapc3.xtf xline.xapc3.xcp xline.xapc3.xcn xline.xapc3.xsp xline.xapc3.xsn xline.xapc3.xfp xline.xapc3.xfn xline.xapc4.xts xline.xapc4.xtf xline.xapc4.xcp xline.xapc4.xcn xline.xapc4.xsp xline.xapc4.xsn xline.xapc4.xfp xline.xapc4.xfn xline.xtrim1a.xb0u0 xline.xtrim1a.xb4u0 xline.xtrim1b.xb4u0 xline.xdmt xtap0.xmp1 xtap0.xmp2 xtap0.xmn1 xtap0.xmn2 xtap0.xmunit_a_s7_1 xtap0.xmunit_b_s7_1 xtap0.xmunit_a_0_1 xtap0.xmunit_b_0_1 xtap1.xmp1 xtap1.xmp2 xtap1.xmn1 xtap1.xmn2 xtap1.xmunit_a_s7_1 xtap1.xmunit_b_s7_1 xtap1.xmunit_a_0_1 xtap1.xmunit_b_0_1 xtap2.xmp1 xtap2.xmp2 xtap2.xmn1 xtap2.xmn2 xtap2.xmunit_a_s7_1 xtap2.xmunit_b_s7_1 xtap2.xmunit_a_0_1 xtap2.xmunit_b_0_1 xsum.xmkp xsum.xmkn xsum.xmfp xsum.xmfn xsum.xmtail )
@@ -19,12 +24,14 @@ foreach trim 16 0 31
   foreach range 1 0
     alterparam rng = $range
     if $range = 1
-      set mean = 20
-      set inputs = ( 20 40 0 dark )
+      let peak = peak_800
     else
-      set mean = 5
-      set inputs = ( 5 10 0 dark )
+      let peak = peak_200
     end
+    let mean = peak / 2
+    set peak = $&peak
+    set mean = $&mean
+    set inputs = ( $mean $peak 0 dark )
     foreach current $inputs
       strcmp other $current dark
       if $other = 0

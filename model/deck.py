@@ -53,14 +53,16 @@ def compose(deck, corner, root=ROOT):
 
 
 def check_log(log, need_figures=True):
-    """Figures of a deck's log; any ngspice error, or a log without figures where they are needed, fails."""
+    """Figures and '# ' notes of a deck's log; any ngspice error, or a log without figures where they
+    are needed, fails."""
     for line in log.splitlines():
         if ERROR.search(line):
             raise SpiceError(line.strip())
-    found = [line.strip() for line in log.splitlines() if FIGURE.match(line.strip())]
-    if not found and need_figures:
+    found = [line.strip() for line in log.splitlines() if FIGURE.match(line.strip()) or line.startswith("# ")]
+    figures = [line for line in found if FIGURE.match(line)]
+    if not figures and need_figures:
         raise SpiceError("the deck printed no figure")
-    for line in found:
+    for line in figures:
         value = FIGURE.match(line).group(2)
         try:
             float(value)

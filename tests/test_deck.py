@@ -50,8 +50,10 @@ def test_deck_without_title_or_with_a_missing_include_fails(corner, root):
 
 
 def test_log_figures_are_kept_and_errors_fail():
-    log = "Circuit: noise\nNo. of Data Rows : 5\ninoise_na = 167.0\n  zt800_db = 66.0 \nnot a figure\n"
-    assert deck.check_log(log) == ["inoise_na = 167.0", "zt800_db = 66.0"]
+    log = "Circuit: noise\nNo. of Data Rows : 5\ninoise_na = 167.0\n  zt800_db = 66.0 \nnot a figure\n# rng 1\n"
+    assert deck.check_log(log) == ["inoise_na = 167.0", "zt800_db = 66.0", "# rng 1"]
+    with pytest.raises(SpiceError):
+        deck.check_log("# rng 1, no figure\n")
     with pytest.raises(SpiceError):
         deck.check_log(log + "Error: measure current tran : failed\n")
     with pytest.raises(SpiceError):
