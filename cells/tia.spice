@@ -1,4 +1,4 @@
-.subckt tia inp inn x0p x0n x0r fbp fbn vr_o vr_i rng vdd vss ib
+.subckt tia inp inn x0p x0n x0r fbp fbn vr_o vr_i rng rngb rngq tsp tsn vdd vss ib
 
 * the photodiode's cathode follows vdd, so a capacitance from a node that follows vdd to a quiet
 * one is a signal source. every such node of both halves is drawn over a metal plate tied to vdd,
@@ -8,8 +8,7 @@
 xm1p cp inp tailp tailp sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 as=14.5 ad=11.6 ps=102.9 pd=82.32 $ gm for noise against cgs, body on the source (deep n-well)
 xm2p vdd vrq tailp tailp sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 as=14.5 ad=11.6 ps=102.9 pd=82.32 $ matches xm1p
 xm6p x0p vdd cp cp sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 as=26.1 ad=23.2 ps=185.2 pd=164.6 $ gate at vdd, lifts ro and removes the miller cap, body on the source in its own p-well
-xm3p tailp ntq tsp vss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=10 as=24.36 ad=20.3 ps=171.5 pd=142.9 $ 70x i_u tail
-xcnp tsp vdd sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 120 ff into the degenerated source, cancels the ripple current of the tail drain capacitance
+xm3p tailp ntq tsp vss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=10 as=24.36 ad=20.3 ps=171.5 pd=142.9 $ 70x i_u tail, its ripple current cancelled at tsp in tia_ripple
 xrsp tsp vss vss sky130_fd_pr__res_high_po w=20 l=10 $ degeneration, 0.75 v_d
 xrlp vdd x0p vdd sky130_fd_pr__res_high_po w=4 l=8.5 $ drops v_d at the load share of the current
 xm4p x0p npq vdd vdd sky130_fd_pr__pfet_01v8 w=78 l=0.25 nf=6 as=15.08 ad=11.31 ps=106.3 pd=79.74 $ 13x i_u, vdsat under 0.2 v at 1.62 v
@@ -22,7 +21,6 @@ xm1n cn inn tailn tailn sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 as=14.5 ad=11.6
 xm2n vdd vr_i tailn tailn sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 as=14.5 ad=11.6 ps=102.9 pd=82.32 $ matches xm1p
 xm6n x0n vdd cn cn sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 as=26.1 ad=23.2 ps=185.2 pd=164.6 $ matches xm6p
 xm3n tailn nt tsn vss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=10 as=24.36 ad=20.3 ps=171.5 pd=142.9 $ matches xm3p
-xcnn tsn vdd sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ matches xcnp
 xrsn tsn vss vss sky130_fd_pr__res_high_po w=20 l=10 $ matches xrsp
 xrln vdd x0n vdd sky130_fd_pr__res_high_po w=4 l=8.5 $ matches xrlp
 xm4n x0n np vdd vdd sky130_fd_pr__pfet_01v8 w=78 l=0.25 nf=6 as=15.08 ad=11.31 ps=106.3 pd=79.74 $ matches xm4p
@@ -50,11 +48,9 @@ xrfx0 x0n x0r vss sky130_fd_pr__res_high_po w=0.35 l=513 $ matches xrfvr
 xcfx01 x0r vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, to vdd like the signal output
 xcfx02 x0r vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf
 
-* range select
+* range select, the switch gates on rngq, which tia_ripple filters to vdd
 xmip rngb rng vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ static inverter
 xmin rngb rng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ static inverter
-xrsw rngb rngq vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 90 kohm, 4 mhz corner with xcsw
-xcsw rngq vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 450 ff, ten times the switch gates, so they follow vdd
 
 * current references from i_u
 xmb1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ receiving diode
