@@ -39,7 +39,8 @@ The delay line is four first-order all-pass cells, two for each tap spacing of
 0.94 ns. Each cell subtracts an inverted fast path from a gain-2 slow path
 whose cascode source carries a 3-bit switched pfet accumulation bank, so the
 bank code sets the delay. apc1 carries the 5-bit offset trim under its
-slow-path cascode. Three degenerated tap transconductors with 6-bit plus sign
+slow-path cascode, and apc3 a copy that takes the same code with its outputs
+crossed, so that x2 keeps little of the trim offset. Three degenerated tap transconductors with 6-bit plus sign
 current DACs take x0, x1 and x2, sum into a resistive load, and source
 followers drive the comparator. tap1 is the main tap, so the signal passes
 apc1 and apc2 and the trim reaches the output through the main path. In the
@@ -240,6 +241,12 @@ corners. The eye rows come from the eye testbenches, which calibrate the
 receiver at each corner before the transistor run, so every corner has its
 own codes.
 
+The delay line's slow-path cascodes, series resistors and trim copy changed
+after that run (``doc/design_notes.rst``, "Trim ends"). The line alone, the
+levels margin and the offset rows were rerun at every corner, and the eye and
+noise at ss_hot and the receiver spacings at ss_hot and ff_cold, with
+``signoff sim`` on the same day. The other rows are from the sign-off run.
+
 The source column says what was simulated. "Schematic, extracted line" means
 every block on transistors from its schematic, except the delay line, which is
 simulated from its extracted layout (Magic, capacitance only, fingers merged).
@@ -292,7 +299,7 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - %
      - model
    * - Ideal FIR from the chosen codes against the transistor output, 800 Mb/s
-     - 1.9 (ss_hot)
+     - 1.8 (ss_hot)
      - 3.2
      - 6.8 (ff_cold)
      - reported
@@ -322,28 +329,28 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
    * - Input-referred noise, 1 to 600 MHz, 800 Mb/s range, at ss_hot
      -
      -
-     - 167.0 (ss_hot)
+     - 166.0 (ss_hot)
      - at most 200
      - nA
      - schematic, extracted line
    * - Input-referred noise, stretch
      -
      -
-     - 167.0 (ss_hot)
+     - 166.0 (ss_hot)
      - at most 120
      - nA
      - schematic, extracted line
    * - Tap spacings in the receiver at the chosen bank code
-     - 0.904 (ff_cold)
+     - 0.907 (ff_cold)
      - 0.917, 0.919
      - 0.962 (ss_cold)
      - 0.893 to 0.987
      - ns
      - schematic, extracted line
    * - Tap spacings of the line alone at the chosen bank code
-     - 0.914 (tt)
-     - 0.914, 0.916
-     - 0.976 (ff_cold)
+     - 0.905 (ff_cold)
+     - 0.922, 0.922
+     - 0.966 (ss_cold)
      - 0.893 to 0.987
      - ns
      - extracted
@@ -396,10 +403,10 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - 0.95 to 1.05
      -
      - schematic, extracted line
-   * - Smallest Vds - Vdsat at the mean, peak, trough and dark input (own row)
+   * - Smallest Vds - Vdsat at the mean, peak, trough and dark input, trim codes 0, 16 and 31 (own row)
      - 55.6 (ss_hot)
-     - 101.4
-     - 141.1 (ff_cold)
+     - 90.7
+     - 136.5 (ff_cold)
      - at least 50
      - mV
      - schematic
@@ -602,7 +609,7 @@ Drawn delay line
 ----------------
 
 The delay line is the drawn block: the four cells with their banks, the trim
-mirror and its unused copy in apc3, and the dummy input on x2. It is written
+mirror and its crossed copy in apc3, and the dummy input on x2. It is written
 by a Magic Tcl script (``layout/delay_line.tcl``) from the kit's device
 generators. Input pairs and load resistors are common-centroid, the banks are
 placed symmetrically about each cell's axis, and the differential wiring is
@@ -615,9 +622,9 @@ mirrored, with a quiet net or an empty track between the two halves.
    * - Figure
      - Value
    * - Area
-     - 198,940 um2
+     - 200,700 um2
    * - Extracted wiring capacitance
-     - 7,729 fF
+     - 8,078 fF
    * - DRC (KLayout and Magic)
      - 0 errors
    * - LVS against ``cells/delay_line.spice``
@@ -639,7 +646,7 @@ the 2026-12-20 sign-off runs of ``signoff/coife.toml``,
 ``signoff/delay_line.toml`` and ``signoff/levels.toml`` ended SIGNOFF PASS.
 Two stretch rows are missed, and they gate nothing:
 
-* The input-referred noise is 167.0 nA at ss_hot against the stretch limit of
+* The input-referred noise is 166.0 nA at ss_hot against the stretch limit of
   120 nA. The TIA's signal half and the first two delay cells make the largest
   shares (about 100 and 90 nA), as the design notes show under "Noise above
   its limit".

@@ -9,7 +9,7 @@ supply of 1.62 to 1.98 V over -20 to 85 C and uses only nfet_01v8, pfet_01v8,
 res_high_po and cap_mim_m3_1.
 
 ```
-            rng                      bank[2:0] to every cell, trim[4:0] to apc1
+            rng                      bank[2:0] to every cell, trim[4:0] to apc1, apc3
              |                                |
  inp (PD) --[tia]--x0s--[pa]--x0--[apc1]--[apc2]--x1--[apc3]--[apc4]--x2--[dummy input]
  inn (DC) --[tia]--[rc]--'     |                     |                    |
@@ -29,7 +29,8 @@ dummy half nor the bias chain adds noise in band. pa is an NMOS pair with plain
 resistor loads and 6.6 dB of gain at tt, which divides the noise of every later
 stage. The delay line is four first-order all-pass cells, two for each tap
 spacing of 0.94 ns, each with a switched pfet accumulation bank at its
-slow-path cascode. apc1 carries the 5-bit offset trim. Three degenerated tap
+slow-path cascode. apc1 carries the 5-bit offset trim, and apc3 a copy with
+its outputs crossed, which keeps the trim offset off x2. Three degenerated tap
 transconductors with 6-bit plus sign current DACs sum into a resistive load,
 and source followers drive the comparator.
 
@@ -37,19 +38,19 @@ and source followers drive the comparator.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Eye at 800 Mb/s, 40 uApp PRBS7, calibrated codes (mV) | at least 50 | 249.5 | 365.7 | 227.8 | 244.1 | 125.2 | transistors |
-| Model eye, same codes (mV) | | 261.3 | 394.1 | 244.0 | 250.2 | 127.0 | model |
-| Model eye against the transistor eye (%) | at most 15 | 4.8 | 7.8 | 7.1 | 2.5 | 1.5 | model |
-| Ideal FIR from the codes against the transistor output (%) | reported | 3.2 | 2.2 | 1.9 | 6.8 | 3.8 | model |
-| Codes: bank, tap0, tap1, tap2 | | 3, -2, 63, -37 | 2, -6, 63, -33 | 0, -8, 63, -42 | 6, 10, 63, -36 | 5, 0, 63, -41 | model |
+| Eye at 800 Mb/s, 40 uApp PRBS7, calibrated codes (mV) | at least 50 | 249.5 | 365.7 | 233.4 | 244.1 | 125.2 | transistors |
+| Model eye, same codes (mV) | | 261.3 | 394.1 | 249.9 | 250.2 | 127.0 | model |
+| Model eye against the transistor eye (%) | at most 15 | 4.8 | 7.8 | 7.0 | 2.5 | 1.5 | model |
+| Ideal FIR from the codes against the transistor output (%) | reported | 3.2 | 2.2 | 1.8 | 6.8 | 3.8 | model |
+| Codes: bank, tap0, tap1, tap2 | | 3, -2, 63, -37 | 2, -6, 63, -33 | 0, -8, 63, -41 | 6, 10, 63, -36 | 5, 0, 63, -41 | model |
 | Eye at 200 Mb/s, 10 uApp PRBS7, tap1 only (mV) | at least 50 (own row) | 309.5 | 446.3 | 276.5 | 305.8 | 151.1 | transistors |
 | tap1_200 code, and model against transistor eye at 200 Mb/s (%) | reported | 53, 4.9 | 54, 1.2 | 50, 3.0 | 55, 11.2 | 53, 3.3 | model |
 | Transimpedance, 800 Mb/s range (dBohm) | 64 to 68 | 66.01 | 67.25 | 67.06 | 65.08 | 64.67 | transistors |
 | Transimpedance, 200 Mb/s range (dBohm) | reported | 77.94 | 78.84 | 78.99 | 76.93 | 76.73 | transistors |
 | Bandwidth, 200 Mb/s range (MHz) | at least 120 | 236.0 | 224.1 | 189.1 | 327.2 | 237.0 | transistors |
-| Input-referred noise, 1 to 600 MHz (nA) | at most 200 (stretch 120) | | | 167.0 | | | transistors |
-| Tap spacings in the receiver, bank code (ns) | 0.893 to 0.987 | 0.919, 0.917 (3) | 0.962, 0.961 (2) | 0.933, 0.943 (0) | 0.915, 0.904 (6) | 0.930, 0.925 (5) | transistors |
-| Tap spacings of the line alone, bank code (ns) | 0.893 to 0.987 | 0.916, 0.914 (3) | 0.956, 0.954 (2) | 0.928, 0.938 (0) | 0.976, 0.961 (7) | 0.929, 0.925 (5) | extracted |
+| Input-referred noise, 1 to 600 MHz (nA) | at most 200 (stretch 120) | | | 166.0 | | | transistors |
+| Tap spacings in the receiver, bank code (ns) | 0.893 to 0.987 | 0.919, 0.917 (3) | 0.962, 0.961 (2) | 0.944, 0.956 (0) | 0.918, 0.907 (6) | 0.930, 0.925 (5) | transistors |
+| Tap spacings of the line alone, bank code (ns) | 0.893 to 0.987 | 0.922, 0.922 (3) | 0.965, 0.966 (2) | 0.939, 0.951 (0) | 0.916, 0.905 (6) | 0.933, 0.929 (5) | extracted |
 | Tap DNL, largest of three tables (LSB) | at most 0.5 (own row) | 0.014 | 0.385 | 0.326 | 0.321 | 0.304 | transistors |
 | Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 2.22 | 2.30 | 1.71 | 1.91 | 1.51 | transistors |
 | Offset before trim, range over samples (mV) | reported | -22.5 to 25.2 | -24.4 to 29.8 | -18.8 to 24.5 | -23.9 to 23.7 | -16.8 to 18.8 | transistors |
@@ -58,7 +59,7 @@ and source followers drive the comparator.
 | Phase margin, TIA halves, smallest (deg) | at least 45 | 87.5 | 86.4 | 90.7 | 81.7 | 91.7 | transistors |
 | Phase margin, cm, sum and reference loops, smallest (deg) | at least 60 | 73.4 | 73.8 | 76.7 | 69.2 | 72.5 | transistors |
 | Bias after a 1 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | transistors |
-| Smallest Vds - Vdsat at the mean, peak, trough and dark input (mV) | at least 50 (own row) | 101.4 | 66.4 | 55.6 | 141.1 | 100.5 | schematic line |
+| Smallest Vds - Vdsat at the mean, peak, trough and dark input, trim codes 0, 16 and 31 (mV) | at least 50 (own row) | 90.7 | 64.0 | 55.6 | 136.5 | 94.2 | schematic line |
 | Supply power, both ranges (mW) | at most 36 | 23.12, 23.18 | | | | | transistors |
 | pa gain into apc1, tap0 and wiring (dB) | 5 or more at ss_hot (design) | 6.63 | 7.31 | 6.62 | 6.82 | 4.81 | transistors |
 | pa -3 dB frequency (GHz) | 1.5 or more at ss_hot (design) | 2.96 | 2.52 | 2.42 | 3.94 | 3.69 | transistors |
@@ -75,7 +76,11 @@ levels row by `signoff run signoff/levels.toml` on the schematic line
 (SIGNOFF PASS), because the extraction renumbers the devices whose operating
 points it reads. The pa figures come from `benches/blocks/pa_dev_ac.sp` with
 the extracted line as its load (2026-12-20, before the tap DACs were redrawn)
-and judge no row.
+and judge no row. The delay line's slow-path cascodes, series resistors and
+trim copy changed after the sign-off run (`doc/design_notes.rst`, "Trim
+ends"). The line alone, levels and offset rows were rerun at every corner, and
+the eye and noise at ss_hot and the receiver spacings at ss_hot and ff_cold,
+with `signoff sim` on the same day. The other rows are from the sign-off run.
 
 The control logic `coife_ctrl` is a 4-wire serial register file in
 SystemVerilog that drives rng and the code inputs. In the same run its Icarus
@@ -85,7 +90,7 @@ stock OpenROAD flow routed it for a 50 MHz serial clock with 0 violations,
 fast corners with a 5% derate. `doc/coife_ctrl.rst` gives its frame,
 registers and results.
 
-The drawn delay line covers 198,940 um2 and carries 7,729 fF of extracted
+The drawn delay line covers 200,700 um2 and carries 8,078 fF of extracted
 wiring capacitance. DRC (KLayout and Magic) and LVS are clean, and
 `doc/delay_line.png` shows its plan.
 
@@ -94,7 +99,7 @@ wiring capacitance. DRC (KLayout and Magic) and LVS are clean, and
 The trim's LSB is 3.1 to 4.5 mV at the output and its reach is 3.2 to 6.1
 standard deviations of the untrimmed offset. In the 800 Mb/s range at tt,
 ss_cold and ff_cold the reach is under four standard deviations, as
-`doc/design_notes.rst` explains. The two stretch rows, noise (167.0 nA
+`doc/design_notes.rst` explains. The two stretch rows, noise (166.0 nA
 against 120 nA) and offset sigma before trim (9.2 to 17.0 mV against 5 mV),
 are missed and gate nothing. `doc/datasheet.rst` is the reference manual,
 and `doc/records.rst` holds the records too long for CI.
