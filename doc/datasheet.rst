@@ -363,22 +363,22 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - schematic
    * - Output offset after trim, ten samples, both ranges
      -
-     - 2.22
-     - 2.30 (ss_cold, 200)
+     - 2.43
+     - 2.58 (ss_hot, 800)
      - at most 3
      - mV
      - schematic, extracted line
    * - Output offset before trim, ten samples, both ranges
-     - -24.4 (ss_cold)
-     - -22.5 to 25.2
-     - 29.8 (ss_cold)
+     - -41.9 (ss_cold)
+     - -36.4 to 36.5
+     - 42.3 (ss_cold)
      - reported
      - mV
      - schematic, extracted line
    * - Output offset sigma before trim, 800 and 200 Mb/s, stretch
-     - 9.2 (ff_hot, 200)
-     - 14.4, 13.3
-     - 17.0 (ss_cold, 800)
+     - 15.2 (ff_hot, 800)
+     - 20.2, 21.4
+     - 25.8 (ss_cold, 200)
      - at most 5
      - mV
      - schematic, extracted line
@@ -558,9 +558,12 @@ for each of the 100 offset runs would add about a minute of block
 simulations to each, and the eye testbench runs the same trim search at its
 own corner with its own codes.
 
-The trim LSB at the output is 3.1 to 4.5 mV over the corners and ranges
-(the slope of the untrimmed offsets against the chosen codes of the ten
-seeds), and the chosen trim codes lie between 7 and 24 of the range 0 to 31.
+The trim LSB at the output, each sample's span from code 0 to code 31 over 31
+steps, is 4.1 to 6.0 mV in the 800 Mb/s range and 3.3 to 5.7 mV in the
+200 Mb/s range, and the chosen trim codes lie between 5 and 24 of the range 0
+to 31. The copy in apc3 takes the same code with its outputs crossed, so x2
+keeps little of the trim offset and tap2 does not take it back from tap1's
+share at 800 Mb/s.
 
 Typical characteristics
 -----------------------
@@ -650,15 +653,23 @@ Two stretch rows are missed, and they gate nothing:
   120 nA. The TIA's signal half and the first two delay cells make the largest
   shares (about 100 and 90 nA), as the design notes show under "Noise above
   its limit".
-* The output offset sigma before trim is 9.2 to 17.0 mV against the stretch
+* The output offset sigma before trim is 15.2 to 25.8 mV against the stretch
   limit of 5 mV. The spread grows through the line and the taps, and the trim
-  removes it, so every sample meets the 3 mV limit after trim.
+  removes it, so every sample meets the 3 mV limit after trim. The sign-off
+  run's draw read 9.2 to 17.0 mV. The redrawn line's extraction orders its
+  devices differently, so the same seeds now give other samples of the same
+  spread (design notes, "Trim reach").
 
-The trim reaches 3.2 to 6.1 standard deviations of the untrimmed offset. In
-the 800 Mb/s range at tt, ss_cold and ff_cold it reaches fewer than four (3.2
-to 3.9), which is under the design target but is not a limit row. Closing it
-needs about four times the device area of the cells and taps, and it is not
-done in this revision.
+The shorter side of the trim's span, on the weakest of the ten samples,
+reaches 2.1 to 4.1 standard deviations of the untrimmed offset of the same
+run, and 3.2 to 5.9 against the sigma of the sign-off run's draw. Against
+that sigma the design target of four standard deviations is missed at
+ss_cold in both ranges and at ss_hot at 200 Mb/s, and against this run's own
+sigma everywhere but at ff_hot at 800 Mb/s. It is not a limit row. The LSB
+varies by a factor of up to 1.5 over the samples of one corner, so a wider
+reach would leave the strongest samples more than 3 mV after trim. Closing it
+needs a smaller untrimmed spread or a sixth trim bit, and it is not done in
+this revision.
 
 The tap DACs read up to 0.385 LSB of differential nonlinearity away from tt,
 because the kit scales the corner threshold shift of each device by its total

@@ -380,3 +380,224 @@ Loop counters in control loops
 Word comparison in control loops
    In ngspice, ``if $word = ref`` compares as numbers and is silently false.
    Loops that branch on a word use ``strcmp``.
+
+Trim ends
+---------
+
+Slow pairs under the levels margin at the trim ends
+   The levels testbench runs at trim codes 16, 0 and 31. At codes 0 and 31
+   apc3's slow pair kept 40.5 and 41.6 mV at ss_hot and 48.7 mV at ss_cold
+   against 50 mV, and apc1's kept 50.4 mV at ss_hot (``signoff sim
+   signoff/levels.toml levels --corner ss_hot``, schematic line). The pair's
+   Vds is its bank node less its tail. The bank node sits one cascode Vgs
+   below VDD (0.89 V at ss_hot, of which 0.21 V is body effect in the
+   threshold) and one series-resistor drop below that (65 mV at 327 uA). The
+   tail sits one pair Vgs below the higher input. At the trough input and code
+   16 this leaves apc3's loaded device 196 mV against 132 mV of Vdsat. At
+   code 0 the trim adds 35 mV to x1, the loaded device takes 332 uA instead
+   of 303 uA, its Vdsat rises by 6 mV and the tail by 4 mV, and the extra
+   cascode current lowers the bank node by about 14 mV.
+
+   The trim copy in apc3 now takes the trim code with its outputs crossed.
+   At code 16 it carries the same current on each side as before, and toward
+   either end it moves its current to the side that the trim offset leaves
+   light, which gave back 9 mV (49.6 mV at ss_hot). The slow-path cascodes
+   went from 64 to 80 um (32 to 40 um in the half cells), which lowers their
+   Vgs by about 14 mV at ss_hot. The series resistors went from l = 2.15 to
+   2.34 um (1.77 to 1.93 um in the half cells) to make up for the cascode's
+   lower 1/gm in tau, which moves the spacings at a given bank code by less
+   than 2%.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - Levels margin at codes 0, 16 and 31, before (mV)
+        - 71.6
+        - 48.7
+        - 40.5
+        - 116.4
+        - 94.2
+      * - Levels margin at codes 0, 16 and 31, after (mV)
+        - 90.7
+        - 64.0
+        - 55.6
+        - 136.5
+        - 94.2
+      * - Line alone, spacings and bank code, before (ns)
+        - 0.916, 0.914 (3)
+        - 0.956, 0.954 (2)
+        - 0.928, 0.938 (0)
+        - 0.976, 0.961 (7)
+        - 0.929, 0.925 (5)
+      * - Line alone, spacings and bank code, after (ns)
+        - 0.922, 0.922 (3)
+        - 0.965, 0.966 (2)
+        - 0.939, 0.951 (0)
+        - 0.916, 0.905 (6)
+        - 0.933, 0.929 (5)
+
+   After the change the smallest margin at ss_hot is the TIA's xm1p at the
+   peak input (55.6 mV, as at code 16), and apc3's slow pair keeps 58.6 mV.
+   At ss_cold, tt and ff_cold apc3's slow pair is still the smallest, and at
+   ff_hot the sum-node pfets. The levels rows were run with ``signoff sim
+   signoff/levels.toml levels --corner NAME``, and the spacings with
+   ``signoff sim signoff/delay_line.toml delay_ac --corner NAME`` on the
+   extraction (2026-12-20). The drawn line grew from 198,940 to 200,700 um2
+   and from 7,729 to 8,078 fF of wiring capacitance, mostly the trim code
+   lines that now reach the second column. DRC, LVS and PEX are clean
+   (``signoff run signoff/delay_line.toml``). In the receiver the spacings
+   read 0.944 and 0.956 ns at ss_hot with bank code 0, against 0.933 and
+   0.943 ns before, and 0.918 and 0.907 ns at ff_cold with code 6, against
+   0.915 and 0.904 ns (``signoff sim signoff/coife.toml delay_ac``). The eye
+   at ss_hot is 233.4 mV with a model error of 7.0%, against 227.8 mV and
+   7.1% before (``signoff sim signoff/coife.toml eye --corner ss_hot``), and
+   the noise at ss_hot is 166.0 nA against 167.0 nA (``signoff sim
+   signoff/coife.toml noise --corner ss_hot``).
+
+Trim reach
+   The reach is the smallest distance, over the ten mismatch samples, from a
+   sample's untrimmed output offset to the nearer of its offsets at trim codes
+   0 and 31, in standard deviations of the ten untrimmed offsets. The offset
+   testbench prints both end offsets of each sample (``offset_trim0_mv`` and
+   ``offset_trim31_mv``), and ``python3 doc/reach.py RUN`` reduces a run
+   folder to the table below. Both runs are ``signoff sim
+   signoff/coife.toml offset --corner NAME --samples 10`` before and after
+   the change above (2026-12-20), with ``--at mbps=800`` or ``--at
+   mbps=200`` where one range was run alone. The LSB is a sample's span over
+   31 steps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, range (Mb/s)
+        - Sigma before (mV)
+        - Shorter side before (mV)
+        - Reach before
+        - Sigma after (mV)
+        - Shorter side after (mV)
+        - Reach after
+        - Reach after, sigma before
+        - LSB after (mV)
+      * - tt, 800
+        - 14.4
+        - 49.7
+        - 3.46
+        - 20.2
+        - 69.1
+        - 3.42
+        - 4.81
+        - 4.6 to 6.0
+      * - tt, 200
+        - 13.3
+        - 57.7
+        - 4.33
+        - 21.4
+        - 56.7
+        - 2.65
+        - 4.25
+        - 3.8 to 5.3
+      * - ss_cold, 800
+        - 17.0
+        - 47.3
+        - 2.79
+        - 23.2
+        - 65.2
+        - 2.80
+        - 3.84
+        - 4.4 to 6.0
+      * - ss_cold, 200
+        - 16.9
+        - 56.7
+        - 3.36
+        - 25.8
+        - 54.5
+        - 2.11
+        - 3.23
+        - 3.7 to 5.7
+      * - ss_hot, 800
+        - 13.5
+        - 46.4
+        - 3.44
+        - 19.7
+        - 61.6
+        - 3.12
+        - 4.57
+        - 4.3 to 5.7
+      * - ss_hot, 200
+        - 12.4
+        - 51.2
+        - 4.11
+        - 20.4
+        - 48.6
+        - 2.38
+        - 3.91
+        - 3.3 to 4.9
+      * - ff_cold, 800
+        - 14.1
+        - 50.2
+        - 3.56
+        - 19.8
+        - 71.0
+        - 3.59
+        - 5.04
+        - 4.7 to 6.0
+      * - ff_cold, 200
+        - 12.8
+        - 60.6
+        - 4.72
+        - 21.0
+        - 59.6
+        - 2.85
+        - 4.65
+        - 4.0 to 5.4
+      * - ff_hot, 800
+        - 10.4
+        - 44.8
+        - 4.30
+        - 15.2
+        - 61.9
+        - 4.06
+        - 5.94
+        - 4.1 to 5.1
+      * - ff_hot, 200
+        - 9.2
+        - 49.8
+        - 5.42
+        - 15.5
+        - 49.3
+        - 3.19
+        - 5.37
+        - 3.3 to 4.3
+
+   The crossed copy in apc3 makes the shorter side 1.3 to 1.4 times longer in
+   the 800 Mb/s range, because tap2 no longer subtracts the share of the trim
+   offset that reached x2. The 200 Mb/s range, where tap1 runs alone, keeps its span.
+   The mismatch draws follow the device order of the merged extraction, which
+   the redrawn cells changed, so the two runs hold different samples, and the
+   untrimmed sigma of the second draw is about 1.5 times that of the first.
+   On the schematic line, whose order did not change, the first three samples
+   at ss_cold and 800 Mb/s give the same untrimmed offsets before and after
+   (-54.4 and -54.7, 1.6 and 1.2, 5.1 and 5.1 mV) and spans of 106.5, 98.8
+   and 112.7 mV before against 151.7, 141.2 and 157.0 mV after (``signoff sim
+   signoff/coife.toml offset --corner ss_cold --at mbps=800 --samples 3
+   --schematic``). The column "reach after, sigma before" therefore compares
+   the two circuits on one spread.
+
+   Against the first draw's sigma the aim of four standard deviations is met
+   except at ss_cold in both ranges (3.84 and 3.23) and at ss_hot at 200 Mb/s
+   (3.91). Against the second draw's own sigma it is met only at ff_hot at
+   800 Mb/s. The trim has 31 steps, so a sample's shorter side is at most
+   about 15 LSB, and over the samples of one corner the LSB varies by a factor
+   of 1.25 to 1.5, because the untrimmed offset moves the operating point of
+   the line and the taps. At ss_cold, with a sigma of 17 mV, four standard
+   deviations on the weakest sample need an LSB of about 4.5 mV, and the
+   strongest sample then steps by 6 to 7 mV and can keep more than 3 mV after
+   trim. The LSB now reaches 6.0 mV at 800 Mb/s and 5.7 mV at 200 Mb/s, and
+   the worst sample keeps 2.58 mV after trim (ss_hot, 800 Mb/s). A wider
+   reach needs a smaller untrimmed spread or a sixth trim bit.

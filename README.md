@@ -52,10 +52,10 @@ and source followers drive the comparator.
 | Tap spacings in the receiver, bank code (ns) | 0.893 to 0.987 | 0.919, 0.917 (3) | 0.962, 0.961 (2) | 0.944, 0.956 (0) | 0.918, 0.907 (6) | 0.930, 0.925 (5) | transistors |
 | Tap spacings of the line alone, bank code (ns) | 0.893 to 0.987 | 0.922, 0.922 (3) | 0.965, 0.966 (2) | 0.939, 0.951 (0) | 0.916, 0.905 (6) | 0.933, 0.929 (5) | extracted |
 | Tap DNL, largest of three tables (LSB) | at most 0.5 (own row) | 0.014 | 0.385 | 0.326 | 0.321 | 0.304 | transistors |
-| Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 2.22 | 2.30 | 1.71 | 1.91 | 1.51 | transistors |
-| Offset before trim, range over samples (mV) | reported | -22.5 to 25.2 | -24.4 to 29.8 | -18.8 to 24.5 | -23.9 to 23.7 | -16.8 to 18.8 | transistors |
-| Offset sigma before trim, 800 and 200 Mb/s (mV) | stretch, at most 5 | 14.4, 13.3 | 17.0, 16.9 | 13.5, 12.4 | 14.1, 12.8 | 10.4, 9.2 | transistors |
-| Trim codes chosen | 1 to 30 (design) | 9 to 23 | 7 to 24 | 9 to 22 | 9 to 23 | 10 to 21 | transistors |
+| Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 2.43 | 2.15 | 2.58 | 1.78 | 1.92 | transistors |
+| Offset before trim, range over samples (mV) | reported | -36.4 to 36.5 | -41.9 to 42.3 | -33.1 to 35.8 | -37.1 to 35.6 | -26.0 to 28.4 | transistors |
+| Offset sigma before trim, 800 and 200 Mb/s (mV) | stretch, at most 5 | 20.2, 21.4 | 23.2, 25.8 | 19.7, 20.4 | 19.8, 21.0 | 15.2, 15.5 | transistors |
+| Trim codes chosen | 1 to 30 (design) | 6 to 23 | 5 to 24 | 6 to 23 | 7 to 23 | 7 to 22 | transistors |
 | Phase margin, TIA halves, smallest (deg) | at least 45 | 87.5 | 86.4 | 90.7 | 81.7 | 91.7 | transistors |
 | Phase margin, cm, sum and reference loops, smallest (deg) | at least 60 | 73.4 | 73.8 | 76.7 | 69.2 | 72.5 | transistors |
 | Bias after a 1 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | transistors |
@@ -96,11 +96,17 @@ wiring capacitance. DRC (KLayout and Magic) and LVS are clean, and
 
 ![Drawn delay line](doc/delay_line.png)
 
-The trim's LSB is 3.1 to 4.5 mV at the output and its reach is 3.2 to 6.1
-standard deviations of the untrimmed offset. In the 800 Mb/s range at tt,
-ss_cold and ff_cold the reach is under four standard deviations, as
-`doc/design_notes.rst` explains. The two stretch rows, noise (166.0 nA
-against 120 nA) and offset sigma before trim (9.2 to 17.0 mV against 5 mV),
+The trim's LSB at the output is 4.1 to 6.0 mV in the 800 Mb/s range and 3.3
+to 5.7 mV in the 200 Mb/s range. The shorter side of its span, on the weakest
+of ten samples, reaches 2.1 to 4.1 standard deviations of the untrimmed offset
+of the same run, and 3.2 to 5.9 against the sigma of the sign-off run's draw.
+Against that sigma the four standard deviations of the design are missed at
+ss_cold in both ranges and at ss_hot at 200 Mb/s, and against this run's own
+sigma everywhere but at ff_hot at 800 Mb/s, as `doc/design_notes.rst`
+explains under "Trim reach". The redrawn line's extraction orders its devices
+differently, so the same seeds give other samples than in the sign-off run,
+and the untrimmed spread reads larger. The two stretch rows, noise (166.0 nA
+against 120 nA) and offset sigma before trim (15.2 to 25.8 mV against 5 mV),
 are missed and gate nothing. `doc/datasheet.rst` is the reference manual,
 and `doc/records.rst` holds the records too long for CI.
 
