@@ -242,10 +242,10 @@ receiver at each corner before the transistor run, so every corner has its
 own codes.
 
 The delay line's slow-path cascodes, series resistors and trim copy changed
-after that run (``doc/design_notes.rst``, "Trim ends"). The line alone, the
-levels margin and the offset rows were rerun at every corner, and the eye and
-noise at ss_hot and the receiver spacings at ss_hot and ff_cold, with
-``signoff sim`` on the same day. The other rows are from the sign-off run.
+after that run (``doc/design_notes.rst``, "Trim ends"). The spacings of the
+line alone and in the receiver, the levels margin and the offset rows were
+rerun at every corner, and the eye and noise at ss_hot, with ``signoff sim``
+on the same day. The other rows are from the sign-off run.
 
 The source column says what was simulated. "Schematic, extracted line" means
 every block on transistors from its schematic, except the delay line, which is
@@ -342,8 +342,8 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - schematic, extracted line
    * - Tap spacings in the receiver at the chosen bank code
      - 0.907 (ff_cold)
-     - 0.917, 0.919
-     - 0.962 (ss_cold)
+     - 0.925, 0.925
+     - 0.956 (ss_hot)
      - 0.893 to 0.987
      - ns
      - schematic, extracted line

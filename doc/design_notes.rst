@@ -454,7 +454,9 @@ Slow pairs under the levels margin at the trim ends
    (``signoff run signoff/delay_line.toml``). In the receiver the spacings
    read 0.944 and 0.956 ns at ss_hot with bank code 0, against 0.933 and
    0.943 ns before, and 0.918 and 0.907 ns at ff_cold with code 6, against
-   0.915 and 0.904 ns (``signoff sim signoff/coife.toml delay_ac``). The eye
+   0.915 and 0.904 ns. ss_cold now takes bank code 1 (0.915 and 0.919 ns)
+   where it took code 2 (``signoff sim signoff/coife.toml delay_ac --corner
+   NAME``). The eye
    at ss_hot is 233.4 mV with a model error of 7.0%, against 227.8 mV and
    7.1% before (``signoff sim signoff/coife.toml eye --corner ss_hot``), and
    the noise at ss_hot is 166.0 nA against 167.0 nA (``signoff sim

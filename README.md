@@ -49,7 +49,7 @@ and source followers drive the comparator.
 | Transimpedance, 200 Mb/s range (dBohm) | reported | 77.94 | 78.84 | 78.99 | 76.93 | 76.73 | transistors |
 | Bandwidth, 200 Mb/s range (MHz) | at least 120 | 236.0 | 224.1 | 189.1 | 327.2 | 237.0 | transistors |
 | Input-referred noise, 1 to 600 MHz (nA) | at most 200 (stretch 120) | | | 166.0 | | | transistors |
-| Tap spacings in the receiver, bank code (ns) | 0.893 to 0.987 | 0.919, 0.917 (3) | 0.962, 0.961 (2) | 0.944, 0.956 (0) | 0.918, 0.907 (6) | 0.930, 0.925 (5) | transistors |
+| Tap spacings in the receiver, bank code (ns) | 0.893 to 0.987 | 0.925, 0.925 (3) | 0.915, 0.919 (1) | 0.944, 0.956 (0) | 0.918, 0.907 (6) | 0.933, 0.929 (5) | transistors |
 | Tap spacings of the line alone, bank code (ns) | 0.893 to 0.987 | 0.922, 0.922 (3) | 0.965, 0.966 (2) | 0.939, 0.951 (0) | 0.916, 0.905 (6) | 0.933, 0.929 (5) | extracted |
 | Tap DNL, largest of three tables (LSB) | at most 0.5 (own row) | 0.014 | 0.385 | 0.326 | 0.321 | 0.304 | transistors |
 | Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 2.43 | 2.15 | 2.58 | 1.78 | 1.92 | transistors |
@@ -78,9 +78,9 @@ points it reads. The pa figures come from `benches/blocks/pa_dev_ac.sp` with
 the extracted line as its load (2026-12-20, before the tap DACs were redrawn)
 and judge no row. The delay line's slow-path cascodes, series resistors and
 trim copy changed after the sign-off run (`doc/design_notes.rst`, "Trim
-ends"). The line alone, levels and offset rows were rerun at every corner, and
-the eye and noise at ss_hot and the receiver spacings at ss_hot and ff_cold,
-with `signoff sim` on the same day. The other rows are from the sign-off run.
+ends"). The line alone, receiver spacings, levels and offset rows were rerun
+at every corner, and the eye and noise at ss_hot, with `signoff sim` on the
+same day. The other rows are from the sign-off run.
 
 The control logic `coife_ctrl` is a 4-wire serial register file in
 SystemVerilog that drives rng and the code inputs. In the same run its Icarus
