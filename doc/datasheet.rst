@@ -39,8 +39,10 @@ The delay line is four first-order all-pass cells, two for each tap spacing of
 0.94 ns. Each cell subtracts an inverted fast path from a gain-2 slow path
 whose cascode source carries a 3-bit switched pfet accumulation bank, so the
 bank code sets the delay. apc1 carries the 5-bit offset trim under its
-slow-path cascode. Three degenerated tap transconductors with segmented 6-bit
-plus sign current DACs take x0, x1 and x2, sum into a resistive load, and source
+slow-path cascode, and apc3 a copy that takes the same code with its outputs
+crossed, so that x2 keeps little of the trim offset. Three degenerated tap
+transconductors with segmented 6-bit plus sign current DACs take x0, x1 and x2,
+sum into a resistive load, and source
 followers drive the comparator. tap1 is the main tap, so the signal passes
 apc1 and apc2 and the trim reaches the output through the main path. In the
 200 Mb/s range only tap1 runs, and the delay line stays biased.
@@ -240,6 +242,12 @@ corners. The eye rows come from the eye testbenches, which calibrate the
 receiver at each corner before the transistor run, so every corner has its
 own codes.
 
+The delay line's slow-path cascodes, series resistors and trim copy changed
+after that run (``doc/design_notes.rst``, "Trim ends"). The spacings of the
+line alone and in the receiver, the levels margin and the offset rows were
+rerun at every corner, and the eye and noise at ss_hot, with ``signoff sim``
+on the same day. The other rows are from the sign-off run.
+
 The source column says what was simulated. "Schematic, extracted line" means
 every block on transistors from its schematic, except the delay line, which is
 simulated from its extracted layout (Magic, capacitance only, fingers merged).
@@ -292,7 +300,7 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - %
      - model
    * - Ideal FIR from the chosen codes against the transistor output, 800 Mb/s
-     - 1.9 (ss_hot)
+     - 1.8 (ss_hot)
      - 3.2
      - 6.8 (ff_cold)
      - reported
@@ -322,28 +330,28 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
    * - Input-referred noise, 1 to 600 MHz, 800 Mb/s range, at ss_hot
      -
      -
-     - 167.0 (ss_hot)
+     - 166.0 (ss_hot)
      - at most 200
      - nA
      - schematic, extracted line
    * - Input-referred noise, stretch
      -
      -
-     - 167.0 (ss_hot)
+     - 166.0 (ss_hot)
      - at most 120
      - nA
      - schematic, extracted line
    * - Tap spacings in the receiver at the chosen bank code
-     - 0.904 (ff_cold)
-     - 0.917, 0.919
-     - 0.962 (ss_cold)
+     - 0.907 (ff_cold)
+     - 0.925, 0.925
+     - 0.956 (ss_hot)
      - 0.893 to 0.987
      - ns
      - schematic, extracted line
    * - Tap spacings of the line alone at the chosen bank code
-     - 0.914 (tt)
-     - 0.914, 0.916
-     - 0.976 (ff_cold)
+     - 0.905 (ff_cold)
+     - 0.922, 0.922
+     - 0.966 (ss_cold)
      - 0.893 to 0.987
      - ns
      - extracted
@@ -356,22 +364,22 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - schematic
    * - Output offset after trim, ten samples, both ranges
      -
-     - 2.22
-     - 2.30 (ss_cold, 200)
+     - 2.43
+     - 2.58 (ss_hot, 800)
      - at most 3
      - mV
      - schematic, extracted line
    * - Output offset before trim, ten samples, both ranges
-     - -24.4 (ss_cold)
-     - -22.5 to 25.2
-     - 29.8 (ss_cold)
+     - -41.9 (ss_cold)
+     - -36.4 to 36.5
+     - 42.3 (ss_cold)
      - reported
      - mV
      - schematic, extracted line
    * - Output offset sigma before trim, 800 and 200 Mb/s, stretch
-     - 9.2 (ff_hot, 200)
-     - 14.4, 13.3
-     - 17.0 (ss_cold, 800)
+     - 15.2 (ff_hot, 800)
+     - 20.2, 21.4
+     - 25.8 (ss_cold, 200)
      - at most 5
      - mV
      - schematic, extracted line
@@ -396,10 +404,10 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - 0.95 to 1.05
      -
      - schematic, extracted line
-   * - Smallest Vds - Vdsat at the mean, peak, trough and dark input (own row)
+   * - Smallest Vds - Vdsat at the mean, peak, trough and dark input, trim codes 0, 16 and 31 (own row)
      - 55.6 (ss_hot)
-     - 101.4
-     - 141.1 (ff_cold)
+     - 90.7
+     - 136.5 (ff_cold)
      - at least 50
      - mV
      - schematic
@@ -551,9 +559,12 @@ for each of the 100 offset runs would add about a minute of block
 simulations to each, and the eye testbench runs the same trim search at its
 own corner with its own codes.
 
-The trim LSB at the output is 3.1 to 4.5 mV over the corners and ranges
-(the slope of the untrimmed offsets against the chosen codes of the ten
-seeds), and the chosen trim codes lie between 7 and 24 of the range 0 to 31.
+The trim LSB at the output, each sample's span from code 0 to code 31 over 31
+steps, is 4.1 to 6.0 mV in the 800 Mb/s range and 3.3 to 5.7 mV in the
+200 Mb/s range, and the chosen trim codes lie between 5 and 24 of the range 0
+to 31. The copy in apc3 takes the same code with its outputs crossed, so x2
+keeps little of the trim offset and tap2 does not take it back from tap1's
+share at 800 Mb/s.
 
 Typical characteristics
 -----------------------
@@ -602,7 +613,7 @@ Drawn delay line
 ----------------
 
 The delay line is the drawn block: the four cells with their banks, the trim
-mirror and its unused copy in apc3, and the dummy input on x2. It is written
+mirror and its crossed copy in apc3, and the dummy input on x2. It is written
 by a Magic Tcl script (``layout/delay_line.tcl``) from the kit's device
 generators. Input pairs and load resistors are common-centroid, the banks are
 placed symmetrically about each cell's axis, and the differential wiring is
@@ -615,9 +626,9 @@ mirrored, with a quiet net or an empty track between the two halves.
    * - Figure
      - Value
    * - Area
-     - 198,940 um2
+     - 200,700 um2
    * - Extracted wiring capacitance
-     - 7,729 fF
+     - 8,078 fF
    * - DRC (KLayout and Magic)
      - 0 errors
    * - LVS against ``cells/delay_line.spice``
@@ -639,19 +650,27 @@ the 2026-12-20 sign-off runs of ``signoff/coife.toml``,
 ``signoff/delay_line.toml`` and ``signoff/levels.toml`` ended SIGNOFF PASS.
 Two stretch rows are missed, and they gate nothing:
 
-* The input-referred noise is 167.0 nA at ss_hot against the stretch limit of
+* The input-referred noise is 166.0 nA at ss_hot against the stretch limit of
   120 nA. The TIA's signal half and the first two delay cells make the largest
   shares (about 100 and 90 nA), as the design notes show under "Noise above
   its limit".
-* The output offset sigma before trim is 9.2 to 17.0 mV against the stretch
+* The output offset sigma before trim is 15.2 to 25.8 mV against the stretch
   limit of 5 mV. The spread grows through the line and the taps, and the trim
-  removes it, so every sample meets the 3 mV limit after trim.
+  removes it, so every sample meets the 3 mV limit after trim. The sign-off
+  run's draw read 9.2 to 17.0 mV. The redrawn line's extraction orders its
+  devices differently, so the same seeds now give other samples of the same
+  spread (design notes, "Trim reach").
 
-The trim reaches 3.2 to 6.1 standard deviations of the untrimmed offset. In
-the 800 Mb/s range at tt, ss_cold and ff_cold it reaches fewer than four (3.2
-to 3.9), which is under the design target but is not a limit row. Closing it
-needs about four times the device area of the cells and taps, and it is not
-done in this revision.
+The shorter side of the trim's span, on the weakest of the ten samples,
+reaches 2.1 to 4.1 standard deviations of the untrimmed offset of the same
+run, and 3.2 to 5.9 against the sigma of the sign-off run's draw. Against
+that sigma the design target of four standard deviations is missed at
+ss_cold in both ranges and at ss_hot at 200 Mb/s, and against this run's own
+sigma everywhere but at ff_hot at 800 Mb/s. It is not a limit row. The LSB
+varies by a factor of up to 1.5 over the samples of one corner, so a wider
+reach would leave the strongest samples more than 3 mV after trim. Closing it
+needs a smaller untrimmed spread or a sixth trim bit, and it is not done in
+this revision.
 
 The tap DACs read up to 0.385 LSB of differential nonlinearity away from tt,
 because the kit scales the corner threshold shift of each device by its total
