@@ -233,8 +233,10 @@ Electrical characteristics
 The figures below were made by ``signoff run signoff/coife.toml`` on
 2026-12-20 (SIGNOFF PASS), except the line alone, from ``signoff run
 signoff/delay_line.toml``, and the levels margin, from ``signoff run
-signoff/levels.toml``, on the same day. Minimum and maximum are taken over the
-five corners, with the corner in parentheses. Where a row covers ten mismatch
+signoff/levels.toml``, on the same day. The three tap DNL rows were made after
+the DACs were segmented, by ``signoff sim signoff/coife.toml taps`` at each
+corner, with ``--samples 10`` at tt and ss_cold. Minimum and maximum are taken
+over the five corners, with the corner in parentheses. Where a row covers ten mismatch
 samples, typical is the worst sample at tt and maximum the worst over the
 corners. The eye rows come from the eye testbenches, which calibrate the
 receiver at each corner before the transistor run, so every corner has its
@@ -348,11 +350,25 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - ns
      - extracted
    * - Tap transconductance DNL, largest of the three tables (own row)
-     - 0.014 (tt)
-     - 0.014
-     - 0.385 (ss_cold)
+     - 0.010 (tt)
+     - 0.010
+     - 0.042 (ss_cold)
      - at most 0.5
      - LSB
+     - schematic
+   * - Tap transconductance DNL, ten samples at tt and ss_cold (own row)
+     -
+     - 0.175
+     - 0.238 (ss_cold)
+     - at most 0.5
+     - LSB
+     - schematic
+   * - Steps against a tap table's direction, same samples (own row)
+     -
+     - 0
+     - 0 (tt, ss_cold)
+     - 0
+     - steps
      - schematic
    * - Output offset after trim, ten samples, both ranges
      -
@@ -653,10 +669,10 @@ to 3.9), which is under the design target but is not a limit row. Closing it
 needs about four times the device area of the cells and taps, and it is not
 done in this revision.
 
-The tap DACs read up to 0.385 LSB of differential nonlinearity away from tt,
-because the kit scales the corner threshold shift of each device by its total
-width and the DAC bits are multi-finger devices of different widths. The
-design notes give the cause under "DAC steps from narrow units".
+The segmented tap DACs read at most 0.042 LSB of differential nonlinearity on
+nominal devices at every corner, and at most 0.175 LSB at tt and 0.238 LSB at
+ss_cold over ten mismatch samples, with no step against a table's direction.
+The design notes give the segmentation under "Segmented tap DACs".
 
 Long records (eye and estimated bit error ratio against input amplitude, and
 the calibrated eye at three mismatch seeds at ss_hot and ff_hot) are kept in

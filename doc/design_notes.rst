@@ -380,3 +380,202 @@ Loop counters in control loops
 Word comparison in control loops
    In ngspice, ``if $word = ref`` compares as numbers and is silently false.
    Loops that branch on a word use ``strcmp``.
+
+Tap DACs under mismatch
+-----------------------
+
+Binary DACs out of their DNL under mismatch
+   The tap_dnl row judged nominal devices only. With mismatch the binary
+   DACs read 0.64 to 1.40 LSB over five samples at tt, the worst at the major
+   carry, and tap2 of sample 4 had a step against its direction (``signoff
+   sim signoff/coife.toml taps --corner tt --samples 5``, binary DACs,
+   2026-12-20). Each bit was one multi-finger device of 1.25/0.5 um fingers,
+   whose unit has about 6 mV of threshold sigma, and code 31 to 32 moves
+   all 63 units of a side. The DACs are now segmented, as "Segmented tap
+   DACs" below gives, and the rows tap_dnl_mismatch and tap_monotonic judge
+   ten samples at tt and ss_cold.
+
+Table fit stopped on a sampled table
+   On tap0 of that sample 4 the fit in ``model/taps.py`` stopped at scipy's
+   400 evaluations, so the testbench failed. Scale, degeneration and exponent
+   trade against each other along a flat valley, and a sampled table is not
+   zero at code 0, which the odd model could not follow. The fit now starts
+   from a grid of degeneration, exponent and tail with scale and offset solved
+   linearly at each point, carries an offset term, scales its steps by the
+   Jacobian and allows 5000 evaluations. On that table
+   (``tests/cases/tap0_table_mismatch.txt``) it returns 0.344 LSB at code -15,
+   and holding the exponent at 0.5 or 0.8 moves the figure by less than
+   0.001 LSB.
+
+Decoder defined twice
+   tap and tap_half each held a tap_decode instance, so the netlist that
+   signoff writes defined tap_decode in both sections and ngspice warned
+   "redefinition of .subckt tap_decode, ignored" in every deck with the taps.
+   Each decoder is now placed beside its tap in coife_core and in every
+   testbench, so tap, tap_half and tap_decode are three leaf cells.
+
+Segmented tap DACs
+   Each side (a and b) of each tap half carries seven equal segments of
+   eight units, switched in thermometer code by d5 to d3, and binary units
+   of four, two and one for d2 to d0. Every device is made of the same unit
+   finger, and every segment and bit is its own device, so that each draws
+   its own mismatch and the a and b units of one segment can share a
+   centroid. Positive codes move only b units and negative codes only a
+   units, so a segment boundary switches 16 units in and 14 out (two
+   halves), against 126 units at the binary major carry, which cuts the
+   step error sigma to about half. Four thermometer bits would cut it by
+   another third but need 15 segments, about 84 more transistors in each
+   tap and as many in its decoder, and the taps testbench already takes
+   about 2.3 minutes a run against 1.8 for the binary DACs. The rest comes from
+   unit area, which adds no device. The kit scales each device's corner threshold shift by its total
+   width, and with 5 um fingers even the one-finger bit 0 is wide enough that
+   the bits shift nearly alike, so the nominal boundary step at ss_cold fell
+   from 0.084 LSB (2.5/1 um) to 0.042 LSB.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - tap
+        - tap_half
+      * - Unit finger
+        - 5/2 um, 5 uA
+        - 5/2 um, 2.5 uA
+      * - Segment, bit 2, bit 1, bit 0
+        - 8, 4, 2 and 1 fingers
+        - 8, 4, 2 and 1 fingers
+      * - Reference diode
+        - 4 fingers
+        - 8 fingers
+      * - Steering switches, l = 0.15 um
+        - 0.3 um a unit, 0.42 um at least
+        - 0.15 um a unit, 0.42 um at least
+
+   The decoder is static CMOS: seven gates form the inverted thermometer
+   code, and for each segment and bit a NOR2 with the sign gives the move
+   line of each side and an inverter its keep line.
+
+   The first cut used fingers of 2.5/1 um, four times the area of the old
+   unit at the same W/L, and met both mismatch rows with 0.460 LSB at
+   ss_cold sample 7. The fingers are now 5/2 um, which halves the threshold
+   sigma and the systematic boundary step at ss_cold again, at the same W/L
+   and so at the same Vdsat. The table gives the largest DNL of the three
+   tables in each sample (``signoff sim signoff/coife.toml taps --corner tt
+   --samples 10``, and the same with ``--corner ss_cold``, 2026-12-20). No
+   segmented table had a step against its direction. The binary DACs were
+   run with five samples at tt, and their sample 4 failed the old fit (the
+   figure is from the new one).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - Binary, tt (LSB)
+        - 2.5/1 um, tt (LSB)
+        - 2.5/1 um, ss_cold (LSB)
+        - 5/2 um, tt (LSB)
+        - 5/2 um, ss_cold (LSB)
+      * - 1
+        - 0.644
+        - 0.274
+        - 0.383
+        - 0.139
+        - 0.198
+      * - 2
+        - 1.051
+        - 0.224
+        - 0.325
+        - 0.115
+        - 0.169
+      * - 3
+        - 0.937
+        - 0.250
+        - 0.314
+        - 0.127
+        - 0.160
+      * - 4
+        - 1.400
+        - 0.326
+        - 0.428
+        - 0.167
+        - 0.222
+      * - 5
+        - 0.809
+        - 0.318
+        - 0.435
+        - 0.162
+        - 0.225
+      * - 6
+        -
+        - 0.313
+        - 0.416
+        - 0.162
+        - 0.218
+      * - 7
+        -
+        - 0.344
+        - 0.460
+        - 0.175
+        - 0.238
+      * - 8
+        -
+        - 0.337
+        - 0.356
+        - 0.172
+        - 0.185
+      * - 9
+        -
+        - 0.328
+        - 0.434
+        - 0.166
+        - 0.223
+      * - 10
+        -
+        - 0.276
+        - 0.250
+        - 0.141
+        - 0.128
+
+   Without mismatch the segmented DACs read 0.010 LSB at tt and 0.031 to
+   0.042 LSB at the other corners, and the full-scale transconductance rose by
+   0.7% at tt and 1.1% at ss_hot (``signoff sim signoff/coife.toml taps``,
+   2026-12-20).
+   The levels margin at ss_hot is still 55.6 mV at the TIA's xm1p
+   (``signoff sim signoff/levels.toml levels --corner ss_hot``). The DAC units
+   keep at least 274 mV above Vdsat at ss_hot, and a tap's DC current falls by
+   0.4% from code 0 to full scale (``tap_dev_op``, ss_hot). The calibrated eye
+   at tt reads 250.2 mV, with the model 4.6% high and the same codes as the
+   binary DACs gave (bank 3, taps -2, 63 and -37, trim 16) (``signoff sim
+   signoff/coife.toml eye --corner tt``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Binary, tt
+        - Segmented, tt
+        - Binary, ss_hot
+        - Segmented, ss_hot
+      * - tap0 and tap2 full scale (mS)
+        - 2.1171
+        - 2.1313
+        - 1.8177
+        - 1.8384
+      * - tap1 full scale (mS)
+        - 4.2131
+        - 4.2457
+        - 3.6294
+        - 3.6661
+      * - Largest DNL (LSB)
+        - 0.014
+        - 0.010
+        - 0.326
+        - 0.032
+
+Taps testbench run time
+   The segmented DACs and their decoders nearly double the transistors of the
+   taps testbench (about 900 against 480), which then took 4.5 minutes at tt. Direct Newton fails at
+   almost every code and gmin stepping finds the point, so the testbench now
+   skips the direct iteration (``option noopiter``). It takes about 2.3
+   minutes a run, and on ten codes its figures matched the earlier run to
+   every printed digit.

@@ -52,7 +52,9 @@ decoder (tap_decode) sits beside it in coife_core.
 | Input-referred noise, 1 to 600 MHz (nA) | at most 200 (stretch 120) | | | 167.0 | | | transistors |
 | Tap spacings in the receiver, bank code (ns) | 0.893 to 0.987 | 0.919, 0.917 (3) | 0.962, 0.961 (2) | 0.933, 0.943 (0) | 0.915, 0.904 (6) | 0.930, 0.925 (5) | transistors |
 | Tap spacings of the line alone, bank code (ns) | 0.893 to 0.987 | 0.916, 0.914 (3) | 0.956, 0.954 (2) | 0.928, 0.938 (0) | 0.976, 0.961 (7) | 0.929, 0.925 (5) | extracted |
-| Tap DNL, largest of three tables (LSB) | at most 0.5 (own row) | 0.014 | 0.385 | 0.326 | 0.321 | 0.304 | transistors |
+| Tap DNL, largest of three tables (LSB) | at most 0.5 (own row) | 0.010 | 0.042 | 0.032 | 0.037 | 0.031 | transistors |
+| Tap DNL, worst of ten mismatch samples (LSB) | at most 0.5 (own row) | 0.175 | 0.238 | | | | transistors |
+| Steps against a tap table's direction, ten samples | 0 (own row) | 0 | 0 | | | | transistors |
 | Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 2.22 | 2.30 | 1.71 | 1.91 | 1.51 | transistors |
 | Offset before trim, range over samples (mV) | reported | -22.5 to 25.2 | -24.4 to 29.8 | -18.8 to 24.5 | -23.9 to 23.7 | -16.8 to 18.8 | transistors |
 | Offset sigma before trim, 800 and 200 Mb/s (mV) | stretch, at most 5 | 14.4, 13.3 | 17.0, 16.9 | 13.5, 12.4 | 14.1, 12.8 | 10.4, 9.2 | transistors |
@@ -70,7 +72,9 @@ delay line, which is simulated from its extracted layout (Magic, capacitance
 only, fingers merged by `make extract`). "Model" figures come from the Python
 model in `model/`, fed by block simulations that the same testbench runs at
 the same corner. The figures were made by `signoff run signoff/coife.toml` on
-2026-12-20, which ended SIGNOFF PASS. signoff labels them "on the schematic"
+2026-12-20, which ended SIGNOFF PASS, except the three tap DNL rows, which
+`signoff sim signoff/coife.toml taps` made at each corner after the DACs were
+segmented. signoff labels them "on the schematic"
 because only one block of the configuration is drawn. The line alone was run
 by `signoff run signoff/delay_line.toml` (extracted, SIGNOFF PASS), and the
 levels row by `signoff run signoff/levels.toml` on the schematic line
