@@ -53,7 +53,9 @@ decoder (tap_decode) sits beside it in coife_core.
 | Input-referred noise, 1 to 600 MHz (nA) | at most 200 (stretch 120) | | | 166.0 | | | transistors |
 | Tap spacings in the receiver, bank code (ns) | 0.893 to 0.987 | 0.925, 0.925 (3) | 0.915, 0.919 (1) | 0.944, 0.956 (0) | 0.918, 0.907 (6) | 0.933, 0.929 (5) | transistors |
 | Tap spacings of the line alone, bank code (ns) | 0.893 to 0.987 | 0.922, 0.922 (3) | 0.965, 0.966 (2) | 0.939, 0.951 (0) | 0.916, 0.905 (6) | 0.933, 0.929 (5) | extracted |
-| Tap DNL, largest of three tables (LSB) | at most 0.5 (own row) | 0.014 | 0.385 | 0.326 | 0.321 | 0.304 | transistors |
+| Tap DNL, largest of three tables (LSB) | at most 0.5 (own row) | 0.010 | 0.042 | 0.032 | 0.037 | 0.031 | transistors |
+| Tap DNL, worst of ten mismatch samples (LSB) | at most 0.5 (own row) | 0.175 | 0.238 | | | | transistors |
+| Steps against a tap table's direction, ten samples | 0 (own row) | 0 | 0 | | | | transistors |
 | Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 2.43 | 2.15 | 2.58 | 1.78 | 1.92 | transistors |
 | Offset before trim, range over samples (mV) | reported | -36.4 to 36.5 | -41.9 to 42.3 | -33.1 to 35.8 | -37.1 to 35.6 | -26.0 to 28.4 | transistors |
 | Offset sigma before trim, 800 and 200 Mb/s (mV) | stretch, at most 5 | 20.2, 21.4 | 23.2, 25.8 | 19.7, 20.4 | 19.8, 21.0 | 15.2, 15.5 | transistors |
@@ -71,7 +73,9 @@ delay line, which is simulated from its extracted layout (Magic, capacitance
 only, fingers merged by `make extract`). "Model" figures come from the Python
 model in `model/`, fed by block simulations that the same testbench runs at
 the same corner. The figures were made by `signoff run signoff/coife.toml` on
-2026-12-20, which ended SIGNOFF PASS. signoff labels them "on the schematic"
+2026-12-20, which ended SIGNOFF PASS, except the three tap DNL rows, which
+`signoff sim signoff/coife.toml taps` made at each corner after the DACs were
+segmented. signoff labels them "on the schematic"
 because only one block of the configuration is drawn. The line alone was run
 by `signoff run signoff/delay_line.toml` (extracted, SIGNOFF PASS), and the
 levels row by `signoff run signoff/levels.toml` on the schematic line
