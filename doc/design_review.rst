@@ -7,7 +7,9 @@ that the design carries and the testbench or test that shows it. Findings R14
 to R16 came from a second reading of the plan and the specification. R17 to
 R21 came from a reading of the change that added the post-amplifier pa and the
 filtered dummy reference, after the first whole-receiver noise run had read
-286.6 nA at ss_hot.
+286.6 nA at ss_hot. R22 to R29 came from runs of the finished receiver outside
+its sign-off conditions and from a reading of the plan beyond the
+specification.
 
 .. list-table::
    :header-rows: 1
@@ -173,3 +175,77 @@ filtered dummy reference, after the first whole-receiver noise run had read
      - pa has plain resistor loads carrying its whole current, so its output
        sits at VDD - V_D through the V/R reference.
      - ``levels``, ``benches/blocks/pa_dev_ac.sp``
+   * - R22
+     - Above the nominal input the transistor eye compresses (0.75 to 0.94
+       of linear at 80 uApp, and the TIA clips on the bright side at ss_hot
+       at 120 uApp), while records scaled the linear model's eye to 100 uApp.
+     - medium
+     - The input range of each mode comes from transistor eyes at its ends,
+       with the levels margin at the largest input. Model eyes are scaled
+       only up to the nominal input.
+     - ``make records`` (eye_range_800, eye_range_200, levels_input),
+       ``model.sweep``
+   * - R23
+     - tap_dnl had no mismatch samples. Five samples each at tt and ss_cold
+       read 0.64 to 1.86 LSB at the major carry, with one negative step, and
+       the table fit failed on two of ten sampled tables.
+     - high
+     - The DACs are segmented: seven thermometer segments for the top three
+       bits and three binary bits below, of equal 5/2 um unit fingers, with
+       the a and b units of each segment alike. The table fit starts from a
+       grid and carries an offset term, so a sampled table fits.
+     - ``taps`` (tap_dnl_mismatch and tap_monotonic over 10 samples at tt
+       and ss_cold), ``tests/test_taps.py``
+   * - R24
+     - At trim codes 0 and 31 apc3's slow pair kept 40.5 and 41.6 mV at
+       ss_hot against the 50 mV row, because the trim offset passes on to
+       apc3.
+     - high
+     - The trim copy in apc3 takes the trim code with its outputs crossed,
+       which keeps the trim offset off x2, and the slow-path cascodes of
+       every cell are wider, with longer series resistors that keep the
+       spacings.
+     - ``levels`` (trim codes 16, 0 and 31), ``offset`` (offset_trim0_mv,
+       offset_trim31_mv)
+   * - R25
+     - Offset, noise, power and levels ran with the tt codes at every corner.
+       With its own codes ss_hot reads 171.5 nA against 167.0 nA.
+     - medium
+     - One generated code file a corner (``make codes``). Every testbench
+       takes its corner's file, and a corner without one fails. The eye
+       testbenches print the drift of their fresh codes from the file.
+     - ``code_drift``, ``code_drift_200``, ``tests/test_codes.py``
+   * - R26
+     - A pad beside the photodiode adds capacitance at inp. At ss_hot 400 fF
+       gives 217.0 nA and 105.6 MHz, both rows missed.
+     - medium
+     - The datasheet gives the largest capacitance at inp with which the
+       rows hold. The drawn TIA keeps its own input wiring at 20 fF or less.
+     - ``make records`` (noise_cpd, tia_ac_cpd and eye_cpd at 300 and
+       400 fF)
+   * - R27
+     - The differential output followed the supply at -0.7 dB at 100 MHz and
+       +15.6 dB at 500 MHz (tt), because the signal half and its filtered
+       reference into pa follow the supply differently.
+     - high
+     - The TIA's cascodes sit on their sources in their own p-wells, the
+       range-switch gates are filtered to vdd, a capacitor from vdd cancels
+       each tail's ripple current, the supply-following nodes are drawn over
+       vdd, and code_buf puts the line's bank and trim bits on vdd.
+     - ``psrr`` (supply_rejection at every corner and range)
+   * - R28
+     - 1 uA between the dummy current and the mean photocurrent moves the
+       output by 6.4 mV at 800 Mb/s and 30.5 mV at 200 Mb/s, which no
+       document limited.
+     - medium
+     - The datasheet gives the DC-restore accuracy that the 3 mV limit
+       leaves after the trimmed residual in each range.
+     - ``make records`` (dc_restore)
+   * - R29
+     - inp sits at V_R, which follows the supply, so with a quiet cathode
+       supply ripple drives current through the photodiode's 200 fF (-12 dB
+       at 100 MHz).
+     - high
+     - The datasheet requires the cathode's bias to be AC-referenced to the
+       supply. The row is judged so, and the quiet-cathode case is reported.
+     - ``psrr`` (psrr_db, psrr_quiet_db)
