@@ -5,7 +5,7 @@ CORNER ?= tt
 VENV := build/venv
 EXTRACTED := build/merged/delay_line.spice
 PYTHON := $(VENV)/bin/python
-BENCHES := tia_ac loops noise startup delay_ac taps eye eye_200 offset power
+BENCHES := tia_ac loops noise psrr startup delay_ac taps eye eye_200 offset power
 
 # testbench scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

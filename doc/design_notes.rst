@@ -345,6 +345,18 @@ Trim step in the 200 Mb/s range
    comparator in both ranges. The worst sample at ss_cold then keeps 2.30 mV
    (``signoff sim signoff/coife.toml offset --corner ss_cold``).
 
+Codes of another corner
+   The offset, noise, power and levels testbenches ran with the codes that
+   the calibration picked at tt, at every corner. With its own codes the
+   noise at ss_hot read 171.5 nA against 167.0 nA with the tt codes
+   (``signoff sim signoff/coife.toml noise --corner ss_hot``, 2026-12-20,
+   before the supply-rejection change). A plain deck cannot tell its corner
+   by name, and a table keyed on supply and temperature would hand a
+   crossing the codes of the locked corner that shares them. Each corner now
+   has a generated code file, the decks run through ``model.deck``, which
+   includes the file of the corner that signoff names, and a corner without
+   a file fails.
+
 Crossed corners
 ---------------
 
@@ -380,6 +392,13 @@ Loop counters in control loops
 Word comparison in control loops
    In ngspice, ``if $word = ref`` compares as numbers and is silently false.
    Loops that branch on a word use ``strcmp``.
+
+Values kept across an analysis
+   The first DC-restore testbench failed with "vector balanced is not
+   available", because the output of the first operating point belonged to
+   that analysis's plot and the second operating point started a new one. A
+   value that must outlive its analysis is kept in a control variable
+   (``set balanced = $&balanced``).
 
 Supply rejection
 ----------------

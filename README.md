@@ -135,11 +135,18 @@ PRBS7 on the whole receiver on transistors with those codes:
 4. The trim is the one search, a binary search on the transistors with both
    inputs dark and the tap codes set.
 
-The offset, noise, power and levels testbenches use the codes that the
-calibration picks at tt (`benches/codes.spice`) at every corner and sample.
-Calibrating each of the 100 offset runs would add about a minute of block
-simulations to each, and the eye testbench already runs the same trim search
-with the codes of its own corner.
+Every other testbench takes the codes of its own corner from
+`benches/codes/CORNER.spice` (bank, tap0, tap1, tap2 and tap1_200), which
+`make codes` writes from the eye and eye_200 testbenches at each corner. A
+plain deck cannot know its corner by name, so the decks run through
+`python3 -m model.deck`, which reads the corner that signoff gives it and
+includes that corner's file. A corner without a file fails with the file's
+name and never borrows another corner's codes. The trim stays at its mid code
+16 except where a testbench searches it. Each eye testbench prints
+`code_drift_lsb`, the largest difference between its fresh codes and the
+committed file, and the rows code_drift and code_drift_200 hold it at 2 LSB.
+When a circuit change moves the codes, `make codes` writes the files again in
+the same change.
 
 ## Ports
 
@@ -185,11 +192,14 @@ testbench at one corner (`make taps` prints the tap tables' nonlinearity),
 `bash .ci/run` runs the whole check that CI runs, in about 20 minutes on 8
 cores. `make datasheet` draws the datasheet's plots from the folders of the
 last `signoff run signoff/coife.toml` (`RUN=DIR/spec` takes another), and
-`make records` makes the long records of `doc/records.rst` in about 25
+`make records` makes the long records of `doc/records.rst` in about 40
+minutes. `make codes` writes the code files of the five corners in about 12
 minutes. `benches/crossed.toml` holds eight crossings of process, supply,
 temperature and passives inside the specification's ranges, for
-`signoff sim benches/crossed.toml BENCH --corner NAME`; CI does not run it,
-and its eye testbench uses the fixed codes of `benches/codes.spice`.
+`signoff sim benches/crossed.toml BENCH --corner NAME`. CI does not run it,
+and no crossing has a code file yet, so its testbenches stop with the name of
+the missing file until `make codes CODE_CONFIG=benches/crossed.toml
+CORNERS=NAME` writes one.
 
 `make ctrl-bench` runs the testbench of the control logic in Icarus Verilog,
 and `make ctrl-flow` takes the block through the OpenROAD flow in `$FLOW_HOME`
