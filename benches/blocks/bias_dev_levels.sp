@@ -1,6 +1,7 @@
 bias reference operating point
 vsup vdd 0 {vdd}
-xdut vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ref ref bias
+xdut vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ref ref bias
+xd_ib7 ib7 ib7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * receiving diodes, current read by 0 v sources
 vm1 ib1 d1 0

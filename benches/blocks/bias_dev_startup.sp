@@ -5,12 +5,16 @@ bias and tia start-up from a supply ramp
 vdc vdda 0 {vdd}
 vramp vddb 0 pwl(0 0 {tramp} {vdd})
 
-xba vdda 0 iba a2 a3 a4 a5 a6 refa refa bias
+xba vdda 0 iba a2 a3 a4 a5 a6 a7 refa refa bias
+xd_a7 a7 a7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 vma iba ta 0
-xta inpa inna x0pa x0na x0pa x0na vra vra rnga vdda 0 ta tia
-xbb vddb 0 ibb b2 b3 b4 b5 b6 refb refb bias
+xta inpa inna x0pa x0na x0ra x0pa x0na vra vra rnga rngba rngqa tspa tsna vdda 0 ta tia
+xripplea tspa tsna rngba rngqa vdda 0 tia_ripple
+xbb vddb 0 ibb b2 b3 b4 b5 b6 b7 refb refb bias
+xd_b7 b7 b7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 vmb ibb tb 0
-xtb inpb innb x0pb x0nb x0pb x0nb vrb vrb rngb vddb 0 tb tia
+xtb inpb innb x0pb x0nb x0rb x0pb x0nb vrb vrb rngb rngbb rngqb tspb tsnb vddb 0 tb tia
+xrippleb tspb tsnb rngbb rngqb vddb 0 tia_ripple
 
 * inputs and range pins
 cpda inpa 0 200f

@@ -1,13 +1,15 @@
 tia and bias operating levels, both ranges
 vsup vdd 0 {vdd}
-xbias vdd 0 ib_tia ib2 ib3 ib4 ib5 ib6 ref ref bias
+xbias vdd 0 ib_tia ib2 ib3 ib4 ib5 ib6 ib7 ref ref bias
+xd_ib7 ib7 ib7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xd2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xd3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xd4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xd5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xd6 ib6 ib6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-xdut inp inn x0p x0n x0p x0n vr vr rng vdd 0 ib_tia tia
+xdut inp inn x0p x0n x0r x0p x0n vr vr rng rngb rngq tsp tsn vdd 0 ib_tia tia
+xripple tsp tsn rngb rngq vdd 0 tia_ripple
 
 * photodiode, mean current into both inputs
 cpd inp 0 200f

@@ -3,22 +3,29 @@ vsup vdd 0 {vdd}
 vrng rngs 0 {vdd}
 
 * one copy per loop, each opened at its own port pair
-xb1 vdd 0 ib1 d12 d13 d14 d15 d16 r1 r1 bias
-xt1 inp1 inn1 x0p1 x0n1 p_tia x0n1 vr1 vr1 rng1 vdd 0 ib1 tia
+xb1 vdd 0 ib1 d12 d13 d14 d15 d16 d17 r1 r1 bias
+xd_d17 d17 d17 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xt1 inp1 inn1 x0p1 x0n1 x0r1 p_tia x0n1 vr1 vr1 rng1 rngb1 rngq1 tsp1 tsn1 vdd 0 ib1 tia
+xripple1 tsp1 tsn1 rngb1 rngq1 vdd 0 tia_ripple
 vi_tia p_tia x0p1 dc 0 ac 1
 ii_tia 0 p_tia dc 0 ac 0
 
-xb2 vdd 0 ib2 d22 d23 d24 d25 d26 r2 r2 bias
-xt2 inp2 inn2 x0p2 x0n2 x0p2 p_dummy vr2 vr2 rng2 vdd 0 ib2 tia
+xb2 vdd 0 ib2 d22 d23 d24 d25 d26 d27 r2 r2 bias
+xd_d27 d27 d27 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xt2 inp2 inn2 x0p2 x0n2 x0r2 x0p2 p_dummy vr2 vr2 rng2 rngb2 rngq2 tsp2 tsn2 vdd 0 ib2 tia
+xripple2 tsp2 tsn2 rngb2 rngq2 vdd 0 tia_ripple
 vi_dummy p_dummy x0n2 dc 0 ac 1
 ii_dummy 0 p_dummy dc 0 ac 0
 
-xb3 vdd 0 ib3 d32 d33 d34 d35 d36 r3 r3 bias
-xt3 inp3 inn3 x0p3 x0n3 x0p3 x0n3 vro3 p_cm rng3 vdd 0 ib3 tia
+xb3 vdd 0 ib3 d32 d33 d34 d35 d36 d37 r3 r3 bias
+xd_d37 d37 d37 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xt3 inp3 inn3 x0p3 x0n3 x0r3 x0p3 x0n3 vro3 p_cm rng3 rngb3 rngq3 tsp3 tsn3 vdd 0 ib3 tia
+xripple3 tsp3 tsn3 rngb3 rngq3 vdd 0 tia_ripple
 vi_cm p_cm vro3 dc 0 ac 1
 ii_cm 0 p_cm dc 0 ac 0
 
-xb4 vdd 0 ib4 d42 d43 d44 d45 d46 ro4 p_ref bias
+xb4 vdd 0 ib4 d42 d43 d44 d45 d46 d47 ro4 p_ref bias
+xd_d47 d47 d47 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 vi_ref p_ref ro4 dc 0 ac 1
 ii_ref 0 p_ref dc 0 ac 0
 xd4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
