@@ -29,13 +29,13 @@ $(BENCHES): setup $(EXTRACTED)
 # long records, RECORD_JOBS testbenches at once, each into build/records/BENCH/CORNER:
 #   model eye and bit error ratio against amplitude up to the nominal input (tt, ss_hot);
 #   calibrated eye on transistors at three mismatch seeds (ss_hot, ff_hot);
-#   input range on transistors and levels at the largest input (tt, ss_hot, ff_cold);
+#   input range on transistors and levels at the upper inputs (tt, ss_hot, ff_cold);
 #   capacitance at inp (noise and bandwidth at ss_hot, eye at tt and ss_hot);
 #   dc restore accuracy (every corner) and settling (tt, ss_hot)
 RECORD_JOBS ?= 6
 RANGE_CORNERS := tt ss_hot ff_cold
 RECORDS := $(foreach corner,tt ss_hot,eye_sweep/$(corner)) \
-	$(foreach corner,$(RANGE_CORNERS),eye_range_800/$(corner) eye_range_200/$(corner) levels_input/$(corner)) \
+	$(foreach corner,$(RANGE_CORNERS),eye_range_800/$(corner) eye_range_200/$(corner) levels_input/$(corner) levels_input_mid/$(corner)) \
 	$(foreach cpd,300 400,noise_cpd$(cpd)/ss_hot tia_ac_cpd$(cpd)/ss_hot eye_cpd$(cpd)/tt eye_cpd$(cpd)/ss_hot) \
 	$(foreach corner,$(CORNERS),dc_restore/$(corner)) settling/tt settling/ss_hot
 .PHONY: records
@@ -43,9 +43,18 @@ records: setup $(EXTRACTED)
 	rm -rf build/records
 	$(MAKE) -j$(RECORD_JOBS) -k $(RECORDS:%=build/records/%.done) build/records/mismatch/ss_hot.done build/records/mismatch/ff_hot.done
 
+# levels on the schematic line, in its own configuration
+LEVELS_RECORD = signoff sim benches/records_levels.toml $(notdir $(patsubst %/,%,$(dir $@))) --corner $* \
+	--out $(basename $@) > $(basename $@).txt
+
 build/records/levels_input/%.done:
 	mkdir -p $(dir $@)
-	signoff sim benches/records_levels.toml levels_input --corner $* --out build/records/levels_input/$* > build/records/levels_input/$*.txt
+	$(LEVELS_RECORD)
+	touch $@
+
+build/records/levels_input_mid/%.done:
+	mkdir -p $(dir $@)
+	$(LEVELS_RECORD)
 	touch $@
 
 build/records/mismatch/%.done:

@@ -186,11 +186,34 @@ Operating conditions
      - 20, 5
      -
      - uA
+   * - Dummy current error against the mean photocurrent, 800 Mb/s range
+     - -0.066
+     -
+     - 0.066
+     - uA
+   * - Dummy current error against the mean photocurrent, 200 Mb/s range
+     - -0.023
+     -
+     - 0.023
+     - uA
 
-The testbenches hold the photodiode cathode at VDD + 0.7 V and feed the
-photocurrent with 100 ps edges. Each output is loaded by one side of a
+The photodiode's cathode must be biased from a source that is AC-referenced
+to vdd, so that supply ripple does not appear across the photodiode. inp sits
+at V_R, which follows the supply, and with a quiet cathode the photodiode's
+200 fF turns ripple into a current that the receiver cannot tell from light
+(see "Supply rejection" below). The testbenches hold the cathode at
+VDD + 0.7 V and feed the photocurrent with 100 ps edges. Each output is loaded by one side of a
 PMOS-input comparator pair (pfet_01v8, 4/0.15 um, 40 uA tail) and 10 fF of
 wire, and every code input is driven from vdd or 0 through 1 kOhm.
+
+The dummy input must carry the mean photocurrent. An error between the two
+moves the output like an offset that the trim does not see: 1 uA moves it by
+3.2 to 9.7 mV in the 800 Mb/s range and by 15.4 to 47.4 mV in the 200 Mb/s
+range over the five corners (``dc_restore`` in ``benches/records.toml``,
+2026-12-20). The 3 mV limit less the worst trimmed residual of the ten
+samples at each corner (1.71 to 2.58 mV) leaves the errors in the table, set
+by ff_cold at 800 Mb/s and ss_cold at 200 Mb/s, about 0.3% and 0.5% of the
+mean photocurrent.
 
 The characteristics are given at five corners. Passives follow the process:
 
@@ -232,23 +255,17 @@ The characteristics are given at five corners. Passives follow the process:
 Electrical characteristics
 --------------------------
 
-The figures below were made by ``signoff run signoff/coife.toml`` on
-2026-12-20 (SIGNOFF PASS), except the line alone, from ``signoff run
-signoff/delay_line.toml``, and the levels margin, from ``signoff run
-signoff/levels.toml``, on the same day. The three tap DNL rows were made after
-the DACs were segmented, by ``signoff sim signoff/coife.toml taps`` at each
-corner, with ``--samples 10`` at tt and ss_cold. Minimum and maximum are taken
-over the five corners, with the corner in parentheses. Where a row covers ten mismatch
-samples, typical is the worst sample at tt and maximum the worst over the
-corners. The eye rows come from the eye testbenches, which calibrate the
-receiver at each corner before the transistor run, so every corner has its
-own codes.
-
-The delay line's slow-path cascodes, series resistors and trim copy changed
-after that run (``doc/design_notes.rst``, "Trim ends"). The spacings of the
-line alone and in the receiver, the levels margin and the offset rows were
-rerun at every corner, and the eye and noise at ss_hot, with ``signoff sim``
-on the same day. The other rows are from the sign-off run.
+The figures below were made by ``bash .ci/run`` on a clean clone of this
+revision (2026-12-20): ``signoff run signoff/coife.toml``, with the line
+alone from ``signoff run signoff/delay_line.toml`` and the levels margin from
+``signoff run signoff/levels.toml`` in the same run. The receiver's run ended
+SIGNOFF FAIL on one row, supply_rejection at ss_cold, which stands in
+``signoff/pending``. Minimum and maximum are taken over the five corners,
+with the corner in parentheses. Where a row covers ten mismatch samples,
+typical is the worst sample at tt and maximum the worst over the corners. The
+eye rows come from the eye testbenches, which calibrate the receiver at each
+corner before the transistor run, so every corner has its own codes. Every
+other testbench takes its corner's code file.
 
 The source column says what was simulated. "Schematic, extracted line" means
 every block on transistors from its schematic, except the delay line, which is
@@ -268,78 +285,78 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - Source
    * - Eye at 800 Mb/s, 40 uApp PRBS7, at tt
      -
-     - 249.5
+     - 257.6
      -
      - at least 50
      - mV
      - schematic, extracted line
    * - Eye at 800 Mb/s, 40 uApp PRBS7, every corner
-     - 125.2 (ff_hot)
-     - 249.5
-     - 365.7 (ss_cold)
+     - 128.0 (ff_hot)
+     - 257.6
+     - 363.0 (ss_cold)
      - at least 50
      - mV
      - schematic, extracted line
    * - Eye at 200 Mb/s, 10 uApp PRBS7, tap1 only (own row)
-     - 151.1 (ff_hot)
-     - 309.5
-     - 446.3 (ss_cold)
+     - 154.6 (ff_hot)
+     - 315.3
+     - 453.2 (ss_cold)
      - at least 50
      - mV
      - schematic, extracted line
    * - Model eye against the transistor eye, 800 Mb/s
-     - 1.5 (ff_hot)
-     - 4.8
-     - 7.8 (ss_cold)
+     - 2.4 (ff_hot)
+     - 3.0
+     - 9.2 (ss_cold)
      - at most 15
      - %
      - model
    * - Model eye against the transistor eye, 200 Mb/s
-     - 1.2 (ss_cold)
-     - 4.9
-     - 11.2 (ff_cold)
+     - 1.0 (ss_cold)
+     - 5.1
+     - 11.6 (ff_cold)
      - reported
      - %
      - model
    * - Ideal FIR from the chosen codes against the transistor output, 800 Mb/s
-     - 1.8 (ss_hot)
-     - 3.2
+     - 1.9 (ss_hot)
+     - 3.1
      - 6.8 (ff_cold)
      - reported
      - %
      - model
    * - Transimpedance, 800 Mb/s range, 10 MHz
-     - 64.67 (ff_hot)
-     - 66.01
-     - 67.25 (ss_cold)
+     - 64.73 (ff_hot)
+     - 66.05
+     - 67.30 (ss_cold)
      - 64 to 68
      - dBohm
      - schematic, extracted line
    * - Transimpedance, 200 Mb/s range, 10 MHz
-     - 76.73 (ff_hot)
-     - 77.94
-     - 78.99 (ss_hot)
+     - 76.78 (ff_hot)
+     - 77.98
+     - 79.08 (ss_hot)
      - reported
      - dBohm
      - schematic, extracted line
    * - Bandwidth, 200 Mb/s range
-     - 189.1 (ss_hot)
-     - 236.0
-     - 327.2 (ff_cold)
+     - 192.4 (ss_hot)
+     - 235.7
+     - 329.4 (ff_cold)
      - at least 120
      - MHz
      - schematic, extracted line
    * - Input-referred noise, 1 to 600 MHz, 800 Mb/s range, at ss_hot
      -
      -
-     - 166.0 (ss_hot)
+     - 165.7 (ss_hot)
      - at most 200
      - nA
      - schematic, extracted line
    * - Input-referred noise, stretch
      -
      -
-     - 166.0 (ss_hot)
+     - 165.7 (ss_hot)
      - at most 120
      - nA
      - schematic, extracted line
@@ -380,35 +397,35 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - schematic
    * - Output offset after trim, ten samples, both ranges
      -
-     - 2.43
-     - 2.58 (ss_hot, 800)
+     - 2.41
+     - 2.58 (ff_cold, 800)
      - at most 3
      - mV
      - schematic, extracted line
    * - Output offset before trim, ten samples, both ranges
-     - -41.9 (ss_cold)
-     - -36.4 to 36.5
-     - 42.3 (ss_cold)
+     - -53.9 (ss_cold)
+     - -48.1 to 23.5
+     - 28.9 (ss_cold)
      - reported
      - mV
      - schematic, extracted line
    * - Output offset sigma before trim, 800 and 200 Mb/s, stretch
-     - 15.2 (ff_hot, 800)
-     - 20.2, 21.4
-     - 25.8 (ss_cold, 200)
+     - 14.2 (ff_hot, 800)
+     - 19.0, 20.7
+     - 25.6 (ss_cold, 200)
      - at most 5
      - mV
      - schematic, extracted line
    * - Phase margin of each TIA half, both ranges
-     - 81.7 (ff_cold)
-     - 87.5
-     - 102.8 (ff_hot)
+     - 81.9 (ff_cold)
+     - 88.1
+     - 103.2 (ss_hot)
      - at least 45
      - deg
      - schematic, extracted line
    * - Phase margin of the cm, sum-node and reference loops, both ranges
      - 69.2 (ff_cold)
-     - 73.4
+     - 73.3
      - 108.3 (ff_cold)
      - at least 60
      - deg
@@ -429,11 +446,32 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - schematic
    * - Supply power, both ranges, at tt
      -
-     - 23.12, 23.18
+     - 23.20, 23.26
      -
      - at most 36
      - mW
      - schematic, extracted line
+   * - Supply to output, cathode following the supply, 1 MHz to 1 GHz, 800 and 200 Mb/s (own row)
+     - -22.5 (ff_hot, 200)
+     - -12.95, -18.13
+     - -10.75 (ss_cold, 800)
+     - at most -12
+     - dB
+     - schematic, extracted line
+   * - Supply to output, quiet cathode, 800 and 200 Mb/s, reported
+     - 10.40 (ff_hot, 800)
+     - 16.47, 16.45
+     - 19.69 (ss_cold, 800)
+     - reported
+     - dB
+     - schematic, extracted line
+   * - Code drift from the committed code files, both ranges (own row)
+     - 0
+     - 0
+     - 0
+     - at most 2
+     - LSB
+     - model
    * - Logic testbench, failed checks
      -
      - 0
@@ -568,12 +606,14 @@ ideal three-tap FIR built from the chosen codes (taps spaced 0.94 ns, each the
 transconductance of its code) applied to the transistors' signal at x0 and
 compared with their output. Its common gain, an output offset and the latency
 of the tap and output stages are fitted, and the error is the rms over one
-pattern period in percent of the main cursor. The offset, noise, power and
-levels testbenches use the codes that the calibration picks at tt
-(``benches/codes.spice``) at every corner and mismatch sample. A calibration
-for each of the 100 offset runs would add about a minute of block
-simulations to each, and the eye testbench runs the same trim search at its
-own corner with its own codes.
+pattern period in percent of the main cursor. Every other testbench runs with the
+codes of its own corner, from the generated file ``benches/codes/CORNER.spice``
+(bank, tap0, tap1, tap2 and tap1_200), which ``make codes`` writes from the
+eye testbenches. A corner without a file fails with the file's name. The
+offset testbench searches the trim of each mismatch sample with those codes,
+and the other testbenches hold the trim at its mid code 16. Each eye
+testbench prints the largest difference between its fresh codes and the file
+(code_drift, at most 2 LSB).
 
 The trim LSB at the output, each sample's span from code 0 to code 31 over 31
 steps, is 4.1 to 6.0 mV in the 800 Mb/s range and 3.3 to 5.7 mV in the
@@ -581,6 +621,20 @@ steps, is 4.1 to 6.0 mV in the 800 Mb/s range and 3.3 to 5.7 mV in the
 to 31. The copy in apc3 takes the same code with its outputs crossed, so x2
 keeps little of the trim offset and tap2 does not take it back from tap1's
 share at 800 Mb/s.
+
+Supply rejection
+----------------
+
+Ripple on vdd reaches the output through two paths. The photodiode sits
+between inp, which follows the supply through V_R, and its cathode, so a
+cathode that does not follow the supply turns ripple into signal current:
+with a quiet cathode the output reads 10.4 to 19.7 dB per volt at its worst
+over 1 MHz to 1 GHz. With the cathode AC-referenced to vdd, as required
+above, the receiver reads -12.95 dB at tt and -10.75 dB at ss_cold at its
+worst, near 550 MHz in the 800 Mb/s range (``psrr``, the clean-clone CI run).
+The TIA's halves and their filtered reference follow the supply alike, and
+the delay line's bank and trim bits are put on vdd by ``code_buf``, so the
+code drivers of the chip need not share its supply.
 
 Typical characteristics
 -----------------------
@@ -592,13 +646,21 @@ The plots are generated files. ``make datasheet`` draws them with
 of the first run or file that is missing. ``PLOTS`` selects some of them.
 
 The plots below were drawn by ``make datasheet`` from the run folders of the
-sign-off run of the table (``signoff run signoff/coife.toml``, 2026-12-20).
+clean-clone CI run of the table (``signoff run signoff/coife.toml``,
+2026-12-20).
 
 .. figure:: eye.png
 
    outp - outn and x0 folded over two bit periods at 800 Mb/s and 40 uApp
    PRBS7, at tt and at the corner with the smallest eye (ff_hot), each with
    its calibrated codes (``eye``).
+
+.. figure:: psrr.png
+
+   Differential output per volt of supply ripple, 1 MHz to 1 GHz, at the
+   mean input in both ranges and at every corner, with the photodiode cathode
+   following the supply (solid, the judged case) and quiet (dotted), and the
+   -12 dB limit (``psrr``).
 
 .. figure:: transimpedance.png
 
@@ -661,39 +723,37 @@ These figures come from ``signoff run signoff/delay_line.toml`` on
 Unmet rows and open items
 -------------------------
 
-Every row of the specification and every own row is met at every corner, and
-the 2026-12-20 sign-off runs of ``signoff/coife.toml``,
-``signoff/delay_line.toml`` and ``signoff/levels.toml`` ended SIGNOFF PASS.
+Every row of the specification is met at every corner. One own row is
+missed and stands in ``signoff/pending``:
+
+* Supply rejection with the cathode following the supply reads -10.75 dB at
+  ss_cold in the 800 Mb/s range against -12 dB, and -12.87 to -16.87 dB at
+  the other corners. The TIA's own path is removed (design notes, "Supply
+  rejection"). What remains near 550 MHz comes from the drawn delay line,
+  whose path is not yet found.
+
 Two stretch rows are missed, and they gate nothing:
 
-* The input-referred noise is 166.0 nA at ss_hot against the stretch limit of
+* The input-referred noise is 165.7 nA at ss_hot against the stretch limit of
   120 nA. The TIA's signal half and the first two delay cells make the largest
-  shares (about 100 and 90 nA), as the design notes show under "Noise above
-  its limit".
-* The output offset sigma before trim is 15.2 to 25.8 mV against the stretch
+  shares, as the design notes show under "Noise above its limit".
+* The output offset sigma before trim is 14.2 to 25.6 mV against the stretch
   limit of 5 mV. The spread grows through the line and the taps, and the trim
-  removes it, so every sample meets the 3 mV limit after trim. The sign-off
-  run's draw read 9.2 to 17.0 mV. The redrawn line's extraction orders its
-  devices differently, so the same seeds now give other samples of the same
-  spread (design notes, "Trim reach").
+  removes it, so every sample meets the 3 mV limit after trim.
 
 The shorter side of the trim's span, on the weakest of the ten samples,
-reaches 2.1 to 4.1 standard deviations of the untrimmed offset of the same
-run, and 3.2 to 5.9 against the sigma of the sign-off run's draw. Against
-that sigma the design target of four standard deviations is missed at
-ss_cold in both ranges and at ss_hot at 200 Mb/s, and against this run's own
-sigma everywhere but at ff_hot at 800 Mb/s. It is not a limit row. The LSB
-varies by a factor of up to 1.5 over the samples of one corner, so a wider
-reach would leave the strongest samples more than 3 mV after trim. Closing it
-needs a smaller untrimmed spread or a sixth trim bit, and it is not done in
-this revision.
+reaches 3.1 to 4.4 standard deviations of the untrimmed offset at 800 Mb/s
+and 2.3 to 3.4 at 200 Mb/s. The design target of four standard deviations is
+met only at ff_hot at 800 Mb/s. It is not a limit row. The LSB varies by a
+factor of up to 1.5 over the samples of one corner, so a wider reach would
+leave the strongest samples more than 3 mV after trim. Closing it needs a
+smaller untrimmed spread or a sixth trim bit, and it is not done in this
+revision.
 
 The segmented tap DACs read at most 0.042 LSB of differential nonlinearity on
 nominal devices at every corner, and at most 0.175 LSB at tt and 0.238 LSB at
 ss_cold over ten mismatch samples, with no step against a table's direction.
-The design notes give the segmentation under "Segmented tap DACs".
 
-Long records (eye and estimated bit error ratio against input amplitude, and
-the calibrated eye at three mismatch seeds at ss_hot and ff_hot) are kept in
-``doc/records.rst``. The smallest calibrated eye over those seeds is 112.5 mV
-(ff_hot), and the model puts the 1e-12 sensitivity near 4 uApp at 800 Mb/s.
+Long records (eye and estimated bit error ratio against input amplitude up to
+the nominal input, the input range on transistors, the capacitance at inp,
+the DC-restore error and settling) are kept in ``doc/records.rst``.

@@ -590,6 +590,18 @@ README.
      - 23.12, 23.18
      - 23.12, 23.18
 
+Row missed at ss_cold after the merge
+   With the TIA fix alone the row read -12.3 dB at ss_cold. Joined with the
+   redrawn delay line (wider slow-path cascodes, crossed trim copy), the
+   segmented tap DACs and the codes of this revision, the clean-clone run of
+   ``signoff run signoff/coife.toml`` (2026-12-20) read -10.75 dB at ss_cold
+   in the 800 Mb/s range, with tt at -12.95 dB, ss_hot -12.87 dB, ff_cold
+   -14.30 dB and ff_hot -16.87 dB. In scratch runs the schematic line was
+   about 13 dB quieter than the extracted line near 550 MHz, and making every
+   capacitor between the p and n nets of the line equal did not remove the
+   difference, so the path inside the drawn line is not yet found. The row
+   stands in ``signoff/pending`` with this figure.
+
 Trim ends
 ---------
 
@@ -812,6 +824,46 @@ Trim reach
    trim. The LSB now reaches 6.0 mV at 800 Mb/s and 5.7 mV at 200 Mb/s, and
    the worst sample keeps 2.58 mV after trim (ss_hot, 800 Mb/s). A wider
    reach needs a smaller untrimmed spread or a sixth trim bit.
+
+   The clean-clone CI run of the whole revision (segmented tap DACs, supply
+   rejection and this revision's code files, 2026-12-20) gives the reach
+   below from ``python3 doc/reach.py`` on its run folder. The tap units and
+   tia_ripple moved the draws again. The aim is met only at ff_hot at
+   800 Mb/s, and every sample keeps 2.58 mV or less after trim.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Sigma, 800 and 200 Mb/s (mV)
+        - Reach, 800 and 200 Mb/s
+        - LSB, 800 Mb/s (mV)
+        - LSB, 200 Mb/s (mV)
+      * - tt
+        - 19.1, 20.7
+        - 3.67, 2.81
+        - 4.7 to 6.0
+        - 3.9 to 5.4
+      * - ss_cold
+        - 21.8, 25.6
+        - 3.08, 2.29
+        - 4.5 to 6.0
+        - 3.9 to 5.8
+      * - ss_hot
+        - 17.7, 18.7
+        - 3.65, 2.64
+        - 4.4 to 5.7
+        - 3.3 to 4.7
+      * - ff_cold
+        - 19.3, 21.4
+        - 3.71, 2.99
+        - 4.8 to 6.0
+        - 4.2 to 5.7
+      * - ff_hot
+        - 14.2, 14.8
+        - 4.39, 3.39
+        - 4.2 to 5.1
+        - 3.3 to 4.4
 
 Tap DACs under mismatch
 -----------------------

@@ -75,10 +75,86 @@ and 0.79 uApp at 200 Mb/s. The runs printed every amplitude of the
 make target (10, 20, 30, 40, 60, 80 and 100 uApp, and 2.5, 5, 7.5, 10, 15 and
 20 uApp); the tables keep the ends and the nominal point.
 
+Levels at the upper inputs
+--------------------------
+
+``benches/records_levels.toml`` runs the levels testbench on the schematic
+line with the peak input raised in both ranges (``levels_input_mid``: 80 uApp
+at 800 Mb/s and 20 uApp at 200 Mb/s; ``levels_input``: 120 and 40 uApp), at
+trim codes 0, 16 and 31, with the mean on inn. The sign-off row holds 50 mV
+at the nominal inputs (40 and 10 uApp) at every corner. The smallest margins
+are below (2026-12-20, this revision's code files).
+
+.. list-table:: Smallest Vds - Vdsat (mV) and the device that sets it
+   :header-rows: 1
+
+   * - Corner
+     - 80 uApp, 800 Mb/s
+     - 120 uApp, 800 Mb/s
+     - 20 uApp, 200 Mb/s
+     - 40 uApp, 200 Mb/s
+   * - tt
+     - 51.0 (apc1 slow pair)
+     - 5.6 (apc1 slow pair)
+     - 53.4 (apc1 slow pair)
+     - -24.3 (apc1 slow pair)
+   * - ss_hot
+     - -1.7 (apc1 slow pair)
+     - -39.3 (apc1 slow pair)
+     - 1.0 (apc1 slow pair)
+     - -63.9 (apc1 slow pair)
+   * - ff_cold
+     - 88.0 (apc3 slow pair)
+     - 60.3 (apc1 slow pair)
+     - 89.4 (apc3 slow pair)
+     - 26.3 (apc1 slow pair)
+
+Twice the swing at x0 takes apc1's slow pair out of saturation on the bright
+side. At ss_hot the margin is lost at twice the nominal input in both ranges,
+so the levels margin of 50 mV holds up to the nominal inputs, 40 uApp at
+800 Mb/s and 10 uApp at 200 Mb/s, and not at 80 or 20 uApp. 200 Mb/s data
+at 40 uApp belongs on the 800 Mb/s range, whose nominal input it is. An eye
+of 200 Mb/s data in the 800 Mb/s range was not run.
+
+DC-restore error
+----------------
+
+``dc_restore`` puts 1 uA more on inp than on inn at each range's mean and
+reads the change of the output at the operating point (2026-12-20).
+
+.. list-table:: Output offset per uA of dummy-current error (mV)
+   :header-rows: 1
+
+   * - Corner
+     - 800 Mb/s
+     - 200 Mb/s
+   * - tt
+     - 6.57
+     - 30.97
+   * - ss_cold
+     - 9.73
+     - 47.44
+   * - ss_hot
+     - 6.39
+     - 31.28
+   * - ff_cold
+     - 6.32
+     - 28.37
+   * - ff_hot
+     - 3.25
+     - 15.43
+
+With the worst trimmed residual of the clean-clone CI run at each corner and
+range, the 3 mV limit leaves 0.066 uA of error at 800 Mb/s (ff_cold) and
+0.023 uA at 200 Mb/s (ss_cold), which the datasheet gives as the DC-restore
+accuracy.
+
 Calibrated eye with mismatch
 ----------------------------
 
-``signoff sim signoff/coife.toml eye --samples 3`` runs the whole calibration
+This record predates this revision's tap DACs, supply-rejection change and
+redrawn delay line, and was not run again. ``signoff sim signoff/coife.toml
+eye --samples 3`` runs the whole calibration
 and the transistor eye at three fixed mismatch seeds, so each sample gets its
 own bank, tap and trim codes as a chip would.
 

@@ -40,31 +40,34 @@ decoder (tap_decode) sits beside it in coife_core.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Eye at 800 Mb/s, 40 uApp PRBS7, calibrated codes (mV) | at least 50 | 249.5 | 365.7 | 233.4 | 244.1 | 125.2 | transistors |
-| Model eye, same codes (mV) | | 261.3 | 394.1 | 249.9 | 250.2 | 127.0 | model |
-| Model eye against the transistor eye (%) | at most 15 | 4.8 | 7.8 | 7.0 | 2.5 | 1.5 | model |
-| Ideal FIR from the codes against the transistor output (%) | reported | 3.2 | 2.2 | 1.8 | 6.8 | 3.8 | model |
-| Codes: bank, tap0, tap1, tap2 | | 3, -2, 63, -37 | 2, -6, 63, -33 | 0, -8, 63, -41 | 6, 10, 63, -36 | 5, 0, 63, -41 | model |
-| Eye at 200 Mb/s, 10 uApp PRBS7, tap1 only (mV) | at least 50 (own row) | 309.5 | 446.3 | 276.5 | 305.8 | 151.1 | transistors |
-| tap1_200 code, and model against transistor eye at 200 Mb/s (%) | reported | 53, 4.9 | 54, 1.2 | 50, 3.0 | 55, 11.2 | 53, 3.3 | model |
-| Transimpedance, 800 Mb/s range (dBohm) | 64 to 68 | 66.01 | 67.25 | 67.06 | 65.08 | 64.67 | transistors |
-| Transimpedance, 200 Mb/s range (dBohm) | reported | 77.94 | 78.84 | 78.99 | 76.93 | 76.73 | transistors |
-| Bandwidth, 200 Mb/s range (MHz) | at least 120 | 236.0 | 224.1 | 189.1 | 327.2 | 237.0 | transistors |
-| Input-referred noise, 1 to 600 MHz (nA) | at most 200 (stretch 120) | | | 166.0 | | | transistors |
+| Eye at 800 Mb/s, 40 uApp PRBS7, calibrated codes (mV) | at least 50 | 257.6 | 363.0 | 239.9 | 246.6 | 128.0 | transistors |
+| Model eye, same codes (mV) | | 265.4 | 396.5 | 255.6 | 254.0 | 131.0 | model |
+| Model eye against the transistor eye (%) | at most 15 | 3.0 | 9.2 | 6.5 | 3.0 | 2.4 | model |
+| Ideal FIR from the codes against the transistor output (%) | reported | 3.1 | 2.6 | 1.9 | 6.8 | 3.8 | model |
+| Codes: bank, tap0, tap1, tap2 | | 3, 0, 63, -37 | 1, -6, 63, -34 | 0, -7, 63, -41 | 6, 10, 63, -36 | 5, 1, 63, -41 | model |
+| Eye at 200 Mb/s, 10 uApp PRBS7, tap1 only (mV) | at least 50 (own row) | 315.3 | 453.2 | 291.5 | 311.4 | 154.6 | transistors |
+| tap1_200 code, and model against transistor eye at 200 Mb/s (%) | reported | 53, 5.1 | 54, 1.0 | 51, 2.9 | 55, 11.6 | 53, 3.6 | model |
+| Transimpedance, 800 Mb/s range (dBohm) | 64 to 68 | 66.05 | 67.30 | 67.17 | 65.12 | 64.73 | transistors |
+| Transimpedance, 200 Mb/s range (dBohm) | reported | 77.98 | 78.88 | 79.08 | 76.97 | 76.78 | transistors |
+| Bandwidth, 200 Mb/s range (MHz) | at least 120 | 235.7 | 222.5 | 192.4 | 329.4 | 239.3 | transistors |
+| Input-referred noise, 1 to 600 MHz (nA) | at most 200 (stretch 120) | | | 165.7 | | | transistors |
 | Tap spacings in the receiver, bank code (ns) | 0.893 to 0.987 | 0.925, 0.925 (3) | 0.915, 0.919 (1) | 0.944, 0.956 (0) | 0.918, 0.907 (6) | 0.933, 0.929 (5) | transistors |
 | Tap spacings of the line alone, bank code (ns) | 0.893 to 0.987 | 0.922, 0.922 (3) | 0.965, 0.966 (2) | 0.939, 0.951 (0) | 0.916, 0.905 (6) | 0.933, 0.929 (5) | extracted |
 | Tap DNL, largest of three tables (LSB) | at most 0.5 (own row) | 0.010 | 0.042 | 0.032 | 0.037 | 0.031 | transistors |
 | Tap DNL, worst of ten mismatch samples (LSB) | at most 0.5 (own row) | 0.175 | 0.238 | | | | transistors |
 | Steps against a tap table's direction, ten samples | 0 (own row) | 0 | 0 | | | | transistors |
-| Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 2.43 | 2.15 | 2.58 | 1.78 | 1.92 | transistors |
-| Offset before trim, range over samples (mV) | reported | -36.4 to 36.5 | -41.9 to 42.3 | -33.1 to 35.8 | -37.1 to 35.6 | -26.0 to 28.4 | transistors |
-| Offset sigma before trim, 800 and 200 Mb/s (mV) | stretch, at most 5 | 20.2, 21.4 | 23.2, 25.8 | 19.7, 20.4 | 19.8, 21.0 | 15.2, 15.5 | transistors |
-| Trim codes chosen | 1 to 30 (design) | 6 to 23 | 5 to 24 | 6 to 23 | 7 to 23 | 7 to 22 | transistors |
-| Phase margin, TIA halves, smallest (deg) | at least 45 | 87.5 | 86.4 | 90.7 | 81.7 | 91.7 | transistors |
-| Phase margin, cm, sum and reference loops, smallest (deg) | at least 60 | 73.4 | 73.8 | 76.7 | 69.2 | 72.5 | transistors |
+| Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 2.41 | 2.28 | 2.39 | 2.58 | 1.96 | transistors |
+| Offset before trim, range over samples (mV) | reported | -48.1 to 23.5 | -53.9 to 28.9 | -45.1 to 21.7 | -48.6 to 23.4 | -37.2 to 16.3 | transistors |
+| Offset sigma before trim, 800 and 200 Mb/s (mV) | stretch, at most 5 | 19.0, 20.7 | 21.8, 25.6 | 17.7, 18.7 | 19.3, 21.4 | 14.2, 14.8 | transistors |
+| Trim codes chosen | 1 to 30 (design) | 10 to 25 | 9 to 26 | 10 to 25 | 10 to 25 | 11 to 24 | transistors |
+| Phase margin, TIA halves, smallest (deg) | at least 45 | 88.1 | 87.4 | 90.5 | 81.9 | 91.6 | transistors |
+| Phase margin, cm, sum and reference loops, smallest (deg) | at least 60 | 73.3 | 73.8 | 76.7 | 69.2 | 72.5 | transistors |
 | Bias after a 1 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | transistors |
 | Smallest Vds - Vdsat at the mean, peak, trough and dark input, trim codes 0, 16 and 31 (mV) | at least 50 (own row) | 90.7 | 64.0 | 55.6 | 136.5 | 94.2 | schematic line |
-| Supply power, both ranges (mW) | at most 36 | 23.12, 23.18 | | | | | transistors |
+| Supply power, both ranges (mW) | at most 36 | 23.20, 23.26 | | | | | transistors |
+| Supply to output, cathode following the supply, worse range (dB) | at most -12 (own row) | -12.95 | -10.75 | -12.87 | -14.30 | -16.87 | transistors |
+| Supply to output, quiet cathode, worse range (dB) | reported | 16.47 | 19.69 | 15.41 | 18.29 | 10.52 | transistors |
+| Code drift from the committed code files, both ranges (LSB) | at most 2 (own row) | 0 | 0 | 0 | 0 | 0 | model |
 | pa gain into apc1, tap0 and wiring (dB) | 5 or more at ss_hot (design) | 6.63 | 7.31 | 6.62 | 6.82 | 4.81 | transistors |
 | pa -3 dB frequency (GHz) | 1.5 or more at ss_hot (design) | 2.96 | 2.52 | 2.42 | 3.94 | 3.69 | transistors |
 
@@ -72,21 +75,18 @@ decoder (tap_decode) sits beside it in coife_core.
 delay line, which is simulated from its extracted layout (Magic, capacitance
 only, fingers merged by `make extract`). "Model" figures come from the Python
 model in `model/`, fed by block simulations that the same testbench runs at
-the same corner. The figures were made by `signoff run signoff/coife.toml` on
-2026-12-20, which ended SIGNOFF PASS, except the three tap DNL rows, which
-`signoff sim signoff/coife.toml taps` made at each corner after the DACs were
-segmented. signoff labels them "on the schematic"
-because only one block of the configuration is drawn. The line alone was run
-by `signoff run signoff/delay_line.toml` (extracted, SIGNOFF PASS), and the
-levels row by `signoff run signoff/levels.toml` on the schematic line
-(SIGNOFF PASS), because the extraction renumbers the devices whose operating
-points it reads. The pa figures come from `benches/blocks/pa_dev_ac.sp` with
-the extracted line as its load (2026-12-20, before the tap DACs were redrawn)
-and judge no row. The delay line's slow-path cascodes, series resistors and
-trim copy changed after the sign-off run (`doc/design_notes.rst`, "Trim
-ends"). The line alone, receiver spacings, levels and offset rows were rerun
-at every corner, and the eye and noise at ss_hot, with `signoff sim` on the
-same day. The other rows are from the sign-off run.
+the same corner. The figures were made by `bash .ci/run` on a clean clone of
+this revision's code files (2026-12-20), whose `signoff run
+signoff/coife.toml` ended SIGNOFF FAIL on one row, supply_rejection at ss_cold
+(-10.75 dB against -12 dB), which now stands in `signoff/pending`, so the same
+run reads SIGNOFF OPEN. signoff labels the rows "on the schematic" because
+only one block of the configuration is drawn. The line alone comes from
+`signoff run signoff/delay_line.toml` (extracted) and the levels row from
+`signoff run signoff/levels.toml` on the schematic line, in the same CI run,
+because the extraction renumbers the devices whose operating points the
+levels testbench reads. The pa figures come from
+`benches/blocks/pa_dev_ac.sp` with the extracted line as its load (2026-12-20,
+before the tap DACs were redrawn) and judge no row.
 
 The control logic `coife_ctrl` is a 4-wire serial register file in
 SystemVerilog that drives rng and the code inputs. In the same run its Icarus
@@ -102,18 +102,18 @@ wiring capacitance. DRC (KLayout and Magic) and LVS are clean, and
 
 ![Drawn delay line](doc/delay_line.png)
 
-The trim's LSB at the output is 4.1 to 6.0 mV in the 800 Mb/s range and 3.3
-to 5.7 mV in the 200 Mb/s range. The shorter side of its span, on the weakest
-of ten samples, reaches 2.1 to 4.1 standard deviations of the untrimmed offset
-of the same run, and 3.2 to 5.9 against the sigma of the sign-off run's draw.
-Against that sigma the four standard deviations of the design are missed at
-ss_cold in both ranges and at ss_hot at 200 Mb/s, and against this run's own
-sigma everywhere but at ff_hot at 800 Mb/s, as `doc/design_notes.rst`
-explains under "Trim reach". The redrawn line's extraction orders its devices
-differently, so the same seeds give other samples than in the sign-off run,
-and the untrimmed spread reads larger. The two stretch rows, noise (166.0 nA
-against 120 nA) and offset sigma before trim (15.2 to 25.8 mV against 5 mV),
-are missed and gate nothing. `doc/datasheet.rst` is the reference manual,
+The trim's LSB at the output, each sample's span from code 0 to code 31 over
+31 steps, is 4.2 to 6.0 mV in the 800 Mb/s range and 3.3 to 5.8 mV in the
+200 Mb/s range. The shorter side of the span, on the weakest of the ten
+samples, reaches 3.1 to 4.4 standard deviations of the untrimmed offset in the
+800 Mb/s range and 2.3 to 3.4 in the 200 Mb/s range. The design's four
+standard deviations are met only at ff_hot in the 800 Mb/s range, as
+`doc/design_notes.rst` explains under "Trim reach". The untrimmed spread reads
+larger than in the previous revision's run. The redrawn line and the new tap
+units change the order in which the devices draw their mismatch, so the same
+seeds give other samples, and ten samples fix a sigma only to about 25%. The two stretch rows, noise (165.7 nA against 120 nA) and
+offset sigma before trim (14.2 to 25.6 mV against 5 mV), are missed and gate
+nothing. `doc/datasheet.rst` is the reference manual,
 and `doc/records.rst` holds the records too long for CI.
 
 ## Calibration
@@ -153,7 +153,7 @@ the same change.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp | input | photodiode anode, photocurrent flows in |
+| inp | input | photodiode anode, photocurrent flows in; the cathode's bias must follow vdd (AC-referenced to it) |
 | inn | input | dummy input, DC-restore current equal to the mean photocurrent |
 | outp, outn | output | differential output to a PMOS-input comparator |
 | rng | input | 1 selects 800 Mb/s (66 dBohm), 0 selects 200 Mb/s (78 dBohm) |
@@ -182,7 +182,7 @@ and the unit tests of the measurement, model and calibration scripts with
 
 Each command first makes a Python environment in `build/venv` from
 `requirements.txt`, and every receiver testbench first draws and extracts the
-delay line (`make extract`, a few seconds). `make eye` takes about four
+delay line (`make extract`, a few seconds). `make eye` takes about eight
 minutes and prints the transistor eye, the model's eye and their difference,
 the FIR comparison and the chosen bank, tap and trim codes, and it exits 0
 when every row of the testbench is met. `make BENCH CORNER=ss_hot` runs any
