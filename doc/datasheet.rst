@@ -259,8 +259,9 @@ The figures below were made by ``bash .ci/run`` on a clean clone of this
 revision (2026-12-20): ``signoff run signoff/coife.toml``, with the line
 alone from ``signoff run signoff/delay_line.toml`` and the levels margin from
 ``signoff run signoff/levels.toml`` in the same run. The receiver's run ended
-SIGNOFF FAIL on one row, supply_rejection at ss_cold, which stands in
-``signoff/pending``. Minimum and maximum are taken over the five corners,
+SIGNOFF FAIL on one row, supply_rejection at ss_cold, and on the planted
+fault aimed at it, which signoff cannot count while the row is missed. Both
+stand in ``signoff/pending``. Minimum and maximum are taken over the five corners,
 with the corner in parentheses. Where a row covers ten mismatch samples,
 typical is the worst sample at tt and maximum the worst over the corners. The
 eye rows come from the eye testbenches, which calibrate the receiver at each

@@ -78,8 +78,9 @@ model in `model/`, fed by block simulations that the same testbench runs at
 the same corner. The figures were made by `bash .ci/run` on a clean clone of
 this revision's code files (2026-12-20), whose `signoff run
 signoff/coife.toml` ended SIGNOFF FAIL on one row, supply_rejection at ss_cold
-(-10.75 dB against -12 dB), which now stands in `signoff/pending`, so the same
-run reads SIGNOFF OPEN. signoff labels the rows "on the schematic" because
+(-10.75 dB against -12 dB), and on the planted fault aimed at that row, which
+signoff cannot count while the row is missed without it. Both now stand in
+`signoff/pending`, and the run was not repeated with them. signoff labels the rows "on the schematic" because
 only one block of the configuration is drawn. The line alone comes from
 `signoff run signoff/delay_line.toml` (extracted) and the levels row from
 `signoff run signoff/levels.toml` on the schematic line, in the same CI run,
