@@ -162,19 +162,24 @@ Operating conditions
      - 85
      - C
    * - Input, 800 Mb/s range (PRBS7, NRZ)
-     -
+     - 20
      - 40
-     -
+     - 40
      - uApp
    * - Input, 200 Mb/s range (PRBS7, NRZ)
-     -
+     - 2.5
      - 10
-     -
+     - 10
      - uApp
    * - Photodiode capacitance
      -
      - 200
      -
+     - fF
+   * - Capacitance at inp, photodiode included
+     -
+     - 200
+     - 300
      - fF
    * - Transmitter channel, one pole
      -
@@ -205,6 +210,23 @@ at V_R, which follows the supply, and with a quiet cathode the photodiode's
 VDD + 0.7 V and feed the photocurrent with 100 ps edges. Each output is loaded by one side of a
 PMOS-input comparator pair (pfet_01v8, 4/0.15 um, 40 uA tail) and 10 fF of
 wire, and every code input is driven from vdd or 0 through 1 kOhm.
+
+Each range's input range is where the transistor eye was run at its ends
+and every device keeps 50 mV above Vdsat (``doc/records.rst``, "Input range
+on transistors" and "Levels at the upper inputs"). The eye stays open up to
+120 uApp at 800 Mb/s and 40 uApp at 200 Mb/s, 449.1 and 582.9 mV at ss_hot,
+but at twice the nominal input apc1's slow pair loses its margin at ss_hot
+(-1.7 mV at 80 uApp, 1.0 mV at 20 uApp). 200 Mb/s data above 10 uApp belongs
+on the 800 Mb/s range, whose nominal input is 40 uApp. The rows hold with up
+to 300 fF at inp, photodiode included. At 400 fF the noise at ss_hot reads
+210.2 nA and the 200 Mb/s bandwidth 107.6 MHz, both missed.
+
+After the supply ramps up, the output is within 1 mV of its final value
+12.3 us after the end of the ramp at tt (12.6 us in the 200 Mb/s range).
+After a change of range it takes 8.7 to 9.0 us, as the signal half's
+filtered bias lines follow V_R, and after the mean photocurrent halves with
+the DC restore following it, 8.0 to 8.3 us (``doc/records.rst``,
+"Settling").
 
 The dummy input must carry the mean photocurrent. An error between the two
 moves the output like an offset that the trim does not see: 1 uA moves it by
@@ -369,7 +391,7 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - ns
      - schematic, extracted line
    * - Tap spacings of the line alone at the chosen bank code
-     - 0.905 (ff_cold)
+     - 0.906 (ff_cold)
      - 0.922, 0.922
      - 0.966 (ss_cold)
      - 0.893 to 0.987
@@ -439,9 +461,9 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      -
      - schematic, extracted line
    * - Smallest Vds - Vdsat at the mean, peak, trough and dark input, trim codes 0, 16 and 31 (own row)
-     - 55.6 (ss_hot)
-     - 90.7
-     - 136.5 (ff_cold)
+     - 58.1 (ss_hot)
+     - 90.4
+     - 136.2 (ff_cold)
      - at least 50
      - mV
      - schematic

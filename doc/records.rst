@@ -18,10 +18,12 @@ their worst, each half the eye away from a slicer at zero, so it is an
 estimate from a small-signal analysis and not a measured ratio. ngspice has no
 periodic noise analysis, and its devices make no noise in a transient.
 
-The model is linear, so its eye grows in proportion to the amplitude. The
-transistors compress above 40 uApp, where the model read up to 7.8% high at
-the nominal amplitude (ss_cold), so the eyes at 60 to 100 uApp are upper
-bounds.
+The model is linear, so its eye grows in proportion to the amplitude, and the
+sweep stops at each range's nominal input. Above it the transistor eye
+compresses ("Input range on transistors" below). The tables come from the
+run before this revision's tap DACs, supply-rejection change and redrawn
+line, and were not run again. Their rows above the nominal input are
+removed, because the model's figures do not stand there.
 
 .. list-table:: 800 Mb/s (``eye_sweep``, tt and ss_hot)
    :header-rows: 1
@@ -42,10 +44,6 @@ bounds.
      - 261.3
      - 244.0
      - below 1e-300
-   * - 100
-     - 653.3
-     - 610.0
-     - below 1e-300
 
 .. list-table:: 200 Mb/s, tap1 only (``eye_sweep``, tt and ss_hot)
    :header-rows: 1
@@ -62,18 +60,62 @@ bounds.
      - 147.2
      - 142.4
      - below 1e-300
-   * - 20
-     - 588.7
-     - 569.5
-     - below 1e-300
 
 The output noise is 1.83 mV rms at tt and 1.87 mV at ss_hot in the 800 Mb/s
 range, and 1.63 and 1.59 mV in the 200 Mb/s range with tap1_200 at its
 calibrated code (53 at tt, 50 at ss_hot). The amplitude at which the estimate
 reaches 1e-12 is 3.9 uApp at tt and 4.3 uApp at ss_hot at 800 Mb/s, and 0.78
-and 0.79 uApp at 200 Mb/s. The runs printed every amplitude of the
-make target (10, 20, 30, 40, 60, 80 and 100 uApp, and 2.5, 5, 7.5, 10, 15 and
-20 uApp); the tables keep the ends and the nominal point.
+and 0.79 uApp at 200 Mb/s. The sweep now prints 10, 20, 30 and 40 uApp,
+and 2.5, 5, 7.5 and 10 uApp.
+
+Input range on transistors
+--------------------------
+
+``eye_range_800`` and ``eye_range_200`` in ``benches/records.toml`` calibrate
+the receiver at the nominal input, as the eye testbenches do, and then run
+the PRBS7 eye on transistors at the ends of each range with those codes. The
+model's eye is the nominal one scaled in proportion to the amplitude, and its
+error against each transistor eye says where the model's figures stand
+(2026-12-20, this revision).
+
+.. list-table:: 200 Mb/s range, tap1 only: eye (mV) and model error (%)
+   :header-rows: 1
+
+   * - Corner
+     - 2.5 uApp
+     - 20 uApp
+     - 40 uApp
+   * - tt
+     - 76.3, 1.9
+     - 578.0, 3.5
+     - 744.2, 60.8
+   * - ss_hot
+     - 75.9, 1.2
+     - 483.2, 24.2
+     - 582.9, 105.8
+
+.. list-table:: 800 Mb/s range: eye (mV) and model error (%)
+   :header-rows: 1
+
+   * - Corner
+     - 20 uApp
+     - 80 uApp
+     - 120 uApp
+   * - tt
+     - 129.6, 2.4
+     - 473.4, 12.1
+     - 565.5, 40.8
+   * - ss_hot
+     - 125.1, 2.1
+     - 393.3, 30.0
+     - 449.1, 70.7
+
+The runs at ff_cold did not finish in the session that made these records,
+so the input range rests on tt and ss_hot.
+The eyes stay open at every amplitude run, and they compress above the
+nominal input, where the linear model reads high. The model's figures stand
+at and below the nominal inputs, where its error is 15% or less, and not
+above them.
 
 Levels at the upper inputs
 --------------------------
@@ -116,6 +158,37 @@ so the levels margin of 50 mV holds up to the nominal inputs, 40 uApp at
 at 40 uApp belongs on the 800 Mb/s range, whose nominal input it is. An eye
 of 200 Mb/s data in the 800 Mb/s range was not run.
 
+Capacitance at inp
+------------------
+
+A pad and its protection add capacitance beside the photodiode's 200 fF. The
+records run the noise and the TIA testbenches at ss_hot with 300 and 400 fF
+at inp (``noise_cpd300``, ``tia_ac_cpd300`` and so on), the dummy half's
+copy staying at 200 fF (2026-12-20). At 200 fF the clean-clone CI run read
+165.7 nA and 192.4 MHz.
+
+.. list-table:: ss_hot, 800 Mb/s noise and 200 Mb/s bandwidth
+   :header-rows: 1
+
+   * - Capacitance at inp (fF)
+     - Noise, 1 to 600 MHz (nA)
+     - Bandwidth, 200 Mb/s range (MHz)
+   * - 200
+     - 165.7
+     - 192.4
+   * - 300
+     - 185.8
+     - 137.9
+   * - 400
+     - 210.2
+     - 107.6
+
+Both rows hold at 300 fF and both are missed at 400 fF (limits 200 nA and
+120 MHz), so the capacitance at inp, photodiode included, must stay at
+300 fF or less. The eyes with 300 and 400 fF at inp
+(``eye_cpd300`` and ``eye_cpd400``) did not finish in the session that made
+these records and are not given.
+
 DC-restore error
 ----------------
 
@@ -148,6 +221,34 @@ With the worst trimmed residual of the clean-clone CI run at each corner and
 range, the 3 mV limit leaves 0.066 uA of error at 800 Mb/s (ff_cold) and
 0.023 uA at 200 Mb/s (ss_cold), which the datasheet gives as the DC-restore
 accuracy.
+
+Settling
+--------
+
+``settling`` runs the receiver for 60 us after each event and gives the time
+from the event to the last excursion of outp - outn beyond 1 mV of its final
+value (``model/settle.py``). The supply ramps from 0 V to vdd in 1 us with
+both inputs at the mean. The range changes at 2 us with 5 uA on both inputs,
+the codes staying those of the first range. The mean photocurrent halves at
+2 us on both inputs, as the DC restore follows it. The run is ``signoff sim
+benches/records.toml settling --corner tt`` (2026-12-20, this revision). The
+run at ss_hot did not finish in the session that made these records.
+
+.. list-table:: Time to within 1 mV of the final output at tt (us)
+   :header-rows: 1
+
+   * - Event
+     - 800 Mb/s range
+     - 200 Mb/s range
+   * - Supply ramp, from its end
+     - 12.3
+     - 12.6
+   * - Change of range, into this range
+     - 9.0
+     - 8.7
+   * - Mean photocurrent halved
+     - 8.0
+     - 8.3
 
 Calibrated eye with mismatch
 ----------------------------

@@ -52,7 +52,7 @@ decoder (tap_decode) sits beside it in coife_core.
 | Bandwidth, 200 Mb/s range (MHz) | at least 120 | 235.7 | 222.5 | 192.4 | 329.4 | 239.3 | transistors |
 | Input-referred noise, 1 to 600 MHz (nA) | at most 200 (stretch 120) | | | 165.7 | | | transistors |
 | Tap spacings in the receiver, bank code (ns) | 0.893 to 0.987 | 0.925, 0.925 (3) | 0.915, 0.919 (1) | 0.944, 0.956 (0) | 0.918, 0.907 (6) | 0.933, 0.929 (5) | transistors |
-| Tap spacings of the line alone, bank code (ns) | 0.893 to 0.987 | 0.922, 0.922 (3) | 0.965, 0.966 (2) | 0.939, 0.951 (0) | 0.916, 0.905 (6) | 0.933, 0.929 (5) | extracted |
+| Tap spacings of the line alone, bank code (ns) | 0.893 to 0.987 | 0.922, 0.922 (3) | 0.965, 0.966 (2) | 0.939, 0.951 (0) | 0.917, 0.906 (6) | 0.933, 0.929 (5) | extracted |
 | Tap DNL, largest of three tables (LSB) | at most 0.5 (own row) | 0.010 | 0.042 | 0.032 | 0.037 | 0.031 | transistors |
 | Tap DNL, worst of ten mismatch samples (LSB) | at most 0.5 (own row) | 0.175 | 0.238 | | | | transistors |
 | Steps against a tap table's direction, ten samples | 0 (own row) | 0 | 0 | | | | transistors |
@@ -63,7 +63,7 @@ decoder (tap_decode) sits beside it in coife_core.
 | Phase margin, TIA halves, smallest (deg) | at least 45 | 88.1 | 87.4 | 90.5 | 81.9 | 91.6 | transistors |
 | Phase margin, cm, sum and reference loops, smallest (deg) | at least 60 | 73.3 | 73.8 | 76.7 | 69.2 | 72.5 | transistors |
 | Bias after a 1 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | transistors |
-| Smallest Vds - Vdsat at the mean, peak, trough and dark input, trim codes 0, 16 and 31 (mV) | at least 50 (own row) | 90.7 | 64.0 | 55.6 | 136.5 | 94.2 | schematic line |
+| Smallest Vds - Vdsat at the mean, peak, trough and dark input, trim codes 0, 16 and 31 (mV) | at least 50 (own row) | 90.4 | 63.7 | 58.1 | 136.2 | 93.4 | schematic line |
 | Supply power, both ranges (mW) | at most 36 | 23.20, 23.26 | | | | | transistors |
 | Supply to output, cathode following the supply, worse range (dB) | at most -12 (own row) | -12.95 | -10.75 | -12.87 | -14.30 | -16.87 | transistors |
 | Supply to output, quiet cathode, worse range (dB) | reported | 16.47 | 19.69 | 15.41 | 18.29 | 10.52 | transistors |
@@ -190,8 +190,11 @@ when every row of the testbench is met. `make BENCH CORNER=ss_hot` runs any
 testbench at one corner (`make taps` prints the tap tables' nonlinearity),
 `make block BENCH=tia_dev_ac` runs a development testbench of one block
 (`benches/blocks`), `make layout-png` redraws `doc/delay_line.png`, and
-`bash .ci/run` runs the whole check that CI runs, in about 20 minutes on 8
-cores. `make datasheet` draws the datasheet's plots from the folders of the
+`bash .ci/run` runs the whole check that CI runs. Its last clean-clone run
+took 91 minutes on 8 cores, with records running beside it for the last 40,
+well over the 30-minute aim: every operating point falls back to gmin
+stepping, and the segmented tap DACs slowed the tap tables and the offset
+searches. `make datasheet` draws the datasheet's plots from the folders of the
 last `signoff run signoff/coife.toml` (`RUN=DIR/spec` takes another), and
 `make records` makes the long records of `doc/records.rst` in about 40
 minutes. `make codes` writes the code files of the five corners in about 12
