@@ -639,8 +639,8 @@ testbench prints the largest difference between its fresh codes and the file
 (code_drift, at most 2 LSB).
 
 The trim LSB at the output, each sample's span from code 0 to code 31 over 31
-steps, is 4.1 to 6.0 mV in the 800 Mb/s range and 3.3 to 5.7 mV in the
-200 Mb/s range, and the chosen trim codes lie between 5 and 24 of the range 0
+steps, is 4.2 to 6.0 mV in the 800 Mb/s range and 3.3 to 5.8 mV in the
+200 Mb/s range, and the chosen trim codes lie between 9 and 26 of the range 0
 to 31. The copy in apc3 takes the same code with its outputs crossed, so x2
 keeps little of the trim offset and tap2 does not take it back from tap1's
 share at 800 Mb/s.
