@@ -8,7 +8,7 @@
 xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=4.35 ad=2.9 ps=31.74 pd=21.16 $ four unit fingers, one unit is 5 ua
 cwib ib vss 2f $ bias line
 
-* positive pair, drains crossed so that sgn low gives a positive gain
+* positive pair, drains crossed so that a low sign bit gives a positive gain
 xmp1 outn inp tail_p1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 as=5.8 ad=4.35 ps=42.32 pd=31.74 $ gm at the full-scale current of 2 i0
 xmp2 outp inn tail_p2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 as=5.8 ad=4.35 ps=42.32 pd=31.74 $ matched to mp1
 xrsp tail_p1 tail_p2 vss sky130_fd_pr__res_high_po w=8 l=0.3 $ light degeneration, wide for a small head resistance
@@ -30,8 +30,8 @@ cwtail_n2 tail_n2 vss 4f $ tail
 
 * current units. Each segment and bit has an a and a b unit on either side, separate devices of
 * the same fingers so that they can share a centroid. An a unit feeds the positive pair and a b unit
-* the negative pair at code 0, and a set segment or bit moves both to one pair as sgn selects. The
-* top three bits switch seven equal segments in thermometer code, the lower three binary units.
+* the negative pair at code 0, and a set segment or bit moves both to one pair as the sign bit selects.
+* The top three bits switch seven equal segments in thermometer code, the lower three binary units.
 * segment 7
 xmunit_a_s7_1 unit_a_s7_1 ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 as=7.25 ad=5.8 ps=52.9 pd=42.32 $ eight unit fingers
 xmsw_keep_a_s7_1 tail_p1 keep_a_s7 unit_a_s7_1 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38 $ drop about 30 mv

@@ -8,7 +8,7 @@
 xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 as=7.25 ad=5.8 ps=52.9 pd=42.32 $ eight unit fingers, one unit is 2.5 ua
 cwib ib vss 2f $ bias line
 
-* positive pair, drains crossed so that sgn low gives a positive gain
+* positive pair, drains crossed so that a low sign bit gives a positive gain
 xmp1 outn inp tail_p1 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ gm at the full-scale current of 2 i0
 xmp2 outp inn tail_p2 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ matched to mp1
 xrsp tail_p1 tail_p2 vss sky130_fd_pr__res_high_po w=4 l=0.3 $ light degeneration, wide for a small head resistance
@@ -30,8 +30,8 @@ cwtail_n2 tail_n2 vss 4f $ tail
 
 * current units. Each segment and bit has an a and a b unit on either side, separate devices of
 * the same fingers so that they can share a centroid. An a unit feeds the positive pair and a b unit
-* the negative pair at code 0, and a set segment or bit moves both to one pair as sgn selects. The
-* top three bits switch seven equal segments in thermometer code, the lower three binary units.
+* the negative pair at code 0, and a set segment or bit moves both to one pair as the sign bit selects.
+* The top three bits switch seven equal segments in thermometer code, the lower three binary units.
 * segment 7
 xmunit_a_s7_1 unit_a_s7_1 ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 as=7.25 ad=5.8 ps=52.9 pd=42.32 $ eight unit fingers
 xmsw_keep_a_s7_1 tail_p1 keep_a_s7 unit_a_s7_1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ drop about 30 mv

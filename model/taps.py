@@ -87,7 +87,7 @@ LOWER = (0.0, 0.0, 0.2, (FULL + 0.5) / (FULL + 1), -np.inf)
 UPPER = (np.inf, 10.0, 1.5, 3.0, np.inf)
 EVALUATIONS = 5000
 
-# grid for the starting point; scale and offset are solved linearly at each node
+# starting grid, with scale and offset solved linearly at each point
 DEGENERATIONS = np.linspace(0.0, 4.0, 17)
 EXPONENTS = np.linspace(0.3, 1.4, 12)
 TAILS = np.array([1.0, 1.05, 1.15, 1.3, 1.6, 2.0, 2.6])
