@@ -8,7 +8,9 @@ from pathlib import Path
 from model import codes
 
 ROOT = Path(__file__).resolve().parent.parent
-SPICEINIT = f"set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
+# spe reads the kit as hsa does, with the same mismatch draws, but lets a dc sweep step from its
+# last point, where hsa solves every point from a cold start
+SPICEINIT = f"set ngbehavior=spe\nset ng_nomodcheck\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
 FIGURE = re.compile(r"^([A-Za-z_][\w]*) = (\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|.*\berror:)|not available|no such vector|simulation\(s\) aborted", re.IGNORECASE)
 
