@@ -121,12 +121,15 @@ layout:
 
 # Magic's extraction, with the fingers of each device merged so that ngspice runs a third as
 # many transistors; the configurations simulate this netlist
+LINE_SCHEMATIC := cells/delay_line.spice cells/apc.spice cells/apc_half.spice cells/bank.spice \
+	cells/bank_decode.spice cells/trim.spice
+
 extract: layout
 	signoff extract layout/extract.toml delay_line
 	mkdir -p build/merged
-	python3 layout/merge_fingers.py build/extracted/delay_line.spice $(EXTRACTED)
+	python3 layout/merge_fingers.py build/extracted/delay_line.spice $(EXTRACTED) $(LINE_SCHEMATIC)
 
-$(EXTRACTED): layout/delay_line.tcl layout/merge_fingers.py
+$(EXTRACTED): layout/delay_line.tcl layout/merge_fingers.py $(LINE_SCHEMATIC)
 	$(MAKE) extract
 
 # plan view of the drawn line for the documents, through klayout's python module

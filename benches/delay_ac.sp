@@ -3,6 +3,7 @@ delay_ac: delay of both tap spacings at 20 MHz for every bank code, with the lin
 .include cells/coife.spice
 .include benches/fixture.spice
 .include benches/dut.spice
+.options klu noopiter
 
 ipd pdb inp dc {idc} ac 1
 

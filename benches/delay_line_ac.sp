@@ -4,6 +4,7 @@ delay_line_ac: tap spacings of the delay line alone at 20 MHz for every bank cod
 .include cells/tap_half.spice
 .include cells/tap_decode.spice
 .include benches/code_drive.spice
+.options klu noopiter
 
 .param vd={0.185*vdd}
 vdd vdd 0 {vdd}

@@ -25,11 +25,12 @@ vbank0 sbank0 0 {vdd * bit(bank_code, 0)}
 rbank2 sbank2 bank_2 1k
 rbank1 sbank1 bank_1 1k
 rbank0 sbank0 bank_0 1k
-vtrim4 strim4 0 {vdd * bit(trim_code, 4)}
-vtrim3 strim3 0 {vdd * bit(trim_code, 3)}
-vtrim2 strim2 0 {vdd * bit(trim_code, 2)}
-vtrim1 strim1 0 {vdd * bit(trim_code, 1)}
-vtrim0 strim0 0 {vdd * bit(trim_code, 0)}
+vtrimcode trimcode 0 {trim_code}
+btrim4 strim4 0 v={vdd} * (floor((v(trimcode) + 0.5) / 16) - 2 * floor((v(trimcode) + 0.5) / 32))
+btrim3 strim3 0 v={vdd} * (floor((v(trimcode) + 0.5) / 8) - 2 * floor((v(trimcode) + 0.5) / 16))
+btrim2 strim2 0 v={vdd} * (floor((v(trimcode) + 0.5) / 4) - 2 * floor((v(trimcode) + 0.5) / 8))
+btrim1 strim1 0 v={vdd} * (floor((v(trimcode) + 0.5) / 2) - 2 * floor((v(trimcode) + 0.5) / 4))
+btrim0 strim0 0 v={vdd} * (floor((v(trimcode) + 0.5) / 1) - 2 * floor((v(trimcode) + 0.5) / 2))
 rtrim4 strim4 trim_4 1k
 rtrim3 strim3 trim_3 1k
 rtrim2 strim2 trim_2 1k

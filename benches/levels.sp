@@ -3,6 +3,7 @@ levels: smallest Vds - Vdsat of the tails, DAC units, cascodes, pairs and load s
 .include cells/coife.spice
 .include benches/fixture.spice
 .include benches/dut.spice
+.options klu noopiter
 
 .param iphoto=20u
 ipd pdb inp dc {iphoto}

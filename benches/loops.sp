@@ -2,6 +2,7 @@ loops: loop gain of every feedback loop in both ranges, by double injection at i
 .include cells/delay_line.spice
 .include cells/coife.spice
 .include benches/fixture.spice
+.options klu noopiter
 
 * receiver with its loop-break pairs brought out as LOOP_o (driving) and LOOP_i (driven)
 xdut vdd 0 inp inn outp outn rng tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0 tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0

@@ -3,6 +3,7 @@ power: supply power of the idle receiver in both ranges
 .include cells/coife.spice
 .include benches/fixture.spice
 .include benches/dut.spice
+.options klu noopiter
 
 ipd pdb inp dc {idc}
 

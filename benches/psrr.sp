@@ -3,6 +3,7 @@ psrr: differential output per volt on the supply, 1 MHz to 1 GHz, both ranges, p
 .include cells/coife.spice
 .include benches/fixture.spice
 .include benches/dut.spice
+.options klu noopiter
 
 * photocurrent at its mean
 ipd pdb inp dc {idc}

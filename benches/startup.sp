@@ -3,6 +3,7 @@ startup: bias and common-mode levels 4 us after a 1 us supply ramp from 0 V
 .include cells/coife.spice
 .include benches/fixture.spice
 .include benches/dut.spice
+.options klu noopiter
 
 ipd pdb inp dc {idc}
 

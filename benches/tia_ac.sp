@@ -3,6 +3,7 @@ tia_ac: transimpedance and bandwidth of the input stage in both ranges
 .include cells/coife.spice
 .include benches/fixture.spice
 .include benches/dut.spice
+.options klu noopiter
 
 * photocurrent at its mean, ac into inp
 ipd pdb inp dc {idc} ac 1

@@ -82,11 +82,7 @@ class Calibration:
 
 
 def trim(corner, span, codes):
-    session = offset.Session(corner, span.mbps, codes)
-    try:
-        return offset.trim(session)
-    finally:
-        session.close()
+    return offset.trim(offset.Session(corner, span.mbps, codes))
 
 
 def transistor_eye(corner, span, settings, amplitude):

@@ -66,12 +66,13 @@ def tap_codes(span, weights):
 
 # delay table
 
-def delay_control(span):
-    lines = [".control", "set num_threads=1", "save " + SAVED]
-    lines += span.settings({})
+def delay_control(span, vdd):
+    lines = [".options klu noopiter", ".control", "set num_threads=1", "save " + SAVED]
+    lines += span.settings({}) + ["reset"]
     for code in range(8):
-        lines += [f"alterparam bank_code={code}", "reset",
-                  f"ac lin 1 {DELAY_FREQUENCY:g} {DELAY_FREQUENCY:g}",
+        # the bank drivers are sources, so alter needs no reset and the circuit is parsed once
+        lines += [f"alter vbank{bit} dc={vdd * ((code >> bit) & 1):g}" for bit in range(3)]
+        lines += [f"ac lin 1 {DELAY_FREQUENCY:g} {DELAY_FREQUENCY:g}",
                   f"let x0 = {NODES['x0']}", f"let x1 = {NODES['x1']}", f"let x2 = {NODES['x2']}",
                   f"let first = -cph(x1 / x0) / (2 * pi * {DELAY_FREQUENCY:g}) * 1e9",
                   f"let second = -cph(x2 / x1) / (2 * pi * {DELAY_FREQUENCY:g}) * 1e9",
@@ -86,7 +87,7 @@ def delay_table(corner, span=None):
     """
     span = span or RANGES[800]
     log = corner.run(f"delay_table_{span.mbps}", "delay table of the line in the receiver",
-                     LEVELS + ["benches/model/input_ac.spice"], delay_control(span))
+                     LEVELS + ["benches/model/input_ac.spice"], delay_control(span, corner.vdd))
     found = figures(log)
     table = {}
     for code in range(8):
@@ -100,7 +101,7 @@ def response_control(span, bank_code, tap, name):
     codes = {"bank_code": bank_code, "tap0_code": 0, "tap1_code": 0, "tap2_code": 0, "tap1_200_code": 0}
     codes.update(tap_codes(span, {0: 0, 1: 0, 2: 0, tap: 63}))
     first = 1.0 / span.period
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "save " + SAVED]
+    lines = [".options klu noopiter", ".control", "set num_threads=1", "set wr_singlescale", "save " + SAVED]
     lines += span.settings(codes)
     lines += ["reset", f"ac lin {span.harmonics} {first:.9g} {span.harmonics * first:.9g}"]
     lines += [f"let {node} = {expression}" for node, expression in NODES.items()]

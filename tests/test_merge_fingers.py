@@ -1,6 +1,6 @@
 import pytest
 
-from layout.merge_fingers import MergeError, main, merge
+from layout.merge_fingers import MergeError, main, merge, schematic_sides
 
 NETLIST = """* extracted
 .subckt cell a b g vss
@@ -54,3 +54,36 @@ def test_garbled_device_fails():
 
 def test_main_reports_a_missing_file(tmp_path):
     assert main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+SCHEMATIC = """.subckt cell a b g vss
+xpair a g mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+xhalf mid g b vss half
+.ends cell
+.subckt half top gate bottom vss
+xlow bottom gate inner vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+.ends half
+""".splitlines()
+
+FLIPPED = """.subckt cell a b g vss
+X0 mid g a vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.5 ps=3 w=2 l=0.5
+X1 xhalf_inner g b vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.3 as=0.6 ps=3.1 w=1 l=0.5
+X2 vss g net_1 vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=1 l=0.5
+.ends cell
+""".splitlines()
+
+
+def test_devices_take_the_sides_of_their_schematic():
+    sides = schematic_sides(SCHEMATIC, "cell")
+    assert ("nfet", "g", "a", "mid") in sides and ("nfet", "g", "b", "xhalf_inner") in sides
+    merged, _, _ = merge(FLIPPED, sides)
+    first, second, third = devices(merged)
+    assert first.startswith("X0 a g mid vss ") and "ad=0.5 " in first and "as=0.29 " in first
+    assert second.startswith("X1 b g xhalf_inner vss ") and "pd=3.1 " in second and "ps=2.3" in second
+    # no schematic device has these nets, so the source goes on the rail
+    assert third.startswith("X2 net_1 g vss vss ") and "ad=0.2 " in third
+
+
+def test_schematic_without_the_cell_fails():
+    with pytest.raises(MergeError):
+        schematic_sides(SCHEMATIC, "other")
