@@ -2,6 +2,7 @@
 CONFIG := signoff/coife.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CORNER ?= tt
+comma := ,
 VENV := build/venv
 EXTRACTED := build/merged/delay_line.spice
 PYTHON := $(VENV)/bin/python
@@ -10,7 +11,7 @@ BENCHES := tia_ac loops noise psrr startup delay_ac taps eye eye_200 offset powe
 # testbench scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test signoff check-generated block layout extract layout-png levels records $(BENCHES)
+.PHONY: setup test signoff check-generated block layout extract layout-png levels records offset-record $(BENCHES)
 
 setup: $(VENV)/ready
 
@@ -65,6 +66,20 @@ build/records/%.done:
 	mkdir -p $(dir $@)
 	signoff sim benches/records.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) --out build/records/$* > build/records/$*.txt
 	touch $@
+
+# offset record: the offset testbench at every corner and range over OFFSET_SAMPLES mismatch
+# samples, reduced by doc/reach.py to sigma, reach, LSB and the worst trimmed offset. The table is
+# written even where a sample misses the limit, and a run that fails to reduce fails the target.
+OFFSET_SAMPLES ?= 30
+OFFSET_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
+RECORD_CORES ?= $(shell nproc)
+.PHONY: offset-record
+offset-record: setup $(EXTRACTED)
+	mkdir -p build/records
+	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j $(RECORD_CORES) \
+		--out build/records/offset > build/records/offset.txt
+	$(PYTHON) doc/reach.py --samples $(OFFSET_SAMPLES) $(foreach corner,$(subst $(comma), ,$(OFFSET_CORNERS)),--corner $(corner)) \
+		build/records/offset/spec | tee build/records/offset_reach.txt
 
 # calibrated codes of every corner: the eye and eye_200 testbenches choose them, and each
 # testbench includes its corner's file (model.deck). CODE_JOBS testbenches run at once.

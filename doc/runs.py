@@ -153,6 +153,12 @@ def trim_spans(root, corner, mbps, samples=SAMPLES):
     return middle, low, high
 
 
+def residuals(root, corner, mbps, samples=SAMPLES):
+    """Output offset (mV, magnitude) of each sample after the trim search."""
+    return np.array([figures(run_folder(root, "offset", corner, mbps, sample) / "command.log",
+                             ["trimmed_mv"])["trimmed_mv"] for sample in range(1, samples + 1)])
+
+
 def reach(middle, low, high):
     """Trim reach against the untrimmed spread of a set of samples.
 

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from model import bank, codes, eye, fir, fit, offset, receiver, taps
+from model import bank, codes, cost, eye, fir, fit, offset, receiver, taps
 from model.spice import Corner, SpiceError
 from model.trim import TrimError
 from model.waveform import WaveformError, read_table
@@ -203,4 +203,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(cost.note())
+    sys.exit(status)

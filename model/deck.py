@@ -17,6 +17,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model import cost
 from model.spice import ERROR, FIGURE, ROOT, Corner, SpiceError
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -117,4 +118,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(cost.note())
+    sys.exit(status)

@@ -9,6 +9,7 @@ before, and the search reads its codes from that table.
 import os
 import sys
 
+from model import cost
 from model.receiver import LEVELS
 from model.spice import ROOT, Corner, SpiceError
 from model.trim import BITS, MID, TrimError, search
@@ -93,4 +94,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(cost.note())
+    sys.exit(status)

@@ -5,6 +5,7 @@ import sys
 import numpy as np
 from scipy.optimize import least_squares
 
+from model import cost
 from model.spice import Corner, SpiceError, figures, require
 
 TAPS = (0, 1, 2)
@@ -226,4 +227,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(cost.note())
+    sys.exit(status)

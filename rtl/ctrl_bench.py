@@ -7,6 +7,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import cost  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "coife_ctrl.sv", ROOT / "rtl" / "ctrl_bench.sv"]
 TIMEOUT_S = 600
@@ -77,4 +81,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(cost.note())
+    sys.exit(status)

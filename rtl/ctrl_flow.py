@@ -9,6 +9,10 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import cost  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "rtl" / "flow"
 RUN = ROOT / "build" / "ctrl_flow"
@@ -206,4 +210,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(cost.note())
+    sys.exit(status)

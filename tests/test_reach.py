@@ -11,10 +11,10 @@ import runs  # noqa: E402
 from runs import RunError  # noqa: E402
 
 
-def write_span(root, corner, mbps, sample, middle, low, high, skip=None):
+def write_span(root, corner, mbps, sample, middle, low, high, skip=None, trimmed=0.5):
     path = root / "offset" / f"{corner}_mbps_{mbps}_sample_{sample}"
     path.mkdir(parents=True, exist_ok=True)
-    lines = {"trimmed_mv": 0.5, "untrimmed_mv": middle, "trim_code": 16,
+    lines = {"trimmed_mv": trimmed, "untrimmed_mv": middle, "trim_code": 16,
              "offset_trim0_mv": low, "offset_trim31_mv": high}
     text = "".join(f"{name} = {value}\n" for name, value in lines.items() if name != skip)
     (path / "command.log").write_text(text)
@@ -84,3 +84,23 @@ def test_command_prints_each_range(tmp_path, capsys):
 def test_command_fails_on_a_missing_run(tmp_path, capsys):
     assert reach.main([str(tmp_path), "--corner", "tt"]) == 1
     assert "no run folder" in capsys.readouterr().err
+
+
+def test_record_counts_the_samples_over_the_limit(tmp_path, capsys):
+    for mbps in (800, 200):
+        for sample in range(1, 31):
+            middle = sample - 15.5
+            trimmed = {7: 3.4, 22: 16.45}.get(sample, 1.0) if mbps == 200 else 2.9
+            write_span(tmp_path, "ss_cold", mbps, sample, middle, middle - 60, middle + 60, trimmed=trimmed)
+    assert reach.main([str(tmp_path), "--corner", "ss_cold", "--samples", "30"]) == 0
+    fast, slow = (line.split() for line in capsys.readouterr().out.splitlines()[1:])
+    assert fast[-2:] == ["2.90", "0"]
+    assert slow[-2:] == ["16.45", "2"]
+
+
+def test_record_fails_on_a_garbled_residual(tmp_path, capsys):
+    for sample in range(1, 3):
+        write_span(tmp_path, "tt", 800, sample, sample, -40, 40, trimmed="nonsense" if sample == 2 else 1.0)
+        write_span(tmp_path, "tt", 200, sample, sample, -40, 40)
+    assert reach.main([str(tmp_path), "--corner", "tt", "--samples", "2"]) == 1
+    assert "trimmed_mv" in capsys.readouterr().err
