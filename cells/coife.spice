@@ -24,12 +24,14 @@ xbias vdd vss ib_tia ib_pa ib_dl ib_tap0 ib_tap1 ib_tap2 ib_sum ref_o ref_i bias
 
 * input stage
 xtia inp inn x0s x0d x0r fbs fbd vr_o vr_i rng rngb rngq tia_tsp tia_tsn vdd vss ib_tia tia
+xripple tia_tsp tia_tsn rngb rngq vdd vss tia_ripple
 
 * post-amplifier against the filtered dummy output
 * the signal half falls with light, so x0s drives the side whose load gives x0p
 xpa x0r x0s x0p x0n vdd vss ib_pa pa
 
-* delay line
+* delay line, its bank and trim bits put on vdd first
+xcodes bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 bank_q2 bank_q1 bank_q0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 vdd vss code_buf
 xline x0p x0n x1p x1n x2p x2n bank_q2 bank_q1 bank_q0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 vdd vss ib_dl delay_line
 
 * taps, pre-cursor on x0, main on x1, post-cursor on x2, each with its code decoder
@@ -85,11 +87,6 @@ xtap2 x2p x2n sump sumn dac2_keep_a_s7 dac2_keep_a_s6 dac2_keep_a_s5 dac2_keep_a
 * summing load and follower
 xsum sump sumn outp outn pg_o pg_i vdd vss ib_sum sum_sf
 
-* supply-following parts, last in the netlist
-* the mismatch samples draw in netlist order, so parts added ahead of a block would give every
-* later block new draws and change the offset samples that the trim was sized against
-xcodes bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 bank_q2 bank_q1 bank_q0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 vdd vss code_buf
-xripple tia_tsp tia_tsn rngb rngq vdd vss tia_ripple
 
 * wire estimates, tap feeds and sum bus. x0s and x0d run over the tia's vdd plate.
 cwx0d x0d vdd 5f
