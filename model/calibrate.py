@@ -82,7 +82,11 @@ class Calibration:
 
 
 def trim(corner, span, codes):
-    return offset.trim(offset.Session(corner, span.mbps, codes))
+    session = offset.Session(corner, span.mbps, codes)
+    try:
+        return offset.trim(session)
+    finally:
+        session.close()
 
 
 def transistor_eye(corner, span, settings, amplitude):

@@ -1,66 +1,98 @@
 """Dark output offset of the transistor receiver, before and after the trim search.
 
 Runs as a command testbench: the corner, seed and cells come from the
-SIGNOFF_HEADER and SIGNOFF_NETLIST files. One DC sweep of the fixture's trim
-code source gives the offset at every code, each point solved from the one
-before, and the search reads its codes from that table.
+SIGNOFF_HEADER and SIGNOFF_NETLIST files. One ngspice process in pipe mode
+holds the sample, and an operating point is solved for each trim code that
+the search asks for. The code is the value of the fixture's trim code source,
+so a step needs no reset and the circuit is read once.
 """
 
 import os
+import queue
+import re
+import subprocess
 import sys
+import threading
 
 from model import cost
 from model.receiver import LEVELS
 from model.spice import ROOT, Corner, SpiceError
 from model.trim import BITS, MID, TrimError, search
-from model.waveform import WaveformError, read_table
 
+OFFSET = re.compile(r"^offset_v\s*=\s*(\S+)$")
 TOP = (1 << BITS) - 1
-TABLE = "offset_{mbps:g}.txt"
-
-
-def body(mbps, codes=None):
-    """Range, dark inputs and codes, and the sweep of the trim code."""
-    settings = {"rng": 1 if mbps >= 400 else 0, "idc": 0, **(codes or {})}
-    lines = [f".param {name}={value}" for name, value in sorted(settings.items())]
-    # a step of the code can turn over most of the trim switches, which takes more newton
-    # iterations than a dc sweep allows by default
-    lines.append(".options klu noopiter itl2=200")
-    return lines + [".control", "set num_threads=1", "set wr_singlescale", "save outp outn",
-                    f"dc vtrimcode 0 {TOP} 1", "let offset = v(outp) - v(outn)",
-                    f"wrdata {TABLE.format(mbps=mbps)} offset", ".endc"]
 
 
 def deck(corner, mbps, codes=None):
-    return corner.deck(f"dark offset at {mbps:g} Mb/s", LEVELS, body(mbps, codes))
+    settings = {"rng": 1 if mbps >= 400 else 0, "idc": 0, **(codes or {})}
+    lines = [f"dark offset at {mbps:g} Mb/s", *corner.includes()]
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines += corner.parameters()
+    lines += [f".param {name}={value}" for name, value in sorted(settings.items())]
+    # every operating point starts cold, where direct newton fails, so go straight to gmin
+    # stepping; klu halves the cost of an iteration
+    lines += [".options klu noopiter", ".end", ""]
+    return "\n".join(lines)
 
 
-def read(path):
-    """Offsets in V at codes 0 to TOP from the sweep's table."""
+def parse(line, code):
+    """The offset in a line of ngspice output, None for other lines."""
+    if re.search(r"error|not available", line, re.IGNORECASE):
+        raise TrimError(f"ngspice at trim code {code}: {line.strip()}")
+    found = OFFSET.match(line.strip())
+    if not found:
+        return None
     try:
-        rows = read_table(path, 2)
-    except WaveformError as error:
-        raise TrimError(str(error)) from None
-    codes = [row[0] for row in rows]
-    if codes != [float(code) for code in range(TOP + 1)]:
-        raise TrimError(f"{path}: codes {codes[:3]}... are not 0 to {TOP} in steps of one")
-    return [row[1] for row in rows]
+        return float(found.group(1))
+    except ValueError:
+        raise TrimError(f"unreadable offset '{found.group(1)}' at trim code {code}") from None
 
 
 class Session:
-    """The offset at every trim code of one sample and range, from one DC sweep."""
+    """One ngspice process in pipe mode; the sample's mismatch holds across resets."""
 
-    def __init__(self, corner, mbps, codes=None, timeout=1800):
-        try:
-            corner.run(f"offset_{mbps:g}", f"dark offset at {mbps:g} Mb/s", LEVELS, body(mbps, codes),
-                       timeout=timeout)
-        except SpiceError as error:
-            raise TrimError(str(error)) from None
-        self.table = read(corner.workdir / TABLE.format(mbps=mbps))
+    def __init__(self, corner, mbps, codes=None, timeout=600):
+        self.timeout = timeout
+        path = corner.workdir / f"offset_{mbps:g}.sp"
+        path.write_text(deck(corner, mbps, codes))
+        self.log = open(corner.workdir / f"offset_{mbps:g}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=corner.workdir, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.log.write(line)
+            self.lines.put(line)
+        self.lines.put(None)
 
     def offset(self, code):
-        return self.table[code]
+        commands = [f"alter vtrimcode dc={code}", "op", "let offset = v(outp) - v(outn)", 'echo "offset_v = $&offset"']
+        self.process.stdin.write("\n".join(commands) + "\n")
+        self.process.stdin.flush()
+        while True:
+            try:
+                line = self.lines.get(timeout=self.timeout)
+            except queue.Empty:
+                raise TrimError(f"ngspice gave no offset at trim code {code} in {self.timeout} s") from None
+            if line is None:
+                raise TrimError(f"ngspice ended before trim code {code}, see {self.log.name}")
+            value = parse(line, code)
+            if value is not None:
+                return value
 
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=30)
+        except (OSError, subprocess.TimeoutExpired):
+            self.process.kill()
+        # the reader may still be copying the last lines into the log
+        self.reader.join(timeout=30)
+        self.log.close()
 
 
 def trim(session):
@@ -78,12 +110,14 @@ def main():
         return 2
     mbps = float(os.environ.get("SIGNOFF_MBPS", "800"))
 
+    session = Session(corner, mbps)
     try:
-        session = Session(corner, mbps)
         code, trimmed, ends = trim(session)
     except TrimError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
+    finally:
+        session.close()
 
     print(f"trimmed_mv = {abs(trimmed) * 1e3:.4f}")
     print(f"untrimmed_mv = {ends[MID] * 1e3:.4f}")

@@ -61,22 +61,13 @@ def test_failed_simulation_fails_the_command(run_folder, monkeypatch):
     assert offset.main() == 1
 
 
-def test_sweep_table_is_read_strictly(tmp_path):
-    path = tmp_path / "offset_800.txt"
-    path.write_text("".join(f" {code:.8e}  {1e-3 * (code - 10):.8e}\n" for code in range(32)))
-    table = offset.read(path)
-    assert len(table) == 32 and table[10] == pytest.approx(0.0) and table[31] == pytest.approx(21e-3)
-    path.write_text("".join(f" {code:.8e}  {1e-3 * code:.8e}\n" for code in range(31)))
+def test_output_lines_are_read_strictly():
+    assert offset.parse("offset_v = -1.25e-03\n", 16) == pytest.approx(-1.25e-3)
+    assert offset.parse("ngspice 7 -> echo \"offset_v = $&offset\"\n", 16) is None
     with pytest.raises(TrimError):
-        offset.read(path)
-    path.write_text("".join(f" {code:.8e}  {1e-3 * code:.8e}\n" for code in reversed(range(32))))
+        offset.parse("offset_v = nonsense\n", 16)
     with pytest.raises(TrimError):
-        offset.read(path)
-    path.write_text(" 0.0 nonsense\n 1.0 2.0\n")
-    with pytest.raises(TrimError):
-        offset.read(path)
-    with pytest.raises(TrimError):
-        offset.read(tmp_path / "none.txt")
+        offset.parse("Error: no such vector outp\n", 16)
 
 
 def test_deck_includes_the_corner_and_the_receiver(run_folder):
@@ -85,7 +76,8 @@ def test_deck_includes_the_corner_and_the_receiver(run_folder):
     assert f".include {run_folder / 'header.spice'}" in text and f".include {run_folder / 'cells.spice'}" in text
     assert text.count("ss_hot.spice") == 1 and "tt.spice" not in text
     assert text.count("coife.spice") == 1 and text.rstrip().endswith(".end")
-    assert "dc vtrimcode 0 31 1" in text and ".param rng=0" in text and ".param idc=0" in text
+    assert ".param rng=0" in text and ".param idc=0" in text
+    assert ".param tap1_200_code=50" in offset.deck(corner, 200, {"tap1_200_code": 50})
 
 
 def test_corner_without_its_codes_fails(run_folder, monkeypatch):
