@@ -1,6 +1,7 @@
 """Calibration of the receiver from the model, then its eye on transistors with the chosen codes."""
 
 import argparse
+import re
 import sys
 
 import numpy as np
@@ -12,7 +13,9 @@ from model.waveform import WaveformError, read_table
 
 START = 5e-9
 WINDOW = {800: (38e-9, 198e-9), 200: (38e-9, 674e-9)}
-RUN = {800: "tran 25p 200n", 200: "tran 100p 675n"}
+# the step limit is half the 100 ps edge at 800 Mb/s; at 200 Mb/s a limit of 200 ps already
+# moves the eye by 0.8 mV, so that range keeps one edge
+RUN = {800: "tran 50p 200n", 200: "tran 100p 675n"}
 NAMES = {800: ("eye_mv", "model_eye_mv", "model_error_pct"),
          200: ("eye200_mv", "model_eye200_mv", "model_error200_pct")}
 
@@ -89,19 +92,39 @@ def trim(corner, span, codes):
         session.close()
 
 
+def probes(*expressions):
+    """Nodes whose voltages a set of v() expressions reads, in order and without repeats."""
+    nodes = []
+    for expression in expressions:
+        found = re.findall(r"v\(([^()\s]+)\)", expression)
+        if not found:
+            raise SpiceError(f"'{expression}' reads no node voltage")
+        nodes += [node for node in found if node not in nodes]
+    return nodes
+
+
+def eye_control(span, settings, amplitude, name):
+    """Netlist option and control lines of the PRBS7 transient."""
+    # klu serves this transient alone, because ngspice refuses .noise under it; it must be a
+    # netlist option, since the solver is chosen when the circuit is read
+    lines = [".option klu", ".control", "set num_threads=1", "set wr_singlescale",
+             "save " + " ".join(probes(receiver.NODES["out"], receiver.NODES["x0"]))]
+    lines += span.settings(settings, small_signal=False)
+    lines += [f"alterparam amplitude={amplitude:g}", f"alterparam idc={amplitude / 2:g}"]
+    lines += ["reset", RUN[span.mbps],
+              f"let out = {receiver.NODES['out']}", f"let x0 = {receiver.NODES['x0']}",
+              f"wrdata {name}.txt out x0", ".endc"]
+    return lines
+
+
 def transistor_eye(corner, span, settings, amplitude):
     """Output and x0 of the whole receiver on transistors for PRBS7 with the given codes and amplitude."""
     name = f"eye_{span.mbps}"
     if amplitude != span.amplitude:
         name += f"_{amplitude * 1e6:g}ua".replace(".", "p")
-    control = [".control", "set num_threads=1", "set wr_singlescale", "save " + receiver.SAVED]
-    control += span.settings(settings, small_signal=False)
-    control += [f"alterparam amplitude={amplitude:g}", f"alterparam idc={amplitude / 2:g}"]
-    control += ["reset", RUN[span.mbps],
-                f"let out = {receiver.NODES['out']}", f"let x0 = {receiver.NODES['x0']}",
-                f"wrdata {name}.txt out x0", ".endc"]
     corner.run(name, f"eye at {span.mbps} Mb/s with the calibrated codes",
-               receiver.LEVELS + [f"benches/model/input_prbs_{span.mbps}.spice"], control, timeout=3600)
+               receiver.LEVELS + [f"benches/model/input_prbs_{span.mbps}.spice"],
+               eye_control(span, settings, amplitude, name), timeout=3600)
     rows = np.array(read_table(corner.workdir / f"{name}.txt", 3))
     return rows[:, 0], rows[:, 1], rows[:, 2]
 
