@@ -107,7 +107,7 @@ def eye_control(span, settings, amplitude, name):
     """Netlist option and control lines of the PRBS7 transient."""
     # klu serves this transient alone, because ngspice refuses .noise under it; it must be a
     # netlist option, since the solver is chosen when the circuit is read
-    lines = [".option klu", ".control", "set num_threads=1", "set wr_singlescale",
+    lines = [".option klu noopiter", ".control", "set num_threads=1", "set wr_singlescale",
              "save " + " ".join(probes(receiver.NODES["out"], receiver.NODES["x0"]))]
     lines += span.settings(settings, small_signal=False)
     lines += [f"alterparam amplitude={amplitude:g}", f"alterparam idc={amplitude / 2:g}"]

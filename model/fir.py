@@ -6,6 +6,9 @@ from model.waveform import WaveformError
 
 SPACING = 0.94e-9
 LATENCY_STEP = 5e-12
+# the fitted latency can lie a little below zero, because the line's real spacings differ
+# from the nominal one that the ideal FIR uses
+LATENCY_FIRST = -0.5e-9
 LATENCY_SPAN = 3e-9
 
 
@@ -32,14 +35,14 @@ def error(time, front, output, coefficients, main_cursor, first, last, spacing=S
         raise WaveformError("a waveform is not finite")
     if main_cursor <= 0:
         raise WaveformError(f"main cursor {main_cursor} is not positive")
-    if first - LATENCY_SPAN - 2 * spacing < time[0] or last > time[-1] or last <= first:
+    if first - LATENCY_SPAN - 2 * spacing < time[0] or last - LATENCY_FIRST > time[-1] or last <= first:
         raise WaveformError("the window leaves no room for the taps' delays")
 
     grid = np.arange(first, last, LATENCY_STEP)
     measured = np.interp(grid, time, output)
     model = ideal(time, front, coefficients, spacing)
     best = None
-    for latency in np.arange(0.0, LATENCY_SPAN, LATENCY_STEP):
+    for latency in np.arange(LATENCY_FIRST, LATENCY_SPAN, LATENCY_STEP):
         shifted = np.interp(grid - latency, time, model)
         basis = np.column_stack([shifted, np.ones_like(shifted)])
         (gain, offset), *_ = np.linalg.lstsq(basis, measured, rcond=None)

@@ -29,8 +29,9 @@ def bits(code):
 def control(vdd, codes=CODES, frequency=FREQUENCY):
     """Control lines that step all three taps through the codes together."""
     # an ac analysis solves its operating point from a cold start, where direct newton fails at
-    # almost every code, so go straight to gmin stepping; klu halves the cost of an iteration
-    lines = [".control", "set num_threads=1", "option noopiter", "option klu",
+    # almost every code, so go straight to gmin stepping. klu halves the cost of an iteration and
+    # is chosen when the circuit is read, so both are netlist options.
+    lines = [".options klu noopiter", ".control", "set num_threads=1",
              "save " + " ".join(f"x{k}p x{k}n vm{k}p#branch vm{k}n#branch" for k in TAPS)]
     for code in codes:
         for tap in TAPS:

@@ -41,7 +41,7 @@ def test_eye_deck_saves_only_the_measured_nodes(mbps):
 @pytest.mark.parametrize("mbps", sorted(receiver.RANGES))
 def test_eye_deck_sets_klu_in_the_netlist(mbps):
     lines = calibrate.eye_control(receiver.RANGES[mbps], CODES, 40e-6, "eye")
-    assert lines.index(".option klu") < lines.index(".control")
+    assert next(i for i, line in enumerate(lines) if line.startswith(".option klu")) < lines.index(".control")
     assert not any(line.startswith("option") for line in lines)
 
 

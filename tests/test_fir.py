@@ -29,6 +29,14 @@ def test_exact_fir_reads_zero():
     assert gain == pytest.approx(2.5, rel=0.01)
 
 
+def test_output_ahead_of_the_ideal_fir_is_aligned():
+    time, front = front_waveform()
+    output = np.interp(time + 40e-12, time, fir.ideal(time, front, COEFFICIENTS), left=0)
+    percent, latency, _ = fir.error(time, front, output, COEFFICIENTS, 0.1, 40e-9, 150e-9)
+    assert percent < 0.5
+    assert latency == pytest.approx(-40e-12, abs=6e-12)
+
+
 def test_wrong_sign_of_a_tap_reads_large():
     time, front = front_waveform()
     output = np.interp(time - 0.4e-9, time, fir.ideal(time, front, COEFFICIENTS), left=0)
