@@ -10,10 +10,15 @@ ipd pdb inp dc {idc} ac 1
 .control
 set num_threads=1
 save xdut.xcore.x0p xdut.xcore.x0n xdut.xcore.x1p xdut.xcore.x1n xdut.xcore.x2p xdut.xcore.x2n
+* the bank drivers are sources, so the codes are stepped by alter and the netlist is read once
 let code = 0
 while code < 8
-  alterparam bank_code = $&code
-  reset
+  let level2 = supply * (floor(code / 4) - 2 * floor(code / 8))
+  let level1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+  let level0 = supply * (code - 2 * floor(code / 2))
+  alter vbank2 dc = $&level2
+  alter vbank1 dc = $&level1
+  alter vbank0 dc = $&level0
   ac lin 1 20meg 20meg
   let x0 = v(xdut.xcore.x0p) - v(xdut.xcore.x0n)
   let x1 = v(xdut.xcore.x1p) - v(xdut.xcore.x1n)

@@ -8,6 +8,7 @@ delay_line_ac: tap spacings of the delay line alone at 20 MHz for every bank cod
 
 .param vd={0.185*vdd}
 vdd vdd 0 {vdd}
+.csparam supply={vdd}
 
 * unit currents, v_d across a copy of r_b
 vrb rb 0 {vd}
@@ -105,10 +106,15 @@ cwx2n x2n 0 25f
 .control
 set num_threads=1
 save x0p x0n x1p x1n x2p x2n
+* the bank drivers are sources, so the codes are stepped by alter and the netlist is read once
 let code = 0
 while code < 8
-  alterparam bank_code = $&code
-  reset
+  let level2 = supply * (floor(code / 4) - 2 * floor(code / 8))
+  let level1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+  let level0 = supply * (code - 2 * floor(code / 2))
+  alter vbank2 dc = $&level2
+  alter vbank1 dc = $&level1
+  alter vbank0 dc = $&level0
   ac lin 1 20meg 20meg
   let x0 = v(x0p) - v(x0n)
   let x1 = v(x1p) - v(x1n)

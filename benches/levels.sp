@@ -19,20 +19,22 @@ set nfets = ( xpa.xtail xpa.xmp xpa.xmn xtia.xm3p xtia.xm3n xtia.xm6p xtia.xm6n 
 set pfets = ( xbias.xmo1 xbias.xmo2 xbias.xmo3 xbias.xmo4 xbias.xmo5 xbias.xmo6 xbias.xmpt xbias.xmpp xtia.xm4p xtia.xm4n xsum.xmpp xsum.xmpn )
 
 * inp current at the mean, the peak and the trough with the mean on inn, then both inputs dark,
-* at the mid trim code and at both ends
-foreach trim 16 0 31
-  alterparam trim_code = $trim
-  foreach range 1 0
-    alterparam rng = $range
-    if $range = 1
-      let peak = peak_800
-    else
-      let peak = peak_200
-    end
-    let mean = peak / 2
-    set peak = $&peak
-    set mean = $&mean
-    set inputs = ( $mean $peak 0 dark )
+* at the mid trim code and at both ends. the range sets the tap codes through parameters, so it
+* takes a reset; the trim code and the input currents are sources and are stepped by alter.
+foreach range 1 0
+  alterparam rng = $range
+  reset
+  if $range = 1
+    let peak = peak_800
+  else
+    let peak = peak_200
+  end
+  let mean = peak / 2
+  set peak = $&peak
+  set mean = $&mean
+  set inputs = ( $mean $peak 0 dark )
+  foreach trim 16 0 31
+    alter vtrimcode dc = $trim
     foreach current $inputs
       strcmp other $current dark
       if $other = 0
@@ -42,9 +44,8 @@ foreach trim 16 0 31
         set inn = $mean
         set inp = $current
       end
-      alterparam idc = {$inn}u
-      alterparam iphoto = {$inp}u
-      reset
+      alter idum dc = {$inn}u
+      alter ipd dc = {$inp}u
       op
 
       let worst = 1e3

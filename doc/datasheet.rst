@@ -534,8 +534,9 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
 The noise row is specified at the slow corner and 85 C only, and the power row
 at tt only. ngspice has no periodic noise analysis, so the noise figure is the
 integral of the small-signal ``.noise`` density from the photodiode to
-outp - outn at the tt codes. The offset rows use ten fixed mismatch seeds at
-each corner and range, with both inputs dark and the tt codes. The phase
+outp - outn with the corner's calibrated codes. The offset rows use ten fixed
+mismatch seeds at each corner and range, with both inputs dark and the
+corner's calibrated codes. The phase
 margins are the smallest and largest of all loops at each corner, so the
 maximum is the best loop. The logic rows do not depend on the analog corners,
 and the slacks are the worst of the kit's slow (ss, -40 C, 1.60 V) and fast
@@ -544,7 +545,7 @@ high at most corners because the transistors compress at the peak of the
 pattern. The 200 Mb/s model error is printed by ``eye_200`` and judged by no
 row.
 
-.. list-table:: Codes chosen by the calibration (``eye`` and ``eye_200``)
+.. list-table:: Codes in the committed code files (``benches/codes``, written by ``make codes``)
    :header-rows: 1
 
    * - Corner
@@ -553,42 +554,40 @@ row.
      - tap1
      - tap2
      - tap1_200
-     - trim800, trim200 (no mismatch)
    * - tt
      - 3
-     - -2
+     - 0
      - 63
      - -37
      - 53
-     - 16, 16
    * - ss_cold
-     - 2
+     - 1
      - -6
      - 63
-     - -33
+     - -34
      - 54
-     - 16, 16
    * - ss_hot
      - 0
-     - -8
+     - -7
      - 63
-     - -42
-     - 50
-     - 16, 16
+     - -41
+     - 51
    * - ff_cold
      - 6
      - 10
      - 63
      - -36
      - 55
-     - 16, 16
    * - ff_hot
      - 5
-     - 0
+     - 1
      - 63
      - -41
      - 53
-     - 16, 16
+
+The trim is not held in a code file. Every testbench runs at the mid code 16,
+except where it searches the trim, and with nominal devices the search picks
+code 16 at every corner and in both ranges.
 
 Calibration and trim
 --------------------

@@ -450,17 +450,22 @@ Delay line codes on a quiet rail
    testbench, still puts most of what remains at ss_cold, near 550 MHz, in
    the drawn line.
 
-New parts last in the netlist
+Parts placed for their draws
    The mismatch samples draw their values in netlist order. With the new
    capacitors and resistor inside the TIA, every later block drew new values,
    and sample 1 at ss_cold, 200 Mb/s, came out with -77.4 mV before trim,
    beyond the trim's reach (8.0 mV after trim, ``signoff sim
    signoff/coife.toml offset --corner ss_cold --samples 10``).
-   ``tia_ripple`` and ``code_buf`` are therefore instantiated after every
-   other block, so the samples are those the trim was sized against, and the
-   same run reads 2.24 mV at most after trim. The circuit is the same either
-   way, and the failure shows that the trim's reach is thinner than ten
-   samples suggest.
+   ``tia_ripple`` and ``code_buf`` were then placed after every other block,
+   so that the samples stayed those the trim had been sized against. That
+   hid exactly the failure that the run had shown, and the trim's reach on
+   fresh samples is the subject of "Trim reach on fresh samples" below.
+   ``tia_ripple`` now follows the TIA and ``code_buf`` precedes the line in
+   ``coife_core``, as the circuit reads, and every row is judged on the
+   draws that result. With this order the ten CI samples at ss_cold and 200
+   Mb/s read -39.1 to 25.9 mV before trim and 2.25 mV at most after it
+   (``signoff sim signoff/coife.toml offset --corner ss_cold --at
+   mbps=200``, 2026-12-20).
 
 The table gives the largest figure from 1 MHz to 1 GHz
 (``signoff sim signoff/coife.toml psrr --corner CORNER``, 2026-12-20), in dB,
@@ -1063,3 +1068,100 @@ Taps testbench run time
    skips the direct iteration (``option noopiter``). It takes about 2.3
    minutes a run, and on ten codes its figures matched the earlier run to
    every printed digit.
+
+Sign-off cost
+-------------
+
+The clean-clone ``.ci/run`` of the robustness revision took 74.5 minutes and
+474 core-minutes on 8 cores. Nearly all of it went into operating points:
+the offset testbench solved seven of them a sample, each after a ``reset``
+that read the netlist again, the tap table solved 127, and every operating
+point fell back to gmin stepping.
+
+Cold dc sweeps in HSPICE mode
+   A dc sweep of a code source was the obvious way to step from a solved
+   point, but every point of it ran dynamic gmin stepping, even where the
+   swept source did not change a single bit (``dc vtrimcode 16 16.4 0.1``,
+   scratch copy of an offset sample at tt). In HSPICE compatibility mode
+   (``ngbehavior=hsa``) ngspice solves every point of a dc sweep with the
+   full operating-point procedure from a cold start, where its default mode
+   first iterates from the last point (ngspice source, dctrcurv.c). The
+   testbenches now run in its ``spe`` mode, which reads the kit as ``hsa``
+   does, with the same bins and the same mismatch draws: every node voltage
+   of an offset sample with mismatch came out identical to the last printed
+   digit in both modes. The default mode would also step from the last
+   point, but it reads every bin of the kit's models, which takes 50 s more
+   a run, and it draws the mismatch samples in another order.
+
+Extracted devices the other way round
+   In ``spe`` mode a sweep of the schematic receiver stepped from point to
+   point in about ten iterations, but with the extracted line every step
+   still failed and fell back to gmin stepping. Magic names the drain and
+   source of a device by the first finger it meets, and 60 of the 420 merged
+   devices had their drain on the lower node, among them slow pairs, fast
+   pairs and cascodes of all four cells. Turned the way the schematic runs
+   them, the same sweep took 10 to 15 iterations a point (scratch copy at
+   tt), and the operating point is the same to the printed microvolt.
+   ``layout/merge_fingers.py`` now takes each merged device's sides from the
+   schematic of the line, by its gate and nets, or from a net that the
+   schematic uses only as a drain or only as a source, and puts the source
+   of the rest on the supply. Every device of the merged line then has its
+   drain on the higher node at tt.
+
+Warm steps that fail at a code flip
+   Even so, a step that flips a trim bit fails to converge from the last
+   point more often than not: a sweep of all 32 trim codes fell back to gmin
+   stepping at 2 steps at tt and at 16 of 31 at ss_cold (sample 2, 200
+   Mb/s), where each failure costs its 50 to 200 iterations and a gmin
+   stepping on top. Making the new bits before breaking the old ones, by
+   half-code points that hold the OR of both codes, failed 23 times. The
+   sweep cost 151 CPU seconds a sample at ss_cold. A cold operating point
+   costs 380 to 510 iterations there, so the offset testbench keeps its
+   binary search in one pipe session and solves only the codes that the
+   search asks for, each cold. The trim code is now the value of one
+   testbench source (``vtrimcode``), whose bits are B-sources, so a step is
+   an ``alter`` with no ``reset``, and the netlist is read once. The
+   operating points run KLU, which halves the time of an iteration, and
+   skip the direct iteration, which never converged from a cold start. A
+   sample at ss_cold takes 22 to 37 CPU seconds (``signoff sim
+   signoff/coife.toml offset --corner ss_cold --at mbps=200``, ten samples,
+   2026-12-20), and its figures are those of the sweep to every printed
+   digit.
+
+Tap table
+   An ac analysis solves its operating point from a cold start, whatever
+   came before it, so the tap table cannot step from a solved point.
+   Nodesets from a solved point of the table's own circuit cut the
+   iterations of a code from 111 to 24, but each iteration then took 12
+   times as long (ngspice scans the matrix row of every nodeset at each
+   load), ten codes took 18.9 s against 11.5 s without them, and KLU refuses
+   nodesets ("out of memory"). A gain from a dc sweep at two input levels
+   would step warm, but the decoders fail to converge at most code flips in
+   the same way as the trim. The table keeps one cold ac point a code, with
+   KLU and no direct iteration, which ngspice takes only as netlist options:
+   as a ``.control`` option KLU was ignored. A run takes 92 CPU seconds at
+   tt against 104 s (``signoff sim signoff/coife.toml taps --corner tt``).
+
+Eye transient cost
+   The PRBS7 transient of the eye testbench took 276 s of CPU at tt, half of
+   the whole run. Every step sat at the 25 ps limit, none was rejected, and
+   the load and the SPARSE factorization made up 59% and 17% of the time.
+   The transient now runs KLU, saves only the output and x0, and steps at
+   most 50 ps at 800 Mb/s, half the 100 ps edge. It takes 136 s against
+   290 s for the old deck run beside it. At 200 Mb/s the step stays at
+   100 ps, because a 200 ps limit moves the eye by 0.8 mV, and KLU alone
+   takes the transient from 195 to 178 s. The eye and the model error keep
+   every printed digit at tt and ff_hot, and the main cursor moves by 0.03
+   and 0.10 mV, under one step of its 31 ps sampling grid (0.2 to 0.7 mV).
+   A 40 ps step at 200 Mb/s aborts with "Timestep too small" at 275 ns, so
+   that range must not be stepped finer without a look at the log
+   (``signoff sim signoff/coife.toml eye --corner tt`` and ``--corner
+   ff_hot``, the same for ``eye_200``, 2026-12-20).
+
+FIR latency held at zero
+   The FIR comparison fits the latency of the tap and output stages from 0
+   to 3 ns, but its best fit at tt lies at -39 ps, because the line's real
+   spacings differ from the nominal 0.94 ns of the ideal FIR. The fit
+   stopped at 0 ps, the figure read 3.10% where a free alignment reads
+   1.95%, and it moved by 0.05 points with a 1 ps change of output timing.
+   The search now starts at -0.5 ns, and the eye at tt reads 1.94%.
