@@ -55,3 +55,33 @@ def test_flat_or_missing_measurements_fail():
         search(lambda code: float("nan"))
     with pytest.raises(TrimError):
         search(lambda code: None)
+
+
+def test_linear_table_takes_at_most_six_points():
+    for zero in (3.3, 9.7, 15.4, 16.2, 24.8, 29.9):
+        for step in (4.2e-3, -5.9e-3):
+            measure, calls = table(linear(step, zero))
+            code, _, _ = search(measure)
+            assert code == round(zero)
+            assert len(set(calls)) <= 6
+
+
+def test_guess_two_codes_off_still_walks_to_the_best():
+    # a bowed table: the straight line from code 16 puts the guess two codes low
+    values = [2e-3 * (code - 20.4) + 4e-3 * math.sin(math.pi * (code - 16) / 15) for code in range(32)]
+    code, offset, _ = search(table(values)[0])
+    assert code == min(range(32), key=lambda c: abs(values[c]))
+    assert abs(offset) == pytest.approx(min(abs(v) for v in values))
+
+
+def test_random_monotonic_tables_find_their_best_code():
+    generator = __import__("random").Random(7)
+    for _ in range(200):
+        steps = [generator.uniform(2e-3, 8e-3) for _ in range(31)]
+        start = -generator.uniform(0.0, sum(steps))
+        values = [start + sum(steps[:code]) for code in range(32)]
+        if generator.random() < 0.5:
+            values = [-value for value in values]
+        code, _, seen = search(table(values)[0])
+        assert abs(values[code]) == min(abs(value) for value in values)
+        assert len(seen) <= 9
