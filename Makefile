@@ -77,9 +77,10 @@ RECORD_CORES ?= $(shell nproc)
 offset-record: setup $(EXTRACTED)
 	mkdir -p build/records
 	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j $(RECORD_CORES) \
-		--out build/records/offset > build/records/offset.txt
+		--out build/records/offset > build/records/offset.txt; status=$$?; \
 	$(PYTHON) doc/reach.py --samples $(OFFSET_SAMPLES) $(foreach corner,$(subst $(comma), ,$(OFFSET_CORNERS)),--corner $(corner)) \
-		build/records/offset/spec | tee build/records/offset_reach.txt
+		build/records/offset/spec > build/records/offset_reach.txt || status=1; \
+	cat build/records/offset_reach.txt; exit $$status
 
 # calibrated codes of every corner: the eye and eye_200 testbenches choose them, and each
 # testbench includes its corner's file (model.deck). CODE_JOBS testbenches run at once.

@@ -609,10 +609,12 @@ corner, and the trim is searched on the transistors. The procedure is:
    every code of both signs at 10 MHz, which includes the degeneration
    nonlinearity.
 4. The offset trim is found on the transistors with both inputs dark (0 A)
-   and the tap codes set. A binary search from the MSB on the sign of the
-   output offset ends on a code C, and the best of C - 1, C and C + 1 is kept.
-   The search runs in each range, because the trim reaches the output only
-   through tap1 and tap2.
+   and the tap codes set. The offsets at codes 0, 16 and 31 give a first
+   guess on the straight line through code 16 and the end beyond zero. From
+   the guess the search steps one code at a time until the offset changes
+   sign, and keeps the better of the two codes on either side of the
+   crossing. The search runs in each range, because the trim reaches the
+   output only through tap1 and tap2.
 
 In the 200 Mb/s range only tap1 runs. Its code tap1_200 is set so that the
 peak of the main pulse at 200 Mb/s and 10 uApp equals that of tap1 at full

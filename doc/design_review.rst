@@ -88,7 +88,8 @@ specification.
      - With V(15) = -3.05 mV and V(16) = +0.05 mV a search that keeps the
        better of its last two codes keeps 15.
      - medium
-     - After the binary search the best of C - 1, C and C + 1 is kept.
+     - The search steps to the sign change and keeps the better of the two
+       codes on either side of it.
      - ``tests/test_trim.py``
    * - R11
      - Eight spacings printed under the judged name fail at every corner.

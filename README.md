@@ -133,8 +133,10 @@ PRBS7 on the whole receiver on transistors with those codes:
    each tap's transconductance table (every code of both signs at 10 MHz).
    At 200 Mb/s tap1_200 gives the main pulse the peak that tap1 gives it at
    800 Mb/s at full scale.
-4. The trim is the one search, a binary search on the transistors with both
-   inputs dark and the tap codes set.
+4. The trim is the one search, on the transistors with both inputs dark and
+   the tap codes set. The offsets at codes 0, 16 and 31 give a first guess,
+   and the search steps to the sign change and keeps the better code of the
+   two on either side.
 
 Every other testbench takes the codes of its own corner from
 `benches/codes/CORNER.spice` (bank, tap0, tap1, tap2 and tap1_200), which
