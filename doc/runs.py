@@ -27,15 +27,20 @@ class RunError(ValueError):
 
 def run_folder(root, bench, corner, mbps=None, sample=None):
     """Folder of one run, named as signoff names it (tt, tt_mbps_800_sample_3)."""
-    name = corner
-    if mbps is not None:
-        name += f"_mbps_{mbps}"
-    if sample is not None:
-        name += f"_sample_{sample}"
-    folder = Path(root) / bench / name
-    if not folder.is_dir():
-        raise RunError(f"no run folder {folder}")
-    return folder
+    # signoff run names a point by the row's value, signoff sim --at by the parsed number
+    spellings = [None] if mbps is None else [mbps, float(mbps)]
+    folders = []
+    for spelling in spellings:
+        name = corner
+        if spelling is not None:
+            name += f"_mbps_{spelling}"
+        if sample is not None:
+            name += f"_sample_{sample}"
+        folders.append(Path(root) / bench / name)
+    for folder in folders:
+        if folder.is_dir():
+            return folder
+    raise RunError(f"no run folder {folders[0]}")
 
 
 def figures(path, names):

@@ -6,7 +6,9 @@ bulk, length and finger width, and the same pair of source and drain nets, becom
 one device with nf fingers. Every other line, the wiring capacitors too, is kept.
 
 Each merged device takes its drain and source from the schematic where the schematic names
-its nets, so that ngspice sees it the way round it runs.
+its nets, so that ngspice sees it the way round it runs. A finger whose size the schematic draws
+only as one-finger devices (the trim units) stays a device of its own, because such units are
+separate devices to draw their own mismatch and to bin as the schematic bins them.
 """
 
 import re
@@ -43,7 +45,8 @@ def kind(model):
 
 
 def schematic_sides(lines, top):
-    """{(kind, gate, drain, source)} of every transistor in the schematic of cell top.
+    """({(kind, gate, drain, source)}, {(kind, finger width, length)} drawn only as one finger)
+    of every transistor in the schematic of cell top.
 
     Nets inside an instance take the names that the layout gives them, instance_net.
     """
@@ -65,6 +68,7 @@ def schematic_sides(lines, top):
         raise MergeError(f"the schematic has no cell {top}")
 
     sides = set()
+    fingers = {}
 
     def walk(cell, nets, prefix):
         for words in cells[cell]["lines"]:
@@ -77,12 +81,25 @@ def schematic_sides(lines, top):
             if "fet_01v8" in model.lower():
                 drain, gate, source = named[:3]
                 sides.add((kind(model), gate, drain, source))
+                size = {}
+                for word in words[words.index(model) + 1:]:
+                    if word.startswith("$"):
+                        break
+                    name, _, value = word.partition("=")
+                    size[name.lower()] = value
+                try:
+                    count = int(float(size.get("nf", "1")))
+                    geometry = (kind(model), round(float(size["w"]) / count, 4), round(float(size["l"]), 4))
+                except (KeyError, ValueError):
+                    raise MergeError(f"schematic device {words[0]} has no readable w, l and nf") from None
+                fingers.setdefault(geometry, set()).add(count)
             elif model.lower() in cells and not prefix:
                 inner = dict(zip(cells[model.lower()]["ports"], named))
                 walk(model.lower(), inner, f"{words[0].lower()}_")
 
     walk(top.lower(), {port: port for port in cells[top.lower()]["ports"]}, "")
-    return sides
+    single = {geometry for geometry, counts in fingers.items() if counts == {1}}
+    return sides, single
 
 
 def _joined(lines):
@@ -125,7 +142,7 @@ def orient(model, gate, drain, source, sides):
     return drain, source
 
 
-def merge(lines, sides=frozenset()):
+def merge(lines, sides=frozenset(), single=frozenset()):
     """Lines of the merged netlist, and the device count before and after."""
     groups = OrderedDict()
     order = []
@@ -142,6 +159,8 @@ def merge(lines, sides=frozenset()):
         values = parameters(rest, number)
         # a finger drawn the other way round has its drain and source exchanged
         key = (model.lower(), gate, bulk, values["w"], values["l"], frozenset((drain, source)))
+        if (kind(model), round(values["w"], 4), round(values["l"], 4)) in single:
+            key += (name,)
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "fingers": 0,
                            "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
@@ -161,7 +180,7 @@ def merge(lines, sides=frozenset()):
         if isinstance(item, str):
             merged.append(item)
             continue
-        model, gate, bulk, width, length, _ = item
+        model, gate, bulk, width, length = item[:5]
         group = groups[item]
         fingers = group["fingers"]
         drain, source = orient(model, gate, group["drain"], group["source"], sides)
@@ -180,7 +199,7 @@ def main(argv):
     try:
         with open(argv[0]) as handle:
             lines = handle.readlines()
-        sides = set()
+        sides, single = set(), set()
         if argv[2:]:
             schematic = []
             for path in argv[2:]:
@@ -189,8 +208,8 @@ def main(argv):
             top = next((line.split()[1] for line in lines if line.lower().startswith(".subckt")), None)
             if top is None:
                 raise MergeError("the extracted netlist has no .subckt line")
-            sides = schematic_sides(schematic, top)
-        merged, before, after = merge(lines, sides)
+            sides, single = schematic_sides(schematic, top)
+        merged, before, after = merge(lines, sides, single)
     except (OSError, MergeError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1

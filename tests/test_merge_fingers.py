@@ -74,9 +74,9 @@ X2 vss g net_1 vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=1 l=0.5
 
 
 def test_devices_take_the_sides_of_their_schematic():
-    sides = schematic_sides(SCHEMATIC, "cell")
+    sides, single = schematic_sides(SCHEMATIC, "cell")
     assert ("nfet", "g", "a", "mid") in sides and ("nfet", "g", "b", "xhalf_inner") in sides
-    merged, _, _ = merge(FLIPPED, sides)
+    merged, _, _ = merge(FLIPPED, sides, single)
     first, second, third = devices(merged)
     assert first.startswith("X0 a g mid vss ") and "ad=0.5 " in first and "as=0.29 " in first
     assert second.startswith("X1 b g xhalf_inner vss ") and "pd=3.1 " in second and "ps=2.3" in second
@@ -87,3 +87,34 @@ def test_devices_take_the_sides_of_their_schematic():
 def test_schematic_without_the_cell_fails():
     with pytest.raises(MergeError):
         schematic_sides(SCHEMATIC, "other")
+
+
+UNITS = """.subckt cell a g vss
+xu0 a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
+xu1 a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
+xtail a g vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2
+.ends cell
+""".splitlines()
+
+EXTRACTED_UNITS = """.subckt cell a g vss
+X0 a g vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=2
+X1 vss g a vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=2
+X2 a g vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.3 ps=2 w=2 l=0.5
+X3 vss g a vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=2 l=0.5
+.ends cell
+""".splitlines()
+
+
+def test_one_finger_units_stay_devices_of_their_own():
+    sides, single = schematic_sides(UNITS, "cell")
+    assert single == {("nfet", 1.0, 2.0)}
+    merged, before, after = merge(EXTRACTED_UNITS, sides, single)
+    assert (before, after) == (4, 3)
+    units = [line for line in devices(merged) if "l=2 " in line]
+    assert len(units) == 2 and all("nf=1 " in line and line.split()[1] == "a" for line in units)
+    assert any("w=4 " in line and "nf=2 " in line for line in devices(merged))
+
+
+def test_unreadable_schematic_size_fails():
+    with pytest.raises(MergeError):
+        schematic_sides([".subckt cell a g vss", "xu a g vss vss sky130_fd_pr__nfet_01v8 w=one l=2", ".ends"], "cell")

@@ -104,3 +104,12 @@ def test_record_fails_on_a_garbled_residual(tmp_path, capsys):
         write_span(tmp_path, "tt", 200, sample, sample, -40, 40)
     assert reach.main([str(tmp_path), "--corner", "tt", "--samples", "2"]) == 1
     assert "trimmed_mv" in capsys.readouterr().err
+
+
+def test_folders_of_a_single_range_run_are_read(tmp_path):
+    for sample in (1, 2):
+        path = tmp_path / "offset" / f"tt_mbps_200.0_sample_{sample}"
+        path.mkdir(parents=True)
+        (path / "command.log").write_text(f"untrimmed_mv = {sample}\noffset_trim0_mv = -40\noffset_trim31_mv = 40\n")
+    middle, low, high = runs.trim_spans(tmp_path, "tt", 200, samples=2)
+    assert list(middle) == [1, 2]
