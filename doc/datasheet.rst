@@ -233,9 +233,11 @@ moves the output like an offset that the trim does not see: 1 uA moves it by
 3.2 to 9.7 mV in the 800 Mb/s range and by 15.4 to 47.4 mV in the 200 Mb/s
 range over the five corners (``dc_restore`` in ``benches/records.toml``,
 2026-12-20). The 3 mV limit less the worst trimmed residual of the ten
-samples at each corner (1.71 to 2.58 mV) leaves the errors in the table, set
-by ff_cold at 800 Mb/s and ss_cold at 200 Mb/s, about 0.3% and 0.5% of the
-mean photocurrent.
+samples at each corner in the previous revision's run (1.71 to 2.58 mV)
+leaves the errors in the table, set by ff_cold at 800 Mb/s and ss_cold at
+200 Mb/s, about 0.3% and 0.5% of the mean photocurrent. This revision's
+samples keep 2.17 to 2.70 mV, which leaves less, and the table was not
+computed again.
 
 The characteristics are given at five corners. Passives follow the process:
 
@@ -277,13 +279,13 @@ The characteristics are given at five corners. Passives follow the process:
 Electrical characteristics
 --------------------------
 
-The figures below were made by ``bash .ci/run`` on a clean clone of this
-revision (2026-12-20): ``signoff run signoff/coife.toml``, with the line
-alone from ``signoff run signoff/delay_line.toml`` and the levels margin from
-``signoff run signoff/levels.toml`` in the same run. The receiver's run ended
-SIGNOFF FAIL on one row, supply_rejection at ss_cold, and on the planted
-fault aimed at it, which signoff cannot count while the row is missed. Both
-stand in ``signoff/pending``. Minimum and maximum are taken over the five corners,
+The figures below were made by ``bash .ci/run`` on a clean clone of
+revision 9128806 (2026-12-20): ``signoff run signoff/coife.toml``, with the
+line alone from ``signoff run signoff/delay_line.toml`` and the levels margin
+from ``signoff run signoff/levels.toml`` in the same run. The receiver's run
+ended SIGNOFF OPEN. Its one failing row, supply_rejection at ss_cold, and the
+planted fault aimed at it, which signoff cannot count while the row is
+missed, stand in ``signoff/pending``. Minimum and maximum are taken over the five corners,
 with the corner in parentheses. Where a row covers ten mismatch samples,
 typical is the worst sample at tt and maximum the worst over the corners. The
 eye rows come from the eye testbenches, which calibrate the receiver at each
@@ -316,7 +318,7 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
    * - Eye at 800 Mb/s, 40 uApp PRBS7, every corner
      - 128.0 (ff_hot)
      - 257.6
-     - 363.0 (ss_cold)
+     - 363.2 (ss_cold)
      - at least 50
      - mV
      - schematic, extracted line
@@ -343,8 +345,8 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - model
    * - Ideal FIR from the chosen codes against the transistor output, 800 Mb/s
      - 1.9 (ss_hot)
-     - 3.1
-     - 6.8 (ff_cold)
+     - 1.9
+     - 3.1 (ff_cold)
      - reported
      - %
      - model
@@ -420,22 +422,22 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - schematic
    * - Output offset after trim, ten samples, both ranges
      -
-     - 2.41
-     - 2.58 (ff_cold, 800)
+     - 2.56
+     - 2.70 (ss_cold, 800)
      - at most 3
      - mV
      - schematic, extracted line
    * - Output offset before trim, ten samples, both ranges
-     - -53.9 (ss_cold)
-     - -48.1 to 23.5
-     - 28.9 (ss_cold)
+     - -55.4 (ss_cold)
+     - -44.4 to 38.5
+     - 47.7 (ss_cold)
      - reported
      - mV
      - schematic, extracted line
    * - Output offset sigma before trim, 800 and 200 Mb/s, stretch
-     - 14.2 (ff_hot, 800)
-     - 19.0, 20.7
-     - 25.6 (ss_cold, 200)
+     - 16.1 (ff_hot, 200)
+     - 24.4, 24.0
+     - 31.2 (ss_cold, 200)
      - at most 5
      - mV
      - schematic, extracted line
@@ -477,7 +479,7 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
    * - Supply to output, cathode following the supply, 1 MHz to 1 GHz, 800 and 200 Mb/s (own row)
      - -22.5 (ff_hot, 200)
      - -12.95, -18.13
-     - -10.75 (ss_cold, 800)
+     - -10.72 (ss_cold, 800)
      - at most -12
      - dB
      - schematic, extracted line

@@ -1165,3 +1165,158 @@ FIR latency held at zero
    stopped at 0 ps, the figure read 3.10% where a free alignment reads
    1.95%, and it moved by 0.05 points with a 1 ps change of output timing.
    The search now starts at -0.5 ns, and the eye at tt reads 1.94%.
+
+Cost of the sign-off run
+   The table gives the CPU time of each testbench and planted fault from the
+   clean-clone ``.ci/run`` of revision 9128806 (``time bash .ci/run`` and
+   ``python3 doc/cost.py`` on its three run folders, 2026-12-20), beside the
+   run of revision 0eeeaed. The whole run took 236 core-minutes (230.7 user,
+   5.3 system) and 38.2 minutes on 8 cores, against 474 and 74.5. The
+   remaining 4 core-minutes went into the Python environment, the unit
+   tests, the layout and its extraction, DRC and LVS. Both the 180
+   core-minutes and the 25 minutes aimed at are missed. The taps and offset
+   testbenches are bound by one cold operating point a code, because a warm
+   step fails at most code flips and an ac analysis always starts cold, and
+   the eye testbenches by their tables and transients.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Testbench or fault
+        - Runs
+        - Core-minutes, 0eeeaed
+        - Core-minutes, 9128806
+      * - taps
+        - 25
+        - 84
+        - 51.5
+      * - offset
+        - 100
+        - 151
+        - 50.3
+      * - eye_200
+        - 5
+        - 61
+        - 36.7
+      * - eye
+        - 5
+        - 79
+        - 33.3
+      * - levels (``signoff/levels.toml``)
+        - 5
+        - 
+        - 15.2
+      * - loops
+        - 5
+        - 24
+        - 11.1
+      * - ctrl_flow
+        - 1
+        - 
+        - 6.5
+      * - delay_ac, receiver and line alone
+        - 10
+        - 
+        - 7.7
+      * - startup, psrr, tia_ac, power, noise, ctrl_bench
+        - 18
+        - 
+        - 9.5
+      * - the rest of 0eeeaed's testbenches together
+        - 
+        - about 35
+        - 
+      * - faults (tap unit 6.5, supply filter 2.2, range switch 1.3, logic 0.0)
+        - 16
+        - about 40
+        - 10.0
+      * - all testbenches and faults
+        - 190
+        - 
+        - 231.8
+
+   With the 1.6 Gb/s mode's eyes and trims (30 core-minutes) and the drawn
+   blocks' checks (30) that the plan adds, the run would take about 300
+   core-minutes against the 240 budgeted.
+
+Units merged into one device
+   ``layout/merge_fingers.py`` merged every group of extracted fingers that
+   share gate, drain, source and size, so the separately drawn units of each
+   trim bit and of the trim's diode came out as one multi-finger device. In
+   the receiver's simulations each such group then drew one mismatch value
+   and was binned by its total width, where the schematic draws and bins
+   every unit on its own. Fingers of a size that the schematic draws only as
+   one-finger devices now stay devices of their own, which takes the merged
+   line from 420 to 525 devices. The spacing at tt is unchanged (0.9247 and
+   0.9251 ns, ``signoff sim signoff/coife.toml delay_ac --corner tt``). The
+   extracted line draws its samples in a new order, so the offset samples
+   changed again (ten samples at ss_cold and 200 Mb/s: -51.2 to 47.7 mV
+   before trim, 2.50 mV at most after it, ``signoff sim signoff/coife.toml
+   offset --corner ss_cold --at mbps=200``, 2026-12-20).
+
+Trim reach on fresh samples
+---------------------------
+
+A run beyond CI's ten samples (``signoff sim signoff/coife.toml offset
+--corner ss_cold --at mbps=200 --samples 30``, revision 0eeeaed) read an
+untrimmed sigma of 32.5 mV, and two of the twenty further samples kept
+16.45 and 7.81 mV after trim at code 31. The trim spans about 125 mV with an
+LSB of 3.3 to 6.0 mV at the output. ``make offset-record`` now runs the
+offset testbench over 30 samples at every corner and range, and
+``doc/records.rst`` gives its table. The aim is every sample at 3 mV or less,
+a reach of 4.5 standard deviations of the record's untrimmed offset, and 2 mV
+on the worst sample.
+
+Reach of a 5-bit trim
+   A sample's shorter side is at most about 15.5 steps, and the step must
+   stay under about 6 mV on the strongest sample for a residual of 3 mV. The
+   LSB varies by 1.3 to 1.5 times over the samples of one corner, so the
+   weakest sample reaches about 15.5 x 4 mV, or 62 mV, and 4.5 standard
+   deviations need an untrimmed sigma of about 14 mV, against 15 to 32 mV
+   over 30 samples. The spread grows through the line (6.9 mV at x0 and
+   26.5 mV at the sum node at tt, "Trim reach after pa" above), so halving
+   it takes about four times the device area of the line's pairs and the
+   TIA halves, with the spacing, noise and power that follow.
+
+Three attempts
+   The trim was tried three ways, each on the schematic line with 30
+   samples at ss_cold (``signoff sim signoff/coife.toml offset --corner
+   ss_cold --samples 30 --schematic``, ``signoff sim signoff/levels.toml
+   levels --corner C``, 2026-12-20).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trim
+        - Reach at ss_cold, 200 Mb/s (sigma)
+        - Worst after trim (mV)
+        - Smallest levels margin (mV)
+      * - 5-bit mirror under apc1, crossed copy in apc3 (built)
+        - 1.5 (8 samples)
+        - 1.84
+        - 58.1 at ss_hot
+      * - 7-bit mirror under apc1, units of I_u/16
+        - 5.08 (15 samples)
+        - 1.54
+        - 29.4 at ss_hot, apc1's slow pair at code 127
+      * - 7-bit steering between the sum nodes, units of I_u/7
+        - 2.96
+        - 0.83
+        - 52.9 at ss_cold, the follower sinks
+
+   A wider mirror under apc1 moves up to 160 uA a side through the slow
+   pairs, which leaves 29.4 mV at the end codes and 52.1 mV even at the mid
+   code. Steering at the sum node keeps the line out of it, but the
+   follower sinks take the end codes' output offset and keep 50 mV only up
+   to units of I_u/7, which reaches no further than the mirror. The sum
+   node trim also leaves the first cell without the offset mirror that the
+   specification places under its slow-path cascode, and it is not adopted.
+   The levels testbench has no mismatch, so at an end code the whole trim
+   range stands at the output. The margin is judged there all the same,
+   because the trim current flows through the same devices whatever offset
+   it cancels.
+
+   The built 5-bit mirror stays. On the record of this revision every
+   sample trims to 3 mV or less at every corner and range, and the reach
+   and the worst residual miss their aims (``doc/records.rst``). The
+   shortfall stands in ``signoff/pending`` as ``trim_reach``.

@@ -9,7 +9,8 @@ R21 came from a reading of the change that added the post-amplifier pa and the
 filtered dummy reference, after the first whole-receiver noise run had read
 286.6 nA at ss_hot. R22 to R29 came from runs of the finished receiver outside
 its sign-off conditions and from a reading of the plan beyond the
-specification.
+specification. R34 to R36 came from a reading of the robust receiver's
+netlists and runs beyond CI's ten samples.
 
 .. list-table::
    :header-rows: 1
@@ -250,3 +251,32 @@ specification.
      - The datasheet requires the cathode's bias to be AC-referenced to the
        supply. The row is judged so, and the quiet-cathode case is reported.
      - ``psrr`` (psrr_db, psrr_quiet_db)
+   * - R34
+     - At ss_cold and 200 Mb/s, 30 samples read an untrimmed sigma of
+       32.5 mV, and two of the twenty samples beyond CI's ten kept 16.45 and
+       7.81 mV after trim at code 31, against a trim of about +-65 mV.
+     - high
+     - A 30-sample offset record at every corner and range. Two wider trims
+       were tried and dropped for the levels margin at their end codes or
+       for leaving the first cell (design notes, "Trim reach on fresh
+       samples"). The 5-bit mirror stays, every recorded sample trims to
+       3 mV or less, and the reach of 4.5 sigma stays open as ``trim_reach``.
+     - ``make offset-record``, ``doc/records.rst``
+   * - R35
+     - The clean-clone ``.ci/run`` took 474 core-minutes and 74.5 minutes on
+       8 cores, where CI stops at 120 minutes and may have 2 cores.
+     - high
+     - ngspice's spe mode lets a dc sweep step from its last point, the
+       extracted devices run the way round the schematic runs them, code
+       steps are source alters without a reset, operating points run KLU
+       with no direct iteration, the trim search solves about six codes, and
+       the 800 Mb/s eye transient steps at most 50 ps.
+     - CI core time in the README, ``doc/cost.py`` on the run folders
+   * - R36
+     - tia_ripple and code_buf sat last in coife_core so that the other
+       blocks kept the mismatch draws that the trim had been sized on, which
+       hid the samples that R34 shows.
+     - medium
+     - Instances are placed as the circuit reads, and every row is judged on
+       the draws that result.
+     - ``offset`` and ``make offset-record`` on the resulting draws

@@ -40,10 +40,10 @@ decoder (tap_decode) sits beside it in coife_core.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Eye at 800 Mb/s, 40 uApp PRBS7, calibrated codes (mV) | at least 50 | 257.6 | 363.0 | 239.9 | 246.6 | 128.0 | transistors |
-| Model eye, same codes (mV) | | 265.4 | 396.5 | 255.6 | 254.0 | 131.0 | model |
-| Model eye against the transistor eye (%) | at most 15 | 3.0 | 9.2 | 6.5 | 3.0 | 2.4 | model |
-| Ideal FIR from the codes against the transistor output (%) | reported | 3.1 | 2.6 | 1.9 | 6.8 | 3.8 | model |
+| Eye at 800 Mb/s, 40 uApp PRBS7, calibrated codes (mV) | at least 50 | 257.6 | 363.2 | 239.9 | 245.8 | 128.0 | transistors |
+| Model eye, same codes (mV) | | 265.4 | 396.6 | 255.6 | 253.9 | 131.0 | model |
+| Model eye against the transistor eye (%) | at most 15 | 3.0 | 9.2 | 6.5 | 3.3 | 2.4 | model |
+| Ideal FIR from the codes against the transistor output (%) | reported | 1.9 | 2.3 | 1.9 | 3.1 | 2.3 | model |
 | Codes: bank, tap0, tap1, tap2 | | 3, 0, 63, -37 | 1, -6, 63, -34 | 0, -7, 63, -41 | 6, 10, 63, -36 | 5, 1, 63, -41 | model |
 | Eye at 200 Mb/s, 10 uApp PRBS7, tap1 only (mV) | at least 50 (own row) | 315.3 | 453.2 | 291.5 | 311.4 | 154.6 | transistors |
 | tap1_200 code, and model against transistor eye at 200 Mb/s (%) | reported | 53, 5.1 | 54, 1.0 | 51, 2.9 | 55, 11.6 | 53, 3.6 | model |
@@ -56,16 +56,16 @@ decoder (tap_decode) sits beside it in coife_core.
 | Tap DNL, largest of three tables (LSB) | at most 0.5 (own row) | 0.010 | 0.042 | 0.032 | 0.037 | 0.031 | transistors |
 | Tap DNL, worst of ten mismatch samples (LSB) | at most 0.5 (own row) | 0.175 | 0.238 | | | | transistors |
 | Steps against a tap table's direction, ten samples | 0 (own row) | 0 | 0 | | | | transistors |
-| Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 2.41 | 2.28 | 2.39 | 2.58 | 1.96 | transistors |
-| Offset before trim, range over samples (mV) | reported | -48.1 to 23.5 | -53.9 to 28.9 | -45.1 to 21.7 | -48.6 to 23.4 | -37.2 to 16.3 | transistors |
-| Offset sigma before trim, 800 and 200 Mb/s (mV) | stretch, at most 5 | 19.0, 20.7 | 21.8, 25.6 | 17.7, 18.7 | 19.3, 21.4 | 14.2, 14.8 | transistors |
-| Trim codes chosen | 1 to 30 (design) | 10 to 25 | 9 to 26 | 10 to 25 | 10 to 25 | 11 to 24 | transistors |
+| Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 2.56 | 2.70 | 2.49 | 2.57 | 2.17 | transistors |
+| Offset before trim, range over samples (mV) | reported | -44.4 to 38.5 | -55.4 to 47.7 | -43.4 to 33.0 | -41.8 to 41.1 | -28.5 to 27.5 | transistors |
+| Offset sigma before trim, 800 and 200 Mb/s (mV) | stretch, at most 5 | 24.4, 24.0 | 29.7, 31.2 | 23.2, 21.7 | 24.1, 24.6 | 16.9, 16.1 | transistors |
+| Trim codes chosen | 1 to 30 (design) | 8 to 24 | 6 to 27 | 8 to 25 | 8 to 24 | 9 to 22 | transistors |
 | Phase margin, TIA halves, smallest (deg) | at least 45 | 88.1 | 87.4 | 90.5 | 81.9 | 91.6 | transistors |
 | Phase margin, cm, sum and reference loops, smallest (deg) | at least 60 | 73.3 | 73.8 | 76.7 | 69.2 | 72.5 | transistors |
 | Bias after a 1 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | transistors |
 | Smallest Vds - Vdsat at the mean, peak, trough and dark input, trim codes 0, 16 and 31 (mV) | at least 50 (own row) | 90.4 | 63.7 | 58.1 | 136.2 | 93.4 | schematic line |
 | Supply power, both ranges (mW) | at most 36 | 23.20, 23.26 | | | | | transistors |
-| Supply to output, cathode following the supply, worse range (dB) | at most -12 (own row) | -12.95 | -10.75 | -12.87 | -14.30 | -16.87 | transistors |
+| Supply to output, cathode following the supply, worse range (dB) | at most -12 (own row) | -12.95 | -10.72 | -12.83 | -14.32 | -16.90 | transistors |
 | Supply to output, quiet cathode, worse range (dB) | reported | 16.47 | 19.69 | 15.41 | 18.29 | 10.52 | transistors |
 | Code drift from the committed code files, both ranges (LSB) | at most 2 (own row) | 0 | 0 | 0 | 0 | 0 | model |
 | pa gain into apc1, tap0 and wiring (dB) | 5 or more at ss_hot (design) | 6.63 | 7.31 | 6.62 | 6.82 | 4.81 | transistors |
@@ -73,21 +73,21 @@ decoder (tap_decode) sits beside it in coife_core.
 
 "Transistors" means every block on transistors from its schematic except the
 delay line, which is simulated from its extracted layout (Magic, capacitance
-only, fingers merged by `make extract`). "Model" figures come from the Python
-model in `model/`, fed by block simulations that the same testbench runs at
-the same corner. The figures were made by `bash .ci/run` on a clean clone of
-this revision's code files (2026-12-20), whose `signoff run
-signoff/coife.toml` ended SIGNOFF FAIL on one row, supply_rejection at ss_cold
-(-10.75 dB against -12 dB), and on the planted fault aimed at that row, which
-signoff cannot count while the row is missed without it. Both now stand in
-`signoff/pending`, and the run was not repeated with them. signoff labels the rows "on the schematic" because
-only one block of the configuration is drawn. The line alone comes from
-`signoff run signoff/delay_line.toml` (extracted) and the levels row from
-`signoff run signoff/levels.toml` on the schematic line, in the same CI run,
-because the extraction renumbers the devices whose operating points the
-levels testbench reads. The pa figures come from
-`benches/blocks/pa_dev_ac.sp` with the extracted line as its load (2026-12-20,
-before the tap DACs were redrawn) and judge no row.
+only, fingers merged by `make extract`, with one-finger units kept as devices
+of their own). "Model" figures come from the Python model in `model/`, fed by
+block simulations that the same testbench runs at the same corner. The
+figures were made by `bash .ci/run` on a clean clone of revision 9128806
+(2026-12-20), whose `signoff run signoff/coife.toml` ended SIGNOFF OPEN. Its
+one failing row, supply_rejection at ss_cold (-10.72 dB against -12 dB), and
+the planted fault aimed at that row, which signoff cannot count while the row
+is missed without it, stand in `signoff/pending`. signoff labels the rows "on
+the schematic" because only one block of the configuration is drawn. The
+line alone comes from `signoff run signoff/delay_line.toml` (extracted, SIGNOFF
+PASS) and the levels row from `signoff run signoff/levels.toml` on the
+schematic line (SIGNOFF PASS), in the same CI run, because the extraction
+renumbers the devices whose operating points the levels testbench reads. The
+pa figures come from `benches/blocks/pa_dev_ac.sp` with the extracted line as
+its load (2026-12-20, before the tap DACs were redrawn) and judge no row.
 
 The control logic `coife_ctrl` is a 4-wire serial register file in
 SystemVerilog that drives rng and the code inputs. In the same run its Icarus
@@ -104,18 +104,21 @@ wiring capacitance. DRC (KLayout and Magic) and LVS are clean, and
 ![Drawn delay line](doc/delay_line.png)
 
 The trim's LSB at the output, each sample's span from code 0 to code 31 over
-31 steps, is 4.2 to 6.0 mV in the 800 Mb/s range and 3.3 to 5.8 mV in the
+31 steps, is 4.1 to 6.0 mV in the 800 Mb/s range and 3.3 to 5.6 mV in the
 200 Mb/s range. The shorter side of the span, on the weakest of the ten
-samples, reaches 3.1 to 4.4 standard deviations of the untrimmed offset in the
-800 Mb/s range and 2.3 to 3.4 in the 200 Mb/s range. The design's four
-standard deviations are met only at ff_hot in the 800 Mb/s range, as
-`doc/design_notes.rst` explains under "Trim reach". The untrimmed spread reads
-larger than in the previous revision's run. The redrawn line and the new tap
-units change the order in which the devices draw their mismatch, so the same
-seeds give other samples, and ten samples fix a sigma only to about 25%. The two stretch rows, noise (165.7 nA against 120 nA) and
-offset sigma before trim (14.2 to 25.6 mV against 5 mV), are missed and gate
-nothing. `doc/datasheet.rst` is the reference manual,
-and `doc/records.rst` holds the records too long for CI.
+samples, reaches 2.3 to 3.7 standard deviations of the untrimmed offset in the
+800 Mb/s range and 1.9 to 3.1 in the 200 Mb/s range. Instances are now placed
+as the circuit reads and the extracted trim units draw their own mismatch, so
+the samples differ from the previous revision's, and ten samples fix a sigma
+only to about 25%. `make offset-record` runs 30 samples at every corner and
+range. On that record every sample trims to 3 mV or less, but the reach falls
+short of the 4.5 standard deviations aimed at, which stands in
+`signoff/pending` as `trim_reach` (`doc/records.rst`, "Offset trim over 30
+samples", and `doc/design_notes.rst`, "Trim reach on fresh samples"). The two
+stretch rows, noise (165.7 nA against 120 nA) and offset sigma before trim
+(16.1 to 31.2 mV against 5 mV), are missed and gate nothing.
+`doc/datasheet.rst` is the reference manual, and `doc/records.rst` holds the
+records too long for CI.
 
 ## Calibration
 
@@ -185,18 +188,25 @@ and the unit tests of the measurement, model and calibration scripts with
 
 Each command first makes a Python environment in `build/venv` from
 `requirements.txt`, and every receiver testbench first draws and extracts the
-delay line (`make extract`, a few seconds). `make eye` takes about eight
-minutes and prints the transistor eye, the model's eye and their difference,
-the FIR comparison and the chosen bank, tap and trim codes, and it exits 0
-when every row of the testbench is met. `make BENCH CORNER=ss_hot` runs any
-testbench at one corner (`make taps` prints the tap tables' nonlinearity),
-`make block BENCH=tia_dev_ac` runs a development testbench of one block
-(`benches/blocks`), `make layout-png` redraws `doc/delay_line.png`, and
-`bash .ci/run` runs the whole check that CI runs. Its last clean-clone run
-took 91 minutes on 8 cores, with records running beside it for the last 40,
-well over the 30-minute aim: every operating point falls back to gmin
-stepping, and the segmented tap DACs slowed the tap tables and the offset
-searches. `make datasheet` draws the datasheet's plots from the folders of the
+delay line (`make extract`, about half a minute). `make eye` took MAKEEYE on a
+fresh clone with an empty HOME (2026-12-20), and prints the transistor eye, the model's eye and
+their difference, the FIR comparison and the chosen bank, tap and trim codes,
+and it exits 0 when every row of the testbench is met. `make BENCH
+CORNER=ss_hot` runs any testbench at one corner (`make taps` prints the tap
+tables' nonlinearity), `make block BENCH=tia_dev_ac` runs a development
+testbench of one block (`benches/blocks`), `make layout-png` redraws
+`doc/delay_line.png`, and `bash .ci/run` runs the whole check that CI runs.
+Its last clean-clone run (`time bash .ci/run`, revision 9128806) took 38.2
+minutes on 8 cores and 236 core-minutes of user and system time, against
+74.5 minutes and 474 core-minutes for the previous revision. Both miss the
+aims of 25 minutes and 180 core-minutes, which stand in `signoff/pending` as
+`ci_cost`. `python3 doc/cost.py build/signoff/coife build/signoff/delay_line
+build/signoff/levels` gives the core-minutes of each testbench and fault from
+the notes that every command testbench prints, and `doc/design_notes.rst`
+("Sign-off cost") gives the table of that run. `make offset-record` runs the
+offset testbench over 30 mismatch samples at every corner and range (about
+150 core-minutes) and prints the reach table of `doc/reach.py`.
+`make datasheet` draws the datasheet's plots from the folders of the
 last `signoff run signoff/coife.toml` (`RUN=DIR/spec` takes another), and
 `make records` makes the long records of `doc/records.rst` in about 40
 minutes. `make codes` writes the code files of the five corners in about 12
