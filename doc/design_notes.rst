@@ -1279,10 +1279,10 @@ Reach of a 5-bit trim
    TIA halves, with the spacing, noise and power that follow.
 
 Three attempts
-   The trim was tried three ways, each on the schematic line with 30
-   samples at ss_cold (``signoff sim signoff/coife.toml offset --corner
-   ss_cold --samples 30 --schematic``, ``signoff sim signoff/levels.toml
-   levels --corner C``, 2026-12-20).
+   The trim was tried three ways with 30 samples at ss_cold, the two wider
+   trims on the schematic line (``signoff sim signoff/coife.toml offset
+   --corner ss_cold --samples 30 --schematic``, ``signoff sim
+   signoff/levels.toml levels --corner C``, 2026-12-20).
 
    .. list-table::
       :header-rows: 1
@@ -1291,9 +1291,10 @@ Three attempts
         - Reach at ss_cold, 200 Mb/s (sigma)
         - Worst after trim (mV)
         - Smallest levels margin (mV)
-      * - 5-bit mirror under apc1, crossed copy in apc3 (built)
-        - 1.5 (8 samples)
-        - 1.84
+      * - 5-bit mirror under apc1, crossed copy in apc3 (built, extracted
+          line, ``make offset-record``)
+        - 1.63
+        - 19.08, two samples out of range
         - 58.1 at ss_hot
       * - 7-bit mirror under apc1, units of I_u/16
         - 5.08 (15 samples)
@@ -1316,7 +1317,10 @@ Three attempts
    because the trim current flows through the same devices whatever offset
    it cancels.
 
-   The built 5-bit mirror stays. On the record of this revision every
-   sample trims to 3 mV or less at every corner and range, and the reach
-   and the worst residual miss their aims (``doc/records.rst``). The
-   shortfall stands in ``signoff/pending`` as ``trim_reach``.
+   The built 5-bit mirror stays. On the record of this revision 296 of the
+   300 samples trim to 3 mV or less. The other four lie beyond the trim's
+   range in the 200 Mb/s range and stop at code 0 (62.0 to 86.1 mV before
+   trim, 3.81 to 19.08 mV after), the reach is 1.6 to 3.1 standard
+   deviations, and the worst residual inside the range is 2.72 mV
+   (``doc/records.rst``). The shortfall stands in ``signoff/pending`` as
+   ``trim_reach``.

@@ -259,8 +259,9 @@ netlists and runs beyond CI's ten samples.
      - A 30-sample offset record at every corner and range. Two wider trims
        were tried and dropped for the levels margin at their end codes or
        for leaving the first cell (design notes, "Trim reach on fresh
-       samples"). The 5-bit mirror stays, every recorded sample trims to
-       3 mV or less, and the reach of 4.5 sigma stays open as ``trim_reach``.
+       samples"). The 5-bit mirror stays. On the record 4 of 300 samples,
+       all at 200 Mb/s, lie beyond its range, and the reach of 4.5 sigma
+       stays open as ``trim_reach``.
      - ``make offset-record``, ``doc/records.rst``
    * - R35
      - The clean-clone ``.ci/run`` took 474 core-minutes and 74.5 minutes on

@@ -320,3 +320,104 @@ own bank, tap and trim codes as a chip would.
 Every sample chose bank code 0 at ss_hot and 5 at ff_hot, and tap1 at full
 scale. No sample failed a row. The smallest eye, 112.5 mV at ff_hot seed 2,
 is 2.2 times the specification's 50 mV.
+
+Offset trim over 30 samples
+---------------------------
+
+``make offset-record`` runs the offset testbench over 30 fixed mismatch
+samples at every corner and in both ranges, on the schematic blocks with the
+extracted line, and reduces the run folders with ``python3 doc/reach.py
+--samples 30`` (revision 9128806, 2026-12-20, 300 runs, about 150
+core-minutes). The first ten samples are CI's. The reach is the smallest
+distance over the samples from a sample's untrimmed offset to the nearer of
+its offsets at codes 0 and 31, in standard deviations of the 30 untrimmed
+offsets. The LSB is a sample's span over 31 steps.
+
+.. list-table:: Offset trim, 30 samples
+   :header-rows: 1
+
+   * - Corner
+     - Range (Mb/s)
+     - Sigma before trim (mV)
+     - Reach (sigma)
+     - LSB (mV)
+     - Worst after trim (mV)
+     - Samples over 3 mV
+   * - tt
+     - 800
+     - 28.35
+     - 2.49
+     - 4.69 to 5.94
+     - 2.56
+     - 0
+   * - tt
+     - 200
+     - 28.36
+     - 2.04
+     - 3.85 to 5.20
+     - 3.81
+     - 1
+   * - ss_cold
+     - 800
+     - 33.85
+     - 2.03
+     - 4.57 to 6.00
+     - 2.70
+     - 0
+   * - ss_cold
+     - 200
+     - 36.29
+     - 1.63
+     - 3.93 to 5.60
+     - 19.08
+     - 2
+   * - ss_hot
+     - 800
+     - 26.91
+     - 2.52
+     - 4.49 to 5.64
+     - 2.72
+     - 0
+   * - ss_hot
+     - 200
+     - 25.70
+     - 2.01
+     - 3.43 to 4.54
+     - 5.57
+     - 1
+   * - ff_cold
+     - 800
+     - 28.20
+     - 2.46
+     - 4.64 to 5.99
+     - 2.71
+     - 0
+   * - ff_cold
+     - 200
+     - 29.00
+     - 2.09
+     - 4.04 to 5.59
+     - 2.57
+     - 0
+   * - ff_hot
+     - 800
+     - 20.16
+     - 3.06
+     - 4.11 to 5.07
+     - 2.22
+     - 0
+   * - ff_hot
+     - 200
+     - 19.09
+     - 2.58
+     - 3.28 to 4.26
+     - 1.76
+     - 0
+
+The four samples over 3 mV all stop at code 0 in the 200 Mb/s range: sample
+30 at tt (68.5 mV before trim, 3.81 mV after), samples 11 and 30 at ss_cold
+(72.9 and 86.1 mV before, 4.12 and 19.08 mV after) and sample 30 at ss_hot
+(62.0 mV before, 5.57 mV after). The same samples trim within the limit in
+the 800 Mb/s range, where the span at the output is wider. The design notes
+("Trim reach on fresh samples") give the reach that the trim would need and
+the two wider trims that were tried.

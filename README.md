@@ -111,10 +111,12 @@ samples, reaches 2.3 to 3.7 standard deviations of the untrimmed offset in the
 as the circuit reads and the extracted trim units draw their own mismatch, so
 the samples differ from the previous revision's, and ten samples fix a sigma
 only to about 25%. `make offset-record` runs 30 samples at every corner and
-range. On that record every sample trims to 3 mV or less, but the reach falls
-short of the 4.5 standard deviations aimed at, which stands in
-`signoff/pending` as `trim_reach` (`doc/records.rst`, "Offset trim over 30
-samples", and `doc/design_notes.rst`, "Trim reach on fresh samples"). The two
+range. On that record 4 of the 300 samples keep more than 3 mV after trim,
+all in the 200 Mb/s range at code 0 (3.81 mV at tt, 4.12 and 19.08 mV at
+ss_cold, 5.57 mV at ss_hot), and the reach is 1.6 to 3.1 standard deviations
+against the 4.5 aimed at. Both stand in `signoff/pending` as `trim_reach`
+(`doc/records.rst`, "Offset trim over 30 samples", and
+`doc/design_notes.rst`, "Trim reach on fresh samples"). The two
 stretch rows, noise (165.7 nA against 120 nA) and offset sigma before trim
 (16.1 to 31.2 mV against 5 mV), are missed and gate nothing.
 `doc/datasheet.rst` is the reference manual, and `doc/records.rst` holds the
@@ -188,9 +190,12 @@ and the unit tests of the measurement, model and calibration scripts with
 
 Each command first makes a Python environment in `build/venv` from
 `requirements.txt`, and every receiver testbench first draws and extracts the
-delay line (`make extract`, about half a minute). `make eye` took MAKEEYE on a
-fresh clone with an empty HOME (2026-12-20), and prints the transistor eye, the model's eye and
-their difference, the FIR comparison and the chosen bank, tap and trim codes,
+delay line (`make extract`, about half a minute). `make eye` took 7.0 minutes
+(`time make eye`, 6.7 minutes of user time) on a fresh clone with an empty
+HOME, with a record running on six other cores (2026-12-20), against 13.5
+minutes for the previous revision and an aim of 5 minutes. It prints the
+transistor eye, the model's eye and their difference, the FIR comparison and
+the chosen bank, tap and trim codes,
 and it exits 0 when every row of the testbench is met. `make BENCH
 CORNER=ss_hot` runs any testbench at one corner (`make taps` prints the tap
 tables' nonlinearity), `make block BENCH=tia_dev_ac` runs a development
