@@ -1239,6 +1239,59 @@ Cost of the sign-off run
    blocks' checks (30) that the plan adds, the run would take about 300
    core-minutes against the 240 budgeted.
 
+Figures before and after
+   None of these methods may move a figure by more than its own noise. The
+   table compares the clean-clone runs of revisions 0eeeaed and 9128806 at
+   tt, to the digits that the earlier run's tables printed. Before the
+   change of instance order, the offset testbench gave the same ten samples
+   at tt and 800 Mb/s to every printed digit with the old and the new
+   method (0.1511 to 2.4106 mV after trim, -48.053 to 18.408 mV before,
+   ``signoff sim signoff/coife.toml offset --corner tt --at mbps=800``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure at tt
+        - 0eeeaed
+        - 9128806
+      * - Transimpedance, 800 Mb/s range (dBohm)
+        - 66.05
+        - 66.05
+      * - Phase margins, TIA halves and other loops (deg)
+        - 88.1, 73.3
+        - 88.1, 73.3
+      * - Supply to output, following and quiet cathode (dB)
+        - -12.95, 16.47
+        - -12.95, 16.47
+      * - Tap spacings in the receiver (ns)
+        - 0.925, 0.925
+        - 0.925, 0.925
+      * - Tap DNL, nominal (LSB)
+        - 0.010
+        - 0.010
+      * - Supply power, both ranges (mW)
+        - 23.20, 23.26
+        - 23.20, 23.26
+      * - Eye at 800 and 200 Mb/s (mV)
+        - 257.6, 315.3
+        - 257.6, 315.3
+      * - Model eye error (%)
+        - 3.0
+        - 3.0
+      * - FIR comparison (%)
+        - 3.1
+        - 1.9, after the latency fix above
+      * - Levels margin (mV)
+        - 90.4
+        - 90.4
+      * - Noise at ss_hot (nA)
+        - 165.7
+        - 165.7
+
+   At ff_cold the eye reads 245.8 mV against 246.6 mV with the same codes,
+   which the runs at tt and ff_hot with the old and new transient step do
+   not explain, and which was not traced further.
+
 Units merged into one device
    ``layout/merge_fingers.py`` merged every group of extracted fingers that
    share gate, drain, source and size, so the separately drawn units of each
