@@ -642,9 +642,13 @@ testbench prints the largest difference between its fresh codes and the file
 (code_drift, at most 2 LSB).
 
 The trim LSB at the output, each sample's span from code 0 to code 31 over 31
-steps, is 4.2 to 6.0 mV in the 800 Mb/s range and 3.3 to 5.8 mV in the
-200 Mb/s range, and the chosen trim codes lie between 9 and 26 of the range 0
-to 31. The copy in apc3 takes the same code with its outputs crossed, so x2
+steps, is 4.1 to 6.0 mV in the 800 Mb/s range and 3.3 to 5.6 mV in the
+200 Mb/s range, and the chosen trim codes of CI's ten samples lie between 6
+and 27 of the range 0 to 31. Over 30 samples the trim's range falls short in
+the 200 Mb/s range: 4 of 300 samples at tt, ss_cold and ss_hot stop at code
+0 with 3.81 to 19.08 mV left (``doc/records.rst``, "Offset trim over 30
+samples"). A die whose offset lies beyond the trim's range in that range
+cannot be trimmed to the 3 mV limit. The copy in apc3 takes the same code with its outputs crossed, so x2
 keeps little of the trim offset and tap2 does not take it back from tap1's
 share at 800 Mb/s.
 
@@ -656,7 +660,7 @@ between inp, which follows the supply through V_R, and its cathode, so a
 cathode that does not follow the supply turns ripple into signal current:
 with a quiet cathode the output reads 10.4 to 19.7 dB per volt at its worst
 over 1 MHz to 1 GHz. With the cathode AC-referenced to vdd, as required
-above, the receiver reads -12.95 dB at tt and -10.75 dB at ss_cold at its
+above, the receiver reads -12.95 dB at tt and -10.72 dB at ss_cold at its
 worst, near 550 MHz in the 800 Mb/s range (``psrr``, the clean-clone CI run).
 The TIA's halves and their filtered reference follow the supply alike, and
 the delay line's bank and trim bits are put on vdd by ``code_buf``, so the
