@@ -1085,7 +1085,8 @@ Cold dc sweeps in HSPICE mode
    scratch copy of an offset sample at tt). In HSPICE compatibility mode
    (``ngbehavior=hsa``) ngspice solves every point of a dc sweep with the
    full operating-point procedure from a cold start, where its default mode
-   first iterates from the last point (ngspice source, dctrcurv.c). The
+   first iterates from the last point (as ngspice's dc transfer-curve
+   analysis is written). The
    testbenches now run in its ``spe`` mode, which reads the kit as ``hsa``
    does, with the same bins and the same mismatch draws: every node voltage
    of an offset sample with mismatch came out identical to the last printed
@@ -1096,8 +1097,9 @@ Cold dc sweeps in HSPICE mode
 Extracted devices the other way round
    In ``spe`` mode a sweep of the schematic receiver stepped from point to
    point in about ten iterations, but with the extracted line every step
-   still failed and fell back to gmin stepping. Magic names the drain and
-   source of a device by the first finger it meets, and 60 of the 420 merged
+   still failed and fell back to gmin stepping. The merge took each device's
+   drain and source from the first finger that Magic wrote, whose sides are
+   arbitrary, and 60 of the 420 merged
    devices had their drain on the lower node, among them slow pairs, fast
    pairs and cascodes of all four cells. Turned the way the schematic runs
    them, the same sweep took 10 to 15 iterations a point (scratch copy at
