@@ -1,7 +1,6 @@
 """Calibration of the receiver from the model, then its eye on transistors with the chosen codes."""
 
 import argparse
-import re
 import sys
 
 import numpy as np
@@ -92,23 +91,12 @@ def trim(corner, span, codes):
         session.close()
 
 
-def probes(*expressions):
-    """Nodes whose voltages a set of v() expressions reads, in order and without repeats."""
-    nodes = []
-    for expression in expressions:
-        found = re.findall(r"v\(([^()\s]+)\)", expression)
-        if not found:
-            raise SpiceError(f"'{expression}' reads no node voltage")
-        nodes += [node for node in found if node not in nodes]
-    return nodes
-
-
 def eye_control(span, settings, amplitude, name):
     """Netlist option and control lines of the PRBS7 transient."""
     # klu serves this transient alone, because ngspice refuses .noise under it; it must be a
     # netlist option, since the solver is chosen when the circuit is read
     lines = [".option klu noopiter", ".control", "set num_threads=1", "set wr_singlescale",
-             "save " + " ".join(probes(receiver.NODES["out"], receiver.NODES["x0"]))]
+             "save " + " ".join(receiver.probes(receiver.NODES["out"], receiver.NODES["x0"]))]
     lines += span.settings(settings, small_signal=False)
     lines += [f"alterparam amplitude={amplitude:g}", f"alterparam idc={amplitude / 2:g}"]
     lines += ["reset", RUN[span.mbps],

@@ -1,5 +1,6 @@
 """Small-signal model of the receiver from its block responses, and the transistor runs that feed it."""
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -16,12 +17,24 @@ NODES = {
     "sum": "v(xdut.xcore.sump) - v(xdut.xcore.sumn)",
     "out": "v(outp) - v(outn)",
 }
-SAVED = ("outp outn xdut.xcore.x0p xdut.xcore.x0n xdut.xcore.x1p xdut.xcore.x1n "
-         "xdut.xcore.x2p xdut.xcore.x2n xdut.xcore.sump xdut.xcore.sumn")
 EDGE = 100e-12
 SEED = 0x5A
 DELAY_FREQUENCY = 20e6
 TOP_FREQUENCY = 10e9
+
+
+def probes(*expressions):
+    """Nodes whose voltages a set of v() expressions reads, in order and without repeats."""
+    nodes = []
+    for expression in expressions:
+        found = re.findall(r"v\(([^()\s]+)\)", expression)
+        if not found:
+            raise SpiceError(f"'{expression}' reads no node voltage")
+        nodes += [node for node in found if node not in nodes]
+    return nodes
+
+
+SAVED = " ".join(probes(*NODES.values()))
 
 
 @dataclass(frozen=True)

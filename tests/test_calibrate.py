@@ -20,14 +20,14 @@ def transient(mbps):
 
 
 def test_probes_read_each_node_once_in_order():
-    assert calibrate.probes("v(a) - v(b)", "v(c)-v(a)") == ["a", "b", "c"]
-    assert calibrate.probes(receiver.NODES["out"], receiver.NODES["x0"]) == [
+    assert receiver.probes("v(a) - v(b)", "v(c)-v(a)") == ["a", "b", "c"]
+    assert receiver.probes(receiver.NODES["out"], receiver.NODES["x0"]) == [
         "outp", "outn", "xdut.xcore.x0p", "xdut.xcore.x0n"]
 
 
 def test_probes_fail_on_an_expression_without_a_node():
     with pytest.raises(SpiceError):
-        calibrate.probes("v(outp) - v(outn)", "i(vdd)")
+        receiver.probes("v(outp) - v(outn)", "i(vdd)")
 
 
 @pytest.mark.parametrize("mbps", sorted(receiver.RANGES))
