@@ -1176,7 +1176,10 @@ Cost of the sign-off run
    5.3 system) and 38.2 minutes on 8 cores, against 474 and 74.5. The
    remaining 4 core-minutes went into the Python environment, the unit
    tests, the layout and its extraction, DRC and LVS. Both the 180
-   core-minutes and the 25 minutes aimed at are missed. The taps and offset
+   core-minutes and the 25 minutes aimed at are missed. A second clean-clone
+   run of revision dc75c2d, with the same figures, took 284 core-minutes and
+   48.5 minutes, each testbench about a fifth more than in the table, so the
+   table's figures vary by that much from run to run on one machine. The taps and offset
    testbenches are bound by one cold operating point a code, because a warm
    step fails at most code flips and an ac analysis always starts cold, and
    the eye testbenches by their tables and transients.

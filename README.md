@@ -203,9 +203,12 @@ testbench of one block (`benches/blocks`), `make layout-png` redraws
 `doc/delay_line.png`, and `bash .ci/run` runs the whole check that CI runs.
 Its last clean-clone run (`time bash .ci/run`, revision 9128806) took 38.2
 minutes on 8 cores and 236 core-minutes of user and system time, against
-74.5 minutes and 474 core-minutes for the previous revision. Both miss the
-aims of 25 minutes and 180 core-minutes, which stand in `signoff/pending` as
-`ci_cost`. `python3 doc/cost.py build/signoff/coife build/signoff/delay_line
+74.5 minutes and 474 core-minutes for the previous revision. A second
+clean-clone run of revision dc75c2d, whose code differs only in where the
+receiver decks' node list is built, gave the same figures in 48.5 minutes and
+284 core-minutes, every testbench taking about a fifth more CPU time on the
+same machine. Both runs miss the aims of 25 minutes and 180 core-minutes,
+which stand in `signoff/pending` as `ci_cost`. `python3 doc/cost.py build/signoff/coife build/signoff/delay_line
 build/signoff/levels` gives the core-minutes of each testbench and fault from
 the notes that every command testbench prints, and `doc/design_notes.rst`
 ("Sign-off cost") gives the table of that run. `make offset-record` runs the
