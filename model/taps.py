@@ -27,16 +27,15 @@ def bits(code):
 
 
 def control(vdd, codes=CODES, frequency=FREQUENCY):
-    """Control lines that step all three taps through the codes together."""
+    """Control lines that step all three taps through the codes together, by their one decoder's code bits."""
     # an ac analysis solves its operating point from a cold start, where direct newton fails at
     # almost every code, so go straight to gmin stepping. klu halves the cost of an iteration and
     # is chosen when the circuit is read, so both are netlist options.
     lines = [".options klu noopiter", ".control", "set num_threads=1",
              "save " + " ".join(f"x{k}p x{k}n vm{k}p#branch vm{k}n#branch" for k in TAPS)]
     for code in codes:
-        for tap in TAPS:
-            for bit, level in zip(range(6, -1, -1), bits(code)):
-                lines.append(f"alter vc{tap}_{bit} dc={vdd * level:g}")
+        for bit, level in zip(range(6, -1, -1), bits(code)):
+            lines.append(f"alter vc_{bit} dc={vdd * level:g}")
         lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
         for tap in TAPS:
             lines.append(f"let g = real((i(vm{tap}p) - i(vm{tap}n)) / (v(x{tap}p) - v(x{tap}n)))")

@@ -97,9 +97,11 @@ def test_bad_tables_fail():
 
 def test_control_sets_negative_codes_by_the_sign_bit():
     lines = taps.control(1.8, codes=[-5])
-    assert "alter vc1_6 dc=1.8" in lines
-    assert "alter vc1_2 dc=1.8" in lines
-    assert "alter vc1_1 dc=0" in lines
+    assert "alter vc_6 dc=1.8" in lines
+    assert "alter vc_2 dc=1.8" in lines
+    assert "alter vc_1 dc=0" in lines
+    assert "alter vc_0 dc=1.8" in lines
+    assert not any(line.startswith("alter vc1_") for line in lines)
     assert any(line.startswith('echo "gm2_m5 = ') for line in lines)
 
 

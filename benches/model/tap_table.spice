@@ -20,96 +20,54 @@ r1n s1n x1n 330
 r2p s2p x2p 330
 r2n s2n x2n 330
 
-* code bits through 1 kohm, set by alter
-vc0_6 sc0_6 0 0
-vc0_5 sc0_5 0 0
-vc0_4 sc0_4 0 0
-vc0_3 sc0_3 0 0
-vc0_2 sc0_2 0 0
-vc0_1 sc0_1 0 0
-vc0_0 sc0_0 0 0
-vc1_6 sc1_6 0 0
-vc1_5 sc1_5 0 0
-vc1_4 sc1_4 0 0
-vc1_3 sc1_3 0 0
-vc1_2 sc1_2 0 0
-vc1_1 sc1_1 0 0
-vc1_0 sc1_0 0 0
-vc2_6 sc2_6 0 0
-vc2_5 sc2_5 0 0
-vc2_4 sc2_4 0 0
-vc2_3 sc2_3 0 0
-vc2_2 sc2_2 0 0
-vc2_1 sc2_1 0 0
-vc2_0 sc2_0 0 0
-rc0_6 sc0_6 c0_6 1k
-rc0_5 sc0_5 c0_5 1k
-rc0_4 sc0_4 c0_4 1k
-rc0_3 sc0_3 c0_3 1k
-rc0_2 sc0_2 c0_2 1k
-rc0_1 sc0_1 c0_1 1k
-rc0_0 sc0_0 c0_0 1k
-rc1_6 sc1_6 c1_6 1k
-rc1_5 sc1_5 c1_5 1k
-rc1_4 sc1_4 c1_4 1k
-rc1_3 sc1_3 c1_3 1k
-rc1_2 sc1_2 c1_2 1k
-rc1_1 sc1_1 c1_1 1k
-rc1_0 sc1_0 c1_0 1k
-rc2_6 sc2_6 c2_6 1k
-rc2_5 sc2_5 c2_5 1k
-rc2_4 sc2_4 c2_4 1k
-rc2_3 sc2_3 c2_3 1k
-rc2_2 sc2_2 c2_2 1k
-rc2_1 sc2_1 c2_1 1k
-rc2_0 sc2_0 c2_0 1k
+* code bits through 1 kohm, set by alter. The three taps step through the same code, so one
+* decoder drives all three: its outputs load only gates and sit at the rails, as the decoder
+* beside each tap in coife_core does, and two decoders fewer halve the cost of an operating point
+vc_6 sc_6 0 0
+vc_5 sc_5 0 0
+vc_4 sc_4 0 0
+vc_3 sc_3 0 0
+vc_2 sc_2 0 0
+vc_1 sc_1 0 0
+vc_0 sc_0 0 0
+rc_6 sc_6 c_6 1k
+rc_5 sc_5 c_5 1k
+rc_4 sc_4 c_4 1k
+rc_3 sc_3 c_3 1k
+rc_2 sc_2 c_2 1k
+rc_1 sc_1 c_1 1k
+rc_0 sc_0 c_0 1k
 
-* taps and summing load as in coife_core, each tap's output current through its own ammeters
-xdecode0 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 dac0_keep_a_s7 dac0_keep_a_s6 dac0_keep_a_s5
-+ dac0_keep_a_s4 dac0_keep_a_s3 dac0_keep_a_s2 dac0_keep_a_s1 dac0_keep_a_2 dac0_keep_a_1
-+ dac0_keep_a_0 dac0_keep_b_s7 dac0_keep_b_s6 dac0_keep_b_s5 dac0_keep_b_s4 dac0_keep_b_s3
-+ dac0_keep_b_s2 dac0_keep_b_s1 dac0_keep_b_2 dac0_keep_b_1 dac0_keep_b_0 dac0_move_a_s7
-+ dac0_move_a_s6 dac0_move_a_s5 dac0_move_a_s4 dac0_move_a_s3 dac0_move_a_s2 dac0_move_a_s1
-+ dac0_move_a_2 dac0_move_a_1 dac0_move_a_0 dac0_move_b_s7 dac0_move_b_s6 dac0_move_b_s5
-+ dac0_move_b_s4 dac0_move_b_s3 dac0_move_b_s2 dac0_move_b_s1 dac0_move_b_2 dac0_move_b_1
-+ dac0_move_b_0 vdd 0 tap_decode
-xtap0 x0p x0n o0p o0n dac0_keep_a_s7 dac0_keep_a_s6 dac0_keep_a_s5 dac0_keep_a_s4 dac0_keep_a_s3
-+ dac0_keep_a_s2 dac0_keep_a_s1 dac0_keep_a_2 dac0_keep_a_1 dac0_keep_a_0 dac0_keep_b_s7
-+ dac0_keep_b_s6 dac0_keep_b_s5 dac0_keep_b_s4 dac0_keep_b_s3 dac0_keep_b_s2 dac0_keep_b_s1
-+ dac0_keep_b_2 dac0_keep_b_1 dac0_keep_b_0 dac0_move_a_s7 dac0_move_a_s6 dac0_move_a_s5
-+ dac0_move_a_s4 dac0_move_a_s3 dac0_move_a_s2 dac0_move_a_s1 dac0_move_a_2 dac0_move_a_1
-+ dac0_move_a_0 dac0_move_b_s7 dac0_move_b_s6 dac0_move_b_s5 dac0_move_b_s4 dac0_move_b_s3
-+ dac0_move_b_s2 dac0_move_b_s1 dac0_move_b_2 dac0_move_b_1 dac0_move_b_0 vdd 0 ib_tap0 tap_half
-xdecode1 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 dac1_keep_a_s7 dac1_keep_a_s6 dac1_keep_a_s5
-+ dac1_keep_a_s4 dac1_keep_a_s3 dac1_keep_a_s2 dac1_keep_a_s1 dac1_keep_a_2 dac1_keep_a_1
-+ dac1_keep_a_0 dac1_keep_b_s7 dac1_keep_b_s6 dac1_keep_b_s5 dac1_keep_b_s4 dac1_keep_b_s3
-+ dac1_keep_b_s2 dac1_keep_b_s1 dac1_keep_b_2 dac1_keep_b_1 dac1_keep_b_0 dac1_move_a_s7
-+ dac1_move_a_s6 dac1_move_a_s5 dac1_move_a_s4 dac1_move_a_s3 dac1_move_a_s2 dac1_move_a_s1
-+ dac1_move_a_2 dac1_move_a_1 dac1_move_a_0 dac1_move_b_s7 dac1_move_b_s6 dac1_move_b_s5
-+ dac1_move_b_s4 dac1_move_b_s3 dac1_move_b_s2 dac1_move_b_s1 dac1_move_b_2 dac1_move_b_1
-+ dac1_move_b_0 vdd 0 tap_decode
-xtap1 x1p x1n o1p o1n dac1_keep_a_s7 dac1_keep_a_s6 dac1_keep_a_s5 dac1_keep_a_s4 dac1_keep_a_s3
-+ dac1_keep_a_s2 dac1_keep_a_s1 dac1_keep_a_2 dac1_keep_a_1 dac1_keep_a_0 dac1_keep_b_s7
-+ dac1_keep_b_s6 dac1_keep_b_s5 dac1_keep_b_s4 dac1_keep_b_s3 dac1_keep_b_s2 dac1_keep_b_s1
-+ dac1_keep_b_2 dac1_keep_b_1 dac1_keep_b_0 dac1_move_a_s7 dac1_move_a_s6 dac1_move_a_s5
-+ dac1_move_a_s4 dac1_move_a_s3 dac1_move_a_s2 dac1_move_a_s1 dac1_move_a_2 dac1_move_a_1
-+ dac1_move_a_0 dac1_move_b_s7 dac1_move_b_s6 dac1_move_b_s5 dac1_move_b_s4 dac1_move_b_s3
-+ dac1_move_b_s2 dac1_move_b_s1 dac1_move_b_2 dac1_move_b_1 dac1_move_b_0 vdd 0 ib_tap1 tap
-xdecode2 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 dac2_keep_a_s7 dac2_keep_a_s6 dac2_keep_a_s5
-+ dac2_keep_a_s4 dac2_keep_a_s3 dac2_keep_a_s2 dac2_keep_a_s1 dac2_keep_a_2 dac2_keep_a_1
-+ dac2_keep_a_0 dac2_keep_b_s7 dac2_keep_b_s6 dac2_keep_b_s5 dac2_keep_b_s4 dac2_keep_b_s3
-+ dac2_keep_b_s2 dac2_keep_b_s1 dac2_keep_b_2 dac2_keep_b_1 dac2_keep_b_0 dac2_move_a_s7
-+ dac2_move_a_s6 dac2_move_a_s5 dac2_move_a_s4 dac2_move_a_s3 dac2_move_a_s2 dac2_move_a_s1
-+ dac2_move_a_2 dac2_move_a_1 dac2_move_a_0 dac2_move_b_s7 dac2_move_b_s6 dac2_move_b_s5
-+ dac2_move_b_s4 dac2_move_b_s3 dac2_move_b_s2 dac2_move_b_s1 dac2_move_b_2 dac2_move_b_1
-+ dac2_move_b_0 vdd 0 tap_decode
-xtap2 x2p x2n o2p o2n dac2_keep_a_s7 dac2_keep_a_s6 dac2_keep_a_s5 dac2_keep_a_s4 dac2_keep_a_s3
-+ dac2_keep_a_s2 dac2_keep_a_s1 dac2_keep_a_2 dac2_keep_a_1 dac2_keep_a_0 dac2_keep_b_s7
-+ dac2_keep_b_s6 dac2_keep_b_s5 dac2_keep_b_s4 dac2_keep_b_s3 dac2_keep_b_s2 dac2_keep_b_s1
-+ dac2_keep_b_2 dac2_keep_b_1 dac2_keep_b_0 dac2_move_a_s7 dac2_move_a_s6 dac2_move_a_s5
-+ dac2_move_a_s4 dac2_move_a_s3 dac2_move_a_s2 dac2_move_a_s1 dac2_move_a_2 dac2_move_a_1
-+ dac2_move_a_0 dac2_move_b_s7 dac2_move_b_s6 dac2_move_b_s5 dac2_move_b_s4 dac2_move_b_s3
-+ dac2_move_b_s2 dac2_move_b_s1 dac2_move_b_2 dac2_move_b_1 dac2_move_b_0 vdd 0 ib_tap2 tap_half
+* decoder, taps and summing load as in coife_core, each tap's output current through its own ammeters
+xdecode c_6 c_5 c_4 c_3 c_2 c_1 c_0 dac_keep_a_s7 dac_keep_a_s6 dac_keep_a_s5
++ dac_keep_a_s4 dac_keep_a_s3 dac_keep_a_s2 dac_keep_a_s1 dac_keep_a_2 dac_keep_a_1
++ dac_keep_a_0 dac_keep_b_s7 dac_keep_b_s6 dac_keep_b_s5 dac_keep_b_s4 dac_keep_b_s3
++ dac_keep_b_s2 dac_keep_b_s1 dac_keep_b_2 dac_keep_b_1 dac_keep_b_0 dac_move_a_s7
++ dac_move_a_s6 dac_move_a_s5 dac_move_a_s4 dac_move_a_s3 dac_move_a_s2 dac_move_a_s1
++ dac_move_a_2 dac_move_a_1 dac_move_a_0 dac_move_b_s7 dac_move_b_s6 dac_move_b_s5
++ dac_move_b_s4 dac_move_b_s3 dac_move_b_s2 dac_move_b_s1 dac_move_b_2 dac_move_b_1
++ dac_move_b_0 vdd 0 tap_decode
+xtap0 x0p x0n o0p o0n dac_keep_a_s7 dac_keep_a_s6 dac_keep_a_s5 dac_keep_a_s4 dac_keep_a_s3
++ dac_keep_a_s2 dac_keep_a_s1 dac_keep_a_2 dac_keep_a_1 dac_keep_a_0 dac_keep_b_s7
++ dac_keep_b_s6 dac_keep_b_s5 dac_keep_b_s4 dac_keep_b_s3 dac_keep_b_s2 dac_keep_b_s1
++ dac_keep_b_2 dac_keep_b_1 dac_keep_b_0 dac_move_a_s7 dac_move_a_s6 dac_move_a_s5
++ dac_move_a_s4 dac_move_a_s3 dac_move_a_s2 dac_move_a_s1 dac_move_a_2 dac_move_a_1
++ dac_move_a_0 dac_move_b_s7 dac_move_b_s6 dac_move_b_s5 dac_move_b_s4 dac_move_b_s3
++ dac_move_b_s2 dac_move_b_s1 dac_move_b_2 dac_move_b_1 dac_move_b_0 vdd 0 ib_tap0 tap_half
+xtap1 x1p x1n o1p o1n dac_keep_a_s7 dac_keep_a_s6 dac_keep_a_s5 dac_keep_a_s4 dac_keep_a_s3
++ dac_keep_a_s2 dac_keep_a_s1 dac_keep_a_2 dac_keep_a_1 dac_keep_a_0 dac_keep_b_s7
++ dac_keep_b_s6 dac_keep_b_s5 dac_keep_b_s4 dac_keep_b_s3 dac_keep_b_s2 dac_keep_b_s1
++ dac_keep_b_2 dac_keep_b_1 dac_keep_b_0 dac_move_a_s7 dac_move_a_s6 dac_move_a_s5
++ dac_move_a_s4 dac_move_a_s3 dac_move_a_s2 dac_move_a_s1 dac_move_a_2 dac_move_a_1
++ dac_move_a_0 dac_move_b_s7 dac_move_b_s6 dac_move_b_s5 dac_move_b_s4 dac_move_b_s3
++ dac_move_b_s2 dac_move_b_s1 dac_move_b_2 dac_move_b_1 dac_move_b_0 vdd 0 ib_tap1 tap
+xtap2 x2p x2n o2p o2n dac_keep_a_s7 dac_keep_a_s6 dac_keep_a_s5 dac_keep_a_s4 dac_keep_a_s3
++ dac_keep_a_s2 dac_keep_a_s1 dac_keep_a_2 dac_keep_a_1 dac_keep_a_0 dac_keep_b_s7
++ dac_keep_b_s6 dac_keep_b_s5 dac_keep_b_s4 dac_keep_b_s3 dac_keep_b_s2 dac_keep_b_s1
++ dac_keep_b_2 dac_keep_b_1 dac_keep_b_0 dac_move_a_s7 dac_move_a_s6 dac_move_a_s5
++ dac_move_a_s4 dac_move_a_s3 dac_move_a_s2 dac_move_a_s1 dac_move_a_2 dac_move_a_1
++ dac_move_a_0 dac_move_b_s7 dac_move_b_s6 dac_move_b_s5 dac_move_b_s4 dac_move_b_s3
++ dac_move_b_s2 dac_move_b_s1 dac_move_b_2 dac_move_b_1 dac_move_b_0 vdd 0 ib_tap2 tap_half
 vm0p o0p sump 0
 vm0n o0n sumn 0
 vm1p o1p sump 0
