@@ -68,7 +68,8 @@ build/records/%.done:
 	touch $@
 
 # offset record: the offset testbench at every corner and range over OFFSET_SAMPLES mismatch
-# samples, reduced by doc/reach.py to sigma, reach, LSB and the worst trimmed offset. The table is
+# samples, each with its offsets at both end codes (COIFE_TRIM_ENDS), reduced by doc/reach.py to
+# sigma, reach, LSB and the worst trimmed offset. The table is
 # written even where a sample misses the limit, and a run that fails to reduce fails the target.
 OFFSET_SAMPLES ?= 30
 OFFSET_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
@@ -76,7 +77,7 @@ RECORD_CORES ?= $(shell nproc)
 .PHONY: offset-record
 offset-record: setup $(EXTRACTED)
 	mkdir -p build/records
-	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j $(RECORD_CORES) \
+	COIFE_TRIM_ENDS=1 signoff sim $(CONFIG) offset --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j $(RECORD_CORES) \
 		--out build/records/offset > build/records/offset.txt; status=$$?; \
 	$(PYTHON) doc/reach.py --samples $(OFFSET_SAMPLES) $(foreach corner,$(subst $(comma), ,$(OFFSET_CORNERS)),--corner $(corner)) \
 		build/records/offset/spec > build/records/offset_reach.txt || status=1; \

@@ -53,6 +53,7 @@ class Session:
 
     def __init__(self, corner, mbps, codes=None, timeout=600):
         self.timeout = timeout
+        self.solved = []
         path = corner.workdir / f"offset_{mbps:g}.sp"
         path.write_text(deck(corner, mbps, codes))
         self.log = open(corner.workdir / f"offset_{mbps:g}.log", "w")
@@ -69,6 +70,7 @@ class Session:
         self.lines.put(None)
 
     def offset(self, code):
+        self.solved.append(code)
         commands = [f"alter vtrimcode dc={code}", "op", "let offset = v(outp) - v(outn)", 'echo "offset_v = $&offset"']
         self.process.stdin.write("\n".join(commands) + "\n")
         self.process.stdin.flush()
@@ -95,11 +97,18 @@ class Session:
         self.log.close()
 
 
-def trim(session):
-    """(code, trimmed, offsets) of one sample: the search, and the offsets at the mid and end codes."""
+# the offset record (make offset-record) sets this to 1 for the offsets at both end codes, from
+# which doc/reach.py takes the trim's reach; the sign-off run leaves them out
+ENDS = "COIFE_TRIM_ENDS"
+
+
+def trim(session, ends=False):
+    """(code, trimmed, offsets) of one sample: the search, and the offsets at the mid code and,
+    with ends, at both end codes."""
     code, trimmed, seen = search(session.offset)
-    ends = {at: seen[at] if at in seen else session.offset(at) for at in (MID, 0, TOP)}
-    return code, trimmed, ends
+    wanted = (MID, 0, TOP) if ends else (MID,)
+    offsets = {at: seen[at] if at in seen else session.offset(at) for at in wanted}
+    return code, trimmed, offsets
 
 
 def main():
@@ -109,10 +118,14 @@ def main():
         print(f"offset: {error}", file=sys.stderr)
         return 2
     mbps = float(os.environ.get("SIGNOFF_MBPS", "800"))
+    ends = os.environ.get(ENDS, "0")
+    if ends not in ("0", "1"):
+        print(f"offset: {ENDS}={ends}, expected 0 or 1", file=sys.stderr)
+        return 2
 
     session = Session(corner, mbps)
     try:
-        code, trimmed, ends = trim(session)
+        code, trimmed, offsets = trim(session, ends == "1")
     except TrimError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
@@ -120,10 +133,12 @@ def main():
         session.close()
 
     print(f"trimmed_mv = {abs(trimmed) * 1e3:.4f}")
-    print(f"untrimmed_mv = {ends[MID] * 1e3:.4f}")
+    print(f"untrimmed_mv = {offsets[MID] * 1e3:.4f}")
     print(f"trim_code = {code}")
-    print(f"offset_trim0_mv = {ends[0] * 1e3:.4f}")
-    print(f"offset_trim{TOP}_mv = {ends[TOP] * 1e3:.4f}")
+    if ends == "1":
+        print(f"offset_trim0_mv = {offsets[0] * 1e3:.4f}")
+        print(f"offset_trim{TOP}_mv = {offsets[TOP] * 1e3:.4f}")
+    print(f"operating_points = {len(session.solved)}")
     return 0
 
 

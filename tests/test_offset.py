@@ -20,9 +20,10 @@ def run_folder(tmp_path, monkeypatch):
 def table_session(values):
     class Table:
         def __init__(self, *args, **kwargs):
-            pass
+            self.solved = []
 
         def offset(self, code):
+            self.solved.append(code)
             return values[code]
 
         def close(self):
@@ -86,6 +87,7 @@ def test_corner_without_its_codes_fails(run_folder, monkeypatch):
 
 
 def test_end_offsets_print_with_their_signs(run_folder, monkeypatch, capsys):
+    monkeypatch.setenv(offset.ENDS, "1")
     monkeypatch.setattr(offset, "Session", table_session([2.5e-3 * (code - 20.3) for code in range(32)]))
     assert offset.main() == 0
     printed = figures(capsys.readouterr().out)
@@ -94,6 +96,7 @@ def test_end_offsets_print_with_their_signs(run_folder, monkeypatch, capsys):
 
 
 def test_end_offsets_follow_a_falling_trim(run_folder, monkeypatch, capsys):
+    monkeypatch.setenv(offset.ENDS, "1")
     monkeypatch.setattr(offset, "Session", table_session([-1.5e-3 * (code - 12) for code in range(32)]))
     assert offset.main() == 0
     printed = figures(capsys.readouterr().out)
@@ -110,7 +113,26 @@ def test_trim_measures_each_code_once():
             calls.append(code)
             return 1e-3 * (code - 16.4)
 
-    code, trimmed, ends = offset.trim(Counting())
+    code, trimmed, ends = offset.trim(Counting(), ends=True)
     assert code == 16 and sorted(ends) == [0, offset.MID, offset.TOP]
     assert ends[0] == pytest.approx(-16.4e-3) and ends[offset.TOP] == pytest.approx(14.6e-3)
     assert len(calls) == len(set(calls))
+
+    calls.clear()
+    code, trimmed, mid = offset.trim(Counting())
+    assert code == 16 and list(mid) == [offset.MID] and mid[offset.MID] == pytest.approx(-0.4e-3)
+    assert 0 not in calls and offset.TOP not in calls and len(calls) == len(set(calls)) <= 3
+
+
+def test_sign_off_run_leaves_the_end_offsets_out(run_folder, monkeypatch, capsys):
+    monkeypatch.setattr(offset, "Session", table_session([2.5e-3 * (code - 20.3) for code in range(32)]))
+    assert offset.main() == 0
+    printed = figures(capsys.readouterr().out)
+    assert "offset_trim0_mv" not in printed and "offset_trim31_mv" not in printed
+    assert printed["trim_code"] == 20 and printed["operating_points"] <= 4
+
+
+def test_garbled_end_setting_fails(run_folder, monkeypatch):
+    monkeypatch.setenv(offset.ENDS, "yes")
+    monkeypatch.setattr(offset, "Session", table_session([2.5e-3 * (code - 20.3) for code in range(32)]))
+    assert offset.main() == 2

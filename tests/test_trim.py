@@ -57,13 +57,19 @@ def test_flat_or_missing_measurements_fail():
         search(lambda code: None)
 
 
-def test_linear_table_takes_at_most_six_points():
+def test_linear_table_takes_at_most_four_points_and_five_against_the_assumed_sense():
     for zero in (3.3, 9.7, 15.4, 16.2, 24.8, 29.9):
-        for step in (4.2e-3, -5.9e-3):
+        for step, most in ((3.3e-3, 4), (6.0e-3, 4), (-4.2e-3, 5), (-5.9e-3, 5)):
             measure, calls = table(linear(step, zero))
             code, _, _ = search(measure)
             assert code == round(zero)
-            assert len(set(calls)) <= 6
+            assert len(calls) == len(set(calls)) <= most, (zero, step, calls)
+
+
+def test_first_step_follows_the_assumed_slope():
+    measure, calls = table(linear(4.5e-3, 21.0))
+    assert search(measure)[0] == 21
+    assert calls[:2] == [16, 21]
 
 
 def test_guess_two_codes_off_still_walks_to_the_best():
