@@ -20,10 +20,20 @@ set pfets = ( xbias.xmo1 xbias.xmo2 xbias.xmo3 xbias.xmo4 xbias.xmo5 xbias.xmo6 
 
 * inp current at the mean, the peak and the trough with the mean on inn, then both inputs dark,
 * at the mid trim code and at both ends. the range sets the tap codes through parameters, so it
-* takes a reset; the trim code and the input currents are sources and are stepped by alter.
+* takes a reset; the trim code is a source and is stepped by alter, and each trim code solves
+* its operating point once, cold, and steps the input currents from it in a dc sweep: ipd over
+* 0, mean and peak within idum over 0 and mean. of its six points, 4 (mean, mean), 5 (peak,
+* mean), 3 (0, mean) and 0 (dark) are the input states, in that order.
 foreach range 1 0
   alterparam rng = $range
   reset
+  * a reset clears the save list, so each range saves every device's vds, vdsat and id again
+  foreach device $nfets
+    save @m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[id]
+  end
+  foreach device $pfets
+    save @m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+  end
   if $range = 1
     let peak = peak_800
   else
@@ -32,29 +42,34 @@ foreach range 1 0
   let mean = peak / 2
   set peak = $&peak
   set mean = $&mean
-  set inputs = ( $mean $peak 0 dark )
   foreach trim 16 0 31
     alter vtrimcode dc = $trim
-    foreach current $inputs
-      strcmp other $current dark
-      if $other = 0
+    dc ipd 0 {$peak}u {$mean}u idum 0 {$mean}u {$mean}u
+    foreach point 4 5 3 0
+      if $point = 0
         set inn = 0
-        set inp = 0
       else
         set inn = $mean
-        set inp = $current
       end
-      alter idum dc = {$inn}u
-      alter ipd dc = {$inp}u
-      op
+      if $point = 4
+        set inp = $mean
+      end
+      if $point = 5
+        set inp = $peak
+      end
+      if $point < 4
+        set inp = 0
+      end
 
       let worst = 1e3
       * a tap pair whose dac units have all moved to the other pair carries no current and has
       * no saturation to keep, so devices under 1 ua are passed over
       foreach device $nfets
-        let margin = (abs(@m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-        let current = abs(@m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[id])
-        if current < 1e-6
+        let vds = @m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[vds]
+        let vdsat = @m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+        let id = @m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8[id]
+        let margin = (abs(vds[$point]) - abs(vdsat[$point])) * 1e3
+        if abs(id[$point]) < 1e-6
           let margin = 1e3
         end
         if margin < worst
@@ -63,7 +78,9 @@ foreach range 1 0
         end
       end
       foreach device $pfets
-        let margin = (abs(@m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+        let vds = @m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[vds]
+        let vdsat = @m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+        let margin = (abs(vds[$point]) - abs(vdsat[$point])) * 1e3
         if margin < worst
           let worst = margin
           set worst_device = $device
