@@ -25,7 +25,6 @@ class Calibration:
     def __init__(self, corner, span):
         self.corner = corner
         self.span = span
-        self.tables = taps.measure(corner)
         self.delays = receiver.delay_table(corner)
         self.bank_code = bank.choose(self.delays)
         self.blocks = receiver.responses(corner, span, self.bank_code)
@@ -37,7 +36,13 @@ class Calibration:
             self.weights = fit.weights(samples)
         else:
             self.weights = {1: self.level_of_800()}
-        self.codes = {tap: self.code(tap) for tap in span.taps}
+        search = taps.Search(corner)
+        try:
+            self.full = {tap: search.gain(taps.FULL, tap) for tap in span.taps}
+            self.codes = {tap: self.code(tap, search) for tap in span.taps}
+            self.gains = {tap: search.gain(self.codes[tap], tap) for tap in span.taps}
+        finally:
+            search.close()
 
     def level_of_800(self):
         """Weight of tap1_200 that gives the main pulse the peak it has at 800 Mb/s with tap1 at full scale.
@@ -51,14 +56,14 @@ class Calibration:
         peak_200 = fit.main_peak(self.pulses[1][1])
         return min(1.0, peak_800 / peak_200)
 
-    def code(self, tap):
+    def code(self, tap, search):
         if tap == 1 and self.span.mbps == 800:
             return taps.FULL
-        return taps.code_for(self.weights[tap], taps.CODES, self.tables[tap])
+        return taps.choose(lambda code: search.gain(code, tap), self.weights[tap])
 
     def ratio(self, tap):
-        """Gain of a tap at its code over its gain at full scale, from its table."""
-        return taps.at(taps.relative(taps.CODES, self.tables[tap]), self.codes[tap])
+        """Gain of a tap at its code over its gain at full scale."""
+        return self.gains[tap] / self.full[tap]
 
     def output(self, bits):
         response = sum(receiver.path(self.blocks[tap], tap, self.ratio(tap)) for tap in self.span.taps)
@@ -80,7 +85,7 @@ class Calibration:
 
     def coefficients(self):
         """FIR taps in S: each tap's transconductance at its code."""
-        return {tap: taps.at(self.tables[tap], self.codes[tap]) for tap in self.span.taps}
+        return dict(self.gains)
 
 
 def trim(corner, span, codes):

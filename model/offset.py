@@ -8,15 +8,12 @@ so a step needs no reset and the circuit is read once.
 """
 
 import os
-import queue
 import re
-import subprocess
 import sys
-import threading
 
 from model import cost
 from model.receiver import LEVELS
-from model.spice import ROOT, Corner, SpiceError
+from model.spice import ROOT, Corner, Pipe, SpiceError
 from model.trim import BITS, MID, TrimError, search
 
 OFFSET = re.compile(r"^offset_v\s*=\s*(\S+)$")
@@ -49,52 +46,25 @@ def parse(line, code):
 
 
 class Session:
-    """One ngspice process in pipe mode; the sample's mismatch holds across resets."""
+    """One ngspice process in pipe mode that holds the sample while the trim code steps."""
 
     def __init__(self, corner, mbps, codes=None, timeout=600):
-        self.timeout = timeout
         self.solved = []
-        path = corner.workdir / f"offset_{mbps:g}.sp"
-        path.write_text(deck(corner, mbps, codes))
-        self.log = open(corner.workdir / f"offset_{mbps:g}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=corner.workdir, text=True, bufsize=1,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.lines = queue.Queue()
-        self.reader = threading.Thread(target=self._read, daemon=True)
-        self.reader.start()
-
-    def _read(self):
-        for line in self.process.stdout:
-            self.log.write(line)
-            self.lines.put(line)
-        self.lines.put(None)
+        try:
+            self.pipe = Pipe(corner.workdir, f"offset_{mbps:g}", deck(corner, mbps, codes), timeout)
+        except SpiceError as error:
+            raise TrimError(str(error)) from None
 
     def offset(self, code):
         self.solved.append(code)
         commands = [f"alter vtrimcode dc={code}", "op", "let offset = v(outp) - v(outn)", 'echo "offset_v = $&offset"']
-        self.process.stdin.write("\n".join(commands) + "\n")
-        self.process.stdin.flush()
-        while True:
-            try:
-                line = self.lines.get(timeout=self.timeout)
-            except queue.Empty:
-                raise TrimError(f"ngspice gave no offset at trim code {code} in {self.timeout} s") from None
-            if line is None:
-                raise TrimError(f"ngspice ended before trim code {code}, see {self.log.name}")
-            value = parse(line, code)
-            if value is not None:
-                return value
+        try:
+            return self.pipe.ask(commands, lambda line: parse(line, code))
+        except SpiceError as error:
+            raise TrimError(f"trim code {code}: {error}") from None
 
     def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-            self.process.wait(timeout=30)
-        except (OSError, subprocess.TimeoutExpired):
-            self.process.kill()
-        # the reader may still be copying the last lines into the log
-        self.reader.join(timeout=30)
-        self.log.close()
+        self.pipe.close()
 
 
 # the offset record (make offset-record) sets this to 1 for the offsets at both end codes, from

@@ -1,8 +1,10 @@
 """Batch ngspice runs of the model's block testbenches at the corner of a command testbench."""
 
 import os
+import queue
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 from model import codes
@@ -92,6 +94,66 @@ class Corner:
             if ERROR.search(line):
                 raise SpiceError(f"{name}: {line.strip()}")
         return result.stdout
+
+
+class Pipe:
+    """One ngspice process in pipe mode on a deck, which control commands step and ask.
+
+    The circuit is read once, and the process holds it, with its mismatch sample, between
+    questions; its output is copied to NAME.log in the run folder.
+    """
+
+    def __init__(self, workdir, name, text, timeout=600):
+        self.name = name
+        self.timeout = timeout
+        path = Path(workdir) / f"{name}.sp"
+        path.write_text(text)
+        self.log = open(Path(workdir) / f"{name}.log", "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=workdir, text=True, bufsize=1,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            self.log.close()
+            raise SpiceError("ngspice is not installed") from None
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.log.write(line)
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def ask(self, commands, read):
+        """Send control commands, then pass each output line to read until it returns a value."""
+        try:
+            self.process.stdin.write("\n".join(commands) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise SpiceError(f"{self.name}: ngspice no longer takes commands, see {self.name}.log") from None
+        while True:
+            try:
+                line = self.lines.get(timeout=self.timeout)
+            except queue.Empty:
+                raise SpiceError(f"{self.name}: ngspice gave no answer in {self.timeout} s") from None
+            if line is None:
+                raise SpiceError(f"{self.name}: ngspice ended before its answer, see {self.name}.log")
+            value = read(line)
+            if value is not None:
+                return value
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=30)
+        except (OSError, subprocess.TimeoutExpired):
+            self.process.kill()
+        # the reader may still be copying the last lines into the log
+        self.reader.join(timeout=30)
+        self.log.close()
 
 
 def figures(log):

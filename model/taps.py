@@ -1,12 +1,13 @@
 """Tap transconductance against DAC code, its smooth fit, differential nonlinearity and inversion."""
 
+import re
 import sys
 
 import numpy as np
 from scipy.optimize import least_squares
 
 from model import cost
-from model.spice import Corner, SpiceError, figures, require
+from model.spice import FIGURE, Corner, Pipe, SpiceError, figures, require
 
 TAPS = (0, 1, 2)
 FULL = 63
@@ -58,6 +59,78 @@ def measure(corner, codes=CODES):
         values = require(found, [f"gm{tap}_{code_name(c)}" for c in codes], "tap table")
         tables[tap] = check(codes, values)
     return tables
+
+
+class Search:
+    """Tap transconductances at the codes a calibration asks for, from one ngspice session of the
+    table's circuit: a calibration needs a few codes of each table, where the taps testbench
+    measures all of them."""
+
+    def __init__(self, corner, timeout=600):
+        self.vdd = corner.vdd
+        self.gains = {}
+        text = corner.deck("tap transconductance at chosen codes", ["benches/model/tap_table.spice"],
+                           [".options klu noopiter"])
+        self.pipe = Pipe(corner.workdir, "tap_search", text, timeout)
+
+    def gain(self, code, tap):
+        """Transconductance in S of one tap at one code; the three taps are measured together."""
+        if code not in self.gains:
+            lines = [f"alter vc_{bit} dc={self.vdd * level:g}" for bit, level in zip(range(6, -1, -1), bits(code))]
+            lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+            for each in TAPS:
+                lines.append(f"let g = real((i(vm{each}p) - i(vm{each}n)) / (v(x{each}p) - v(x{each}n)))")
+                lines.append(f'echo "gm{each} = $&g"')
+            found = {}
+            self.pipe.ask(lines, lambda line: read_gain(line, found, code))
+            self.gains[code] = found
+        return self.gains[code][tap]
+
+    def close(self):
+        self.pipe.close()
+
+
+def read_gain(line, found, code):
+    """Collect the gm lines of one code; the found dict once all three taps are in, else None."""
+    if re.search(r"error|not available", line, re.IGNORECASE):
+        raise SpiceError(f"tap search at code {code}: {line.strip()}")
+    match = FIGURE.match(line.strip())
+    if match and re.fullmatch(r"gm[0-2]", match.group(1)):
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SpiceError(f"tap search at code {code}: unreadable {line.strip()}") from None
+        if not np.isfinite(value):
+            raise TableError(f"tap search at code {code}: {line.strip()} is not finite")
+        found[int(match.group(1)[2])] = value
+    return found if len(found) == len(TAPS) else None
+
+
+def choose(gain, weight, full=FULL):
+    """Code whose gain over the full-scale gain lies nearest the weight, by bisection.
+
+    gain(code) gives the tap's transconductance. The table must rise with the code, as
+    tap_monotonic holds it, and then the nearest code is one of the two that straddle the
+    weight, which the bisection finds in seven steps of the 127 codes. Ties take the smaller
+    magnitude, as code_for does over a whole table.
+    """
+    if not np.isfinite(weight):
+        raise TableError(f"weight {weight} is not finite")
+    top = gain(full)
+    if not top > 0 or not gain(-full) < 0:
+        raise TableError(f"the table does not rise from code -{full} to code {full}")
+
+    def ratio(code):
+        return gain(code) / top
+
+    low, high = -full, full
+    while high - low > 1:
+        middle = (low + high) // 2
+        if ratio(middle) < weight:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda code: (abs(ratio(code) - weight), abs(code)))
 
 
 def check(codes, values):

@@ -177,3 +177,54 @@ def test_fit_returns_on_a_sampled_table():
     tap, code, value = taps.worst({0: values})
     assert code == -15
     assert abs(value) == pytest.approx(0.344, abs=0.01)
+
+
+def counted(values):
+    asked = []
+
+    def gain(code):
+        asked.append(code)
+        return float(values[list(CODES).index(code)])
+
+    return gain, asked
+
+
+def test_choose_matches_code_for_over_the_whole_table():
+    values = clean()
+    for weight in np.linspace(-1.1, 1.1, 89):
+        gain, asked = counted(values)
+        assert taps.choose(gain, weight) == taps.code_for(weight, CODES, values)
+        assert len(set(asked)) <= 10
+
+
+def test_choose_takes_the_nearer_of_two_unequal_neighbours_in_both_orders():
+    values = CODES * 1e-4
+    # weight 0.25 + a little lies nearer code 16, 0.25 + 0.5 LSB + a little nearer code 17
+    assert taps.choose(counted(values)[0], 16 / 63 + 0.1 / 63) == 16
+    assert taps.choose(counted(values)[0], 16 / 63 + 0.6 / 63) == 17
+    assert taps.choose(counted(values)[0], -16 / 63 - 0.1 / 63) == -16
+    assert taps.choose(counted(values)[0], -16 / 63 - 0.6 / 63) == -17
+    # a tie takes the smaller magnitude
+    assert taps.choose(counted(values)[0], 16.5 / 63) == 16
+    assert taps.choose(counted(values)[0], -16.5 / 63) == -16
+
+
+def test_choose_fails_on_a_falling_table_or_a_bad_weight():
+    with pytest.raises(TableError):
+        taps.choose(counted(-CODES * 1e-4)[0], 0.3)
+    with pytest.raises(TableError):
+        taps.choose(counted(CODES * 1e-4)[0], float("nan"))
+
+
+def test_search_lines_are_read_strictly():
+    found = {}
+    assert taps.read_gain("gm0 = 2.1e-03\n", found, 5) is None
+    assert taps.read_gain('ngspice 7 -> echo "gm1 = $&g"\n', found, 5) is None
+    assert taps.read_gain("gm1 = 4.2e-03\n", found, 5) is None
+    assert taps.read_gain("gm2 = 2.0e-03\n", found, 5) == {0: 2.1e-3, 1: 4.2e-3, 2: 2.0e-3}
+    with pytest.raises(taps.SpiceError):
+        taps.read_gain("gm0 = nonsense\n", {}, 5)
+    with pytest.raises(taps.SpiceError):
+        taps.read_gain("Error: no such vector vm0p#branch\n", {}, 5)
+    with pytest.raises(TableError):
+        taps.read_gain("gm0 = nan\n", {}, 5)
