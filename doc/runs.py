@@ -120,12 +120,12 @@ def delay_table(root, corner):
 
 
 def tap_table(root, corner="tt"):
-    """Signed codes and transconductance (S) of each tap, from the taps testbench."""
+    """Signed codes and transconductance (S) of each tap, from the table the taps testbench writes."""
     def name(tap, code):
         return f"gm{tap}_{'m' if code < 0 else 'p'}{abs(code)}"
 
     names = [name(tap, code) for tap in TAPS for code in TAP_CODES]
-    found = figures(run_folder(root, "taps", corner) / "tap_table.log", names)
+    found = figures(run_folder(root, "taps", corner) / "tap_table.txt", names)
     codes = np.array(TAP_CODES)
     return codes, {tap: np.array([found[name(tap, code)] for code in TAP_CODES]) for tap in TAPS}
 

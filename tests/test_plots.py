@@ -29,13 +29,13 @@ def tap_value(tap, code):
 
 
 def write_taps(root, corner="tt", skip=None):
-    lines = ["Circuit: tap transconductance against code", "No. of Data Rows : 1"]
+    lines = ["# written by model.taps from tap_sweep.txt"]
     for tap in runs.TAPS:
         for code in runs.TAP_CODES:
             name = f"gm{tap}_{'m' if code < 0 else 'p'}{abs(code)}"
             if name != skip:
                 lines.append(f"{name} = {tap_value(tap, code):.6e}")
-    (folder(root, "taps", corner) / "tap_table.log").write_text("\n".join(lines) + "\n")
+    (folder(root, "taps", corner) / "tap_table.txt").write_text("\n".join(lines) + "\n")
 
 
 def write_offset(root, corner, mbps, sample, untrimmed, trimmed, code):
@@ -223,11 +223,11 @@ def test_tap_table_fails_without_one_code(tmp_path):
 
 
 def test_tap_table_reads_the_committed_form(tmp_path):
-    path = folder(tmp_path, "taps", "tt") / "tap_table.log"
-    path.write_text("gm0_m63 = -0.00211708\ngm1_m63 = -0.0042131\ngm1_p0 = 6.66099E-14\n")
+    path = folder(tmp_path, "taps", "tt") / "tap_table.txt"
+    path.write_text("# written by model.taps\ngm0_m63 = -2.117080e-03\ngm1_m63 = -4.213100e-03\ngm1_p0 = 6.660990e-14\n")
     with pytest.raises(RunError, match="lacks"):
         runs.tap_table(tmp_path)
-    assert runs.figures(path, ["gm1_m63", "gm1_p0"]) == {"gm1_m63": -0.0042131, "gm1_p0": 6.66099e-14}
+    assert runs.figures(path, ["gm1_m63", "gm1_p0"]) == {"gm1_m63": -4.2131e-3, "gm1_p0": 6.66099e-14}
 
 
 # offsets

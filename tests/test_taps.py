@@ -95,14 +95,58 @@ def test_bad_tables_fail():
         taps.code_for(float("nan"), CODES, clean())
 
 
-def test_control_sets_negative_codes_by_the_sign_bit():
-    lines = taps.control(1.8, codes=[-5])
-    assert "alter vc_6 dc=1.8" in lines
-    assert "alter vc_2 dc=1.8" in lines
-    assert "alter vc_1 dc=0" in lines
-    assert "alter vc_0 dc=1.8" in lines
-    assert not any(line.startswith("alter vc1_") for line in lines)
-    assert any(line.startswith('echo "gm2_m5 = ') for line in lines)
+def test_sweep_order_visits_every_code_once_with_one_bit_a_step():
+    assert sorted(taps.ORDER) == list(CODES)
+    assert taps.ORDER[0] == -32 and taps.ORDER[-1] == 32 and taps.ORDER[63] == 0
+    for first, second in zip(taps.ORDER, taps.ORDER[1:]):
+        flipped = sum(a != b for a, b in zip(taps.bits(first), taps.bits(second)))
+        assert flipped == (2 if 0 in (first, second) and -1 in (first, second) else 1), (first, second)
+
+
+def test_control_sweeps_the_order_within_two_input_levels():
+    lines = taps.control()
+    assert lines[0] == "vorder order 0 0"
+    assert lines[1].startswith("bcode code 0 v=pwl(v(order), 0, -32, 1, -33, ") and lines[1].endswith("126, 32)")
+    assert ".options klu noopiter itl2=100 reltol=1e-5" in lines
+    assert "dc vorder 0 126 1 vdiff -0.0005 0.0005 0.001" in lines
+    assert "wrdata tap_sweep.txt code_at i0 v0 i1 v1 i2 v2" in lines
+
+
+def sweep_rows(order, table, half=taps.HALF, offset=1e-6):
+    """Rows of a sweep that visits codes in the given order, whose taps have table[tap][code]."""
+    rows = []
+    for level in (-half, half):
+        for position, code in enumerate(order):
+            row = [position, code]
+            for tap in taps.TAPS:
+                row += [offset + table[tap][code] * 2 * level, 2 * level]
+            rows.append(row)
+    return rows
+
+
+def test_gains_from_the_sweep_have_the_known_values_and_signs():
+    codes = list(range(-3, 4))
+    order = [-1, -3, -2, 0, 2, 3, 1]
+    table = [{c: 1e-3 * c for c in codes}, {c: -2e-3 * c for c in codes}, {c: 5e-4 * c * c for c in codes}]
+    found = taps.gains(sweep_rows(order, table), codes)
+    for tap in taps.TAPS:
+        assert found[tap] == pytest.approx([table[tap][c] for c in codes], abs=1e-12)
+
+
+def test_gains_fail_on_swapped_levels_missing_rows_or_other_codes():
+    codes = list(range(-3, 4))
+    table = [{c: 1e-3 * c for c in codes}] * 3
+    rows = sweep_rows(codes, table)
+    with pytest.raises(TableError):
+        taps.gains(rows[len(codes):] + rows[:len(codes)], codes)
+    with pytest.raises(TableError):
+        taps.gains(rows[:-1], codes)
+    with pytest.raises(TableError):
+        taps.gains(rows, list(range(-2, 5)))
+    with pytest.raises(TableError):
+        taps.gains(sweep_rows([-3, -2, -1, 0, 1, 2, 2], table), codes)
+    with pytest.raises(TableError):
+        taps.gains([row[:-1] for row in rows], codes)
 
 
 def test_value_at_a_code():

@@ -5,14 +5,17 @@ vtia ib_tia 0 0
 vpa ib_pa 0 0
 vdl ib_dl 0 0
 
-* inputs at the tap common mode, through the output resistance of a delay cell
+* inputs at the tap common mode, through the output resistance of a delay cell. vdiff moves the
+* p inputs up and the n inputs down by its value, for a gain from two dc points
 vcm cm 0 {0.815 * vdd}
-v0p s0p cm dc 0 ac 0.5
-v0n s0n cm dc 0 ac 0.5 180
-v1p s1p cm dc 0 ac 0.5
-v1n s1n cm dc 0 ac 0.5 180
-v2p s2p cm dc 0 ac 0.5
-v2n s2n cm dc 0 ac 0.5 180
+vdiff cmp cm 0
+bdiff cmn cm v=-v(cmp, cm)
+v0p s0p cmp dc 0 ac 0.5
+v0n s0n cmn dc 0 ac 0.5 180
+v1p s1p cmp dc 0 ac 0.5
+v1n s1n cmn dc 0 ac 0.5 180
+v2p s2p cmp dc 0 ac 0.5
+v2n s2n cmn dc 0 ac 0.5 180
 r0p s0p x0p 330
 r0n s0n x0n 330
 r1p s1p x1p 330
@@ -20,16 +23,18 @@ r1n s1n x1n 330
 r2p s2p x2p 330
 r2n s2n x2n 330
 
-* code bits through 1 kohm, set by alter. The three taps step through the same code, so one
-* decoder drives all three: its outputs load only gates and sit at the rails, as the decoder
-* beside each tap in coife_core does, and two decoders fewer halve the cost of an operating point
-vc_6 sc_6 0 0
-vc_5 sc_5 0 0
-vc_4 sc_4 0 0
-vc_3 sc_3 0 0
-vc_2 sc_2 0 0
-vc_1 sc_1 0 0
-vc_0 sc_0 0 0
+* code of the three taps at node code, which the testbench drives (model/taps.py): the sign bit
+* and the magnitude bits of the rounded code, through 1 kohm. The three taps step through the
+* same code, so one decoder drives all three: its outputs load only gates and sit at the rails,
+* as the decoder beside each tap in coife_core does, and two decoders fewer halve the cost of
+* an operating point
+bc_6 sc_6 0 v={vdd} * (v(code) < -0.5 ? 1 : 0)
+bc_5 sc_5 0 v={vdd} * (floor((abs(v(code)) + 0.5) / 32) - 2 * floor((abs(v(code)) + 0.5) / 64))
+bc_4 sc_4 0 v={vdd} * (floor((abs(v(code)) + 0.5) / 16) - 2 * floor((abs(v(code)) + 0.5) / 32))
+bc_3 sc_3 0 v={vdd} * (floor((abs(v(code)) + 0.5) / 8) - 2 * floor((abs(v(code)) + 0.5) / 16))
+bc_2 sc_2 0 v={vdd} * (floor((abs(v(code)) + 0.5) / 4) - 2 * floor((abs(v(code)) + 0.5) / 8))
+bc_1 sc_1 0 v={vdd} * (floor((abs(v(code)) + 0.5) / 2) - 2 * floor((abs(v(code)) + 0.5) / 4))
+bc_0 sc_0 0 v={vdd} * (floor((abs(v(code)) + 0.5) / 1) - 2 * floor((abs(v(code)) + 0.5) / 2))
 rc_6 sc_6 c_6 1k
 rc_5 sc_5 c_5 1k
 rc_4 sc_4 c_4 1k
