@@ -13,12 +13,16 @@
 vdd vdd 0 dc {vdd} pwl(0 {supply_start} 1u {vdd})
 .csparam supply={vdd}
 
-* static codes
+* static codes. Each tap's code is the value of a source, which the range picks from the code
+* parameters when the circuit is read, and which a testbench may step by alter
 vrng srng 0 {vdd * rng}
 rrng srng rng 1k
-xtap0 tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0 code_drive sign={(rng > 0.5 ? tap0_code : 0) < 0 ? 1 : 0} magnitude={abs(rng > 0.5 ? tap0_code : 0)}
-xtap1 tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 code_drive sign={(rng > 0.5 ? tap1_code : tap1_200_code) < 0 ? 1 : 0} magnitude={abs(rng > 0.5 ? tap1_code : tap1_200_code)}
-xtap2 tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 code_drive sign={(rng > 0.5 ? tap2_code : 0) < 0 ? 1 : 0} magnitude={abs(rng > 0.5 ? tap2_code : 0)}
+vtap0code tap0code 0 {rng > 0.5 ? tap0_code : 0}
+vtap1code tap1code 0 {rng > 0.5 ? tap1_code : tap1_200_code}
+vtap2code tap2code 0 {rng > 0.5 ? tap2_code : 0}
+xtap0 tap0code tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0 code_drive
+xtap1 tap1code tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 code_drive
+xtap2 tap2code tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 code_drive
 vbank2 sbank2 0 {vdd * bit(bank_code, 2)}
 vbank1 sbank1 0 {vdd * bit(bank_code, 1)}
 vbank0 sbank0 0 {vdd * bit(bank_code, 0)}

@@ -20,29 +20,52 @@ NAMES = {800: ("eye_mv", "model_eye_mv", "model_error_pct"),
 
 
 class Calibration:
-    """Codes of one range at one corner and the model's output with them."""
+    """Codes of one range at one corner and the model's output with them.
+
+    It holds an ngspice session of the receiver until it is closed, so use it in a with block.
+    """
 
     def __init__(self, corner, span):
         self.corner = corner
         self.span = span
-        self.delays = receiver.delay_table(corner)
-        self.bank_code = bank.choose(self.delays)
-        self.blocks = receiver.responses(corner, span, self.bank_code)
-        self.pulses = {tap: receiver.pulse(receiver.path(self.blocks[tap], tap, 1.0), span) for tap in span.taps}
-
-        if span.mbps == 800:
-            center = fit.main_time(*self.pulses[1])
-            samples = {tap: fit.cursors(*self.pulses[tap], span.ui, center) for tap in span.taps}
-            self.weights = fit.weights(samples)
-        else:
-            self.weights = {1: self.level_of_800()}
-        search = taps.Search(corner)
+        # one ngspice session serves the delay table, the block responses and the trim
+        self.session = receiver.Session(corner, f"receiver_{span.mbps}")
         try:
-            self.full = {tap: search.gain(taps.FULL, tap) for tap in span.taps}
-            self.codes = {tap: self.code(tap, search) for tap in span.taps}
-            self.gains = {tap: search.gain(self.codes[tap], tap) for tap in span.taps}
-        finally:
-            search.close()
+            self.delays = self.session.delay_table()
+            self.bank_code = bank.choose(self.delays)
+            self.blocks = self.session.responses(span, self.bank_code)
+            self.pulses = {tap: receiver.pulse(receiver.path(self.blocks[tap], tap, 1.0), span) for tap in span.taps}
+
+            if span.mbps == 800:
+                center = fit.main_time(*self.pulses[1])
+                samples = {tap: fit.cursors(*self.pulses[tap], span.ui, center) for tap in span.taps}
+                self.weights = fit.weights(samples)
+            else:
+                self.weights = {1: self.level_of_800()}
+            search = taps.Search(corner)
+            try:
+                self.full = {tap: search.gain(taps.FULL, tap) for tap in span.taps}
+                self.codes = {tap: self.code(tap, search) for tap in span.taps}
+                self.gains = {tap: search.gain(self.codes[tap], tap) for tap in span.taps}
+            finally:
+                search.close()
+        except BaseException:
+            self.session.close()
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def close(self):
+        self.session.close()
+
+    def trim(self):
+        """(code, trimmed, offsets) of the dark receiver with the calibrated codes."""
+        self.session.dark(self.span, self.fixture_codes())
+        return offset.trim(self.session)
 
     def level_of_800(self):
         """Weight of tap1_200 that gives the main pulse the peak it has at 800 Mb/s with tap1 at full scale.
@@ -51,7 +74,7 @@ class Calibration:
         output stays as small as at 800 Mb/s.
         """
         fast = receiver.RANGES[800]
-        blocks = receiver.responses(self.corner, fast, self.bank_code, tap_list=(1,))
+        blocks = self.session.responses(fast, self.bank_code, tap_list=(1,))
         peak_800 = fit.main_peak(receiver.pulse(receiver.path(blocks[1], 1, 1.0), fast)[1])
         peak_200 = fit.main_peak(self.pulses[1][1])
         return min(1.0, peak_800 / peak_200)
@@ -86,14 +109,6 @@ class Calibration:
     def coefficients(self):
         """FIR taps in S: each tap's transconductance at its code."""
         return dict(self.gains)
-
-
-def trim(corner, span, codes):
-    session = offset.Session(corner, span.mbps, codes)
-    try:
-        return offset.trim(session)
-    finally:
-        session.close()
 
 
 def eye_control(span, settings, amplitude, name):
@@ -138,11 +153,10 @@ def measure_eye(corner, span, calibration, settings, amplitude):
 
 def run(corner, mbps):
     span = receiver.RANGES[mbps]
-    calibration = Calibration(corner, span)
-    model_eye = calibration.model_eye()
-
-    settings = calibration.fixture_codes()
-    trim_code, trimmed, ends = trim(corner, span, settings)
+    with Calibration(corner, span) as calibration:
+        model_eye = calibration.model_eye()
+        settings = calibration.fixture_codes()
+        trim_code, trimmed, ends = calibration.trim()
     untrimmed = ends[offset.MID]
     settings["trim_code"] = trim_code
     opening, cursor, fir_pct = measure_eye(corner, span, calibration, settings, span.amplitude)
@@ -176,10 +190,10 @@ def input_range(corner, mbps, amplitudes):
     transistor eye says where its figures stand.
     """
     span = receiver.RANGES[mbps]
-    calibration = Calibration(corner, span)
-    model_eye = calibration.model_eye()
-    settings = calibration.fixture_codes()
-    trim_code, _, _ = trim(corner, span, settings)
+    with Calibration(corner, span) as calibration:
+        model_eye = calibration.model_eye()
+        settings = calibration.fixture_codes()
+        trim_code, _, _ = calibration.trim()
     settings["trim_code"] = trim_code
     print(f"bank_code = {calibration.bank_code}")
     print(f"trim_code = {trim_code}")

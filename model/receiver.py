@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.prbs import PERIOD, prbs7
-from model.spice import SpiceError, figures, require
+from model.spice import Pipe, SpiceError, collect
 from model.waveform import WaveformError, read_table
 
 LEVELS = ["cells/coife.spice", "benches/fixture.spice", "benches/dut.spice"]
@@ -77,49 +77,104 @@ def tap_codes(span, weights):
     return {f"tap{tap}_code": weights[tap] for tap in (0, 1, 2)}
 
 
-# delay table
+# one ngspice session for the delay table, the block responses and the trim search
 
-def delay_control(span, vdd):
-    lines = [".options klu noopiter", ".control", "set num_threads=1", "save " + SAVED]
-    lines += span.settings({}) + ["reset"]
-    for code in range(8):
-        # the bank drivers are sources, so alter needs no reset and the circuit is parsed once
-        lines += [f"alter vbank{bit} dc={vdd * ((code >> bit) & 1):g}" for bit in range(3)]
-        lines += [f"ac lin 1 {DELAY_FREQUENCY:g} {DELAY_FREQUENCY:g}",
-                  f"let x0 = {NODES['x0']}", f"let x1 = {NODES['x1']}", f"let x2 = {NODES['x2']}",
-                  f"let first = -cph(x1 / x0) / (2 * pi * {DELAY_FREQUENCY:g}) * 1e9",
-                  f"let second = -cph(x2 / x1) / (2 * pi * {DELAY_FREQUENCY:g}) * 1e9",
-                  f'echo "delay01_code{code}_ns = $&first"', f'echo "delay12_code{code}_ns = $&second"']
-    return lines + [".endc"]
+def sources(span, codes, vdd):
+    """Values of the fixture's range, bank and tap code sources for a range and a set of codes.
 
-
-def delay_table(corner, span=None):
-    """Both tap spacings in ns at each bank code, in the receiver.
-
-    The bank register serves both ranges, so the table is taken in the 800 Mb/s range.
+    The tap code sources follow the range as the fixture's parameters pick them: the 800 Mb/s
+    codes in that range, and in the 200 Mb/s range tap1_200 on tap1 and zero on tap0 and tap2.
     """
-    span = span or RANGES[800]
-    log = corner.run(f"delay_table_{span.mbps}", "delay table of the line in the receiver",
-                     LEVELS + ["benches/model/input_ac.spice"], delay_control(span, corner.vdd))
-    found = figures(log)
-    table = {}
-    for code in range(8):
-        table[code] = tuple(require(found, [f"delay01_code{code}_ns", f"delay12_code{code}_ns"], "delay table"))
-    return table
+    fast = span.rng > 0
+    values = {"vrng": vdd * span.rng,
+              "vtap0code": codes.get("tap0_code", 0) if fast else 0,
+              "vtap1code": codes.get("tap1_code", 0) if fast else codes.get("tap1_200_code", 0),
+              "vtap2code": codes.get("tap2_code", 0) if fast else 0}
+    if "bank_code" in codes:
+        values.update({f"vbank{bit}": vdd * ((codes["bank_code"] >> bit) & 1) for bit in range(3)})
+    return values
 
 
-# block responses
-
-def response_control(span, bank_code, tap, name):
+def response_codes(span, bank_code, tap):
+    """Codes of one tap's response: that tap at full scale, the others at zero."""
     codes = {"bank_code": bank_code, "tap0_code": 0, "tap1_code": 0, "tap2_code": 0, "tap1_200_code": 0}
     codes.update(tap_codes(span, {0: 0, 1: 0, 2: 0, tap: 63}))
-    first = 1.0 / span.period
-    lines = [".options klu noopiter", ".control", "set num_threads=1", "set wr_singlescale", "save " + SAVED]
-    lines += span.settings(codes)
-    lines += ["reset", f"ac lin {span.harmonics} {first:.9g} {span.harmonics * first:.9g}"]
-    lines += [f"let {node} = {expression}" for node, expression in NODES.items()]
-    lines += [f"wrdata {name}.txt " + " ".join(NODES), ".endc"]
-    return lines
+    return codes
+
+
+class Session:
+    """One ngspice process in pipe mode on the receiver with its small-signal input.
+
+    The delay table, the block responses and the trim search of a calibration set the range,
+    the input and the codes by alter of the fixture's sources, so the circuit is read once. It
+    is read in the 800 Mb/s range with the corner's committed codes, in which the delay table
+    is taken, so the delay table comes first.
+    """
+
+    def __init__(self, corner, name, timeout=1800):
+        self.vdd = corner.vdd
+        fast = RANGES[800]
+        settings = [f".param rng={fast.rng}", f".param idc={fast.amplitude / 2:g}",
+                    f".param amplitude={fast.amplitude:g}"]
+        text = corner.deck("delay table, block responses and trim of the receiver",
+                           LEVELS + ["benches/model/input_ac.spice"], settings + [".options klu noopiter"])
+        self.pipe = Pipe(corner.workdir, name, text, timeout)
+        self.pipe.ask(["set num_threads=1", "set wr_singlescale", "save " + SAVED, 'echo "session_ready = 1"'],
+                      collect(["session_ready"]))
+
+    def set(self, span, codes, dark=False):
+        """The range, its mean input (none when dark) and the codes, by alter."""
+        idc, amplitude = (0, 0) if dark else (span.amplitude / 2, span.amplitude)
+        lines = [f"alter idum dc={idc:g}", f"alter gpd gain={amplitude:g}"]
+        lines += [f"alter {source} dc={value:g}" for source, value in sources(span, codes, self.vdd).items()]
+        return lines
+
+    def delay_table(self):
+        """Both tap spacings in ns at each bank code, in the 800 Mb/s range with the committed codes.
+
+        The bank register serves both ranges, so the table is taken in the 800 Mb/s range.
+        """
+        table = {}
+        for code in range(8):
+            lines = [f"alter vbank{bit} dc={self.vdd * ((code >> bit) & 1):g}" for bit in range(3)]
+            lines += [f"ac lin 1 {DELAY_FREQUENCY:g} {DELAY_FREQUENCY:g}",
+                      f"let x0 = {NODES['x0']}", f"let x1 = {NODES['x1']}", f"let x2 = {NODES['x2']}",
+                      f"let first = -cph(x1 / x0) / (2 * pi * {DELAY_FREQUENCY:g}) * 1e9",
+                      f"let second = -cph(x2 / x1) / (2 * pi * {DELAY_FREQUENCY:g}) * 1e9",
+                      f'echo "delay01_code{code}_ns = $&first"', f'echo "delay12_code{code}_ns = $&second"',
+                      "destroy all"]
+            names = [f"delay01_code{code}_ns", f"delay12_code{code}_ns"]
+            found = self.pipe.ask(lines, collect(names))
+            table[code] = tuple(found[name] for name in names)
+        return table
+
+    def responses(self, span, bank_code, tap_list=None):
+        """Blocks of each running tap's path, one ac analysis a tap."""
+        found = {}
+        for tap in tap_list or span.taps:
+            name = f"response_{span.mbps}_tap{tap}"
+            first = 1.0 / span.period
+            lines = self.set(span, response_codes(span, bank_code, tap))
+            lines += [f"ac lin {span.harmonics} {first:.9g} {span.harmonics * first:.9g}"]
+            lines += [f"let {node} = {expression}" for node, expression in NODES.items()]
+            lines += [f"wrdata {name}.txt " + " ".join(NODES), "destroy all", f'echo "{name} = 1"']
+            self.pipe.ask(lines, collect([name]))
+            found[tap] = read_response(self.pipe.workdir / f"{name}.txt", span.harmonics)
+        check_responses(found, tap_list or span.taps)
+        return found
+
+    def dark(self, span, codes):
+        """Set the range and codes with no input, for the trim search."""
+        self.pipe.ask(self.set(span, codes, dark=True) + ['echo "dark = 1"'], collect(["dark"]))
+
+    def offset(self, code):
+        """Dark differential output in V at one trim code, after dark()."""
+        lines = [f"alter vtrimcode dc={code}", "op", "let offset = v(outp) - v(outn)",
+                 'echo "offset_v = $&offset"', "destroy all"]
+        return self.pipe.ask(lines, collect(["offset_v"]))["offset_v"]
+
+    def close(self):
+        self.pipe.close()
 
 
 @dataclass
@@ -152,18 +207,6 @@ def read_response(path, harmonics):
     for index, node in enumerate(NODES):
         nodes[node] = rows[:, 1 + 2 * index] + 1j * rows[:, 2 + 2 * index]
     return Blocks(rows[:, 0], nodes)
-
-
-def responses(corner, span, bank_code, tap_list=None):
-    """Blocks of each running tap's path, one AC run a tap."""
-    found = {}
-    for tap in tap_list or span.taps:
-        name = f"response_{span.mbps}_tap{tap}"
-        corner.run(name, f"block responses with tap{tap} alone", LEVELS + ["benches/model/input_ac.spice"],
-                   response_control(span, bank_code, tap, name))
-        found[tap] = read_response(corner.workdir / f"{name}.txt", span.harmonics)
-    check_responses(found, tap_list or span.taps)
-    return found
 
 
 # model equations

@@ -106,6 +106,7 @@ class Pipe:
     def __init__(self, workdir, name, text, timeout=600):
         self.name = name
         self.timeout = timeout
+        self.workdir = Path(workdir)
         path = Path(workdir) / f"{name}.sp"
         path.write_text(text)
         self.log = open(Path(workdir) / f"{name}.log", "w")
@@ -154,6 +155,27 @@ class Pipe:
         # the reader may still be copying the last lines into the log
         self.reader.join(timeout=30)
         self.log.close()
+
+
+def collect(names):
+    """A line reader for Pipe.ask: the named figures once all are in, else None.
+
+    A line that ngspice writes on an error fails the question.
+    """
+    found = {}
+
+    def read(line):
+        if ERROR.search(line):
+            raise SpiceError(line.strip())
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SpiceError(f"unreadable figure: {line.strip()}") from None
+        return dict(found) if all(name in found for name in names) else None
+
+    return read
 
 
 def figures(log):

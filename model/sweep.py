@@ -56,9 +56,9 @@ def main():
         corner = Corner.from_environment()
         for mbps in (800, 200):
             span = receiver.RANGES[mbps]
-            calibration = Calibration(corner, span)
-            eye = calibration.model_eye()
-            codes = calibration.fixture_codes()
+            with Calibration(corner, span) as calibration:
+                eye = calibration.model_eye()
+                codes = calibration.fixture_codes()
             sigma = output_noise(corner, span, codes)
             print(f"noise_{mbps}_mv = {sigma * 1e3:.4f}")
             print(f"sensitivity_{mbps}_ua = {sensitivity(eye, sigma, span.amplitude) * 1e6:.3f}")
