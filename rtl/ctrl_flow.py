@@ -149,7 +149,10 @@ def run():
     RUN.mkdir(parents=True)
     environment = dict(os.environ, FLOW_HOME=str(flow_home), WORK_HOME=str(RUN),
                        DESIGN_CONFIG=str(FLOW_DIR / "config.mk"), TMPDIR="/tmp")
-    environment.setdefault("NUM_CORES", str(len(os.sched_getaffinity(0))))
+    # one core: on a block this small the flow's threads wait more than they work (the flow took
+    # 3.9 minutes on one core and on eight, with 240 against 515 CPU seconds), and signoff runs
+    # the other testbenches on the other cores
+    environment.setdefault("NUM_CORES", "1")
 
     start = time.monotonic()
     with open(RUN / "flow.log", "w") as log:
