@@ -607,15 +607,16 @@ corner, and the trim is searched on the transistors. The procedure is:
    comparator input).
 3. The tap weights come from closed-form least squares on the pulse responses
    sampled at the bit period, with the main tap at full scale. Each weight is
-   mapped to a code through its tap's transconductance table, measured at
-   every code of both signs at 10 MHz, which includes the degeneration
-   nonlinearity.
+   mapped to the code whose transconductance at 10 MHz, over its tap's
+   full-scale value, lies nearest the weight. The code is found by bisection
+   over both signs, which the monotonic tables allow, and the measured
+   transconductance includes the degeneration nonlinearity.
 4. The offset trim is found on the transistors with both inputs dark (0 A)
-   and the tap codes set. The offsets at codes 0, 16 and 31 give a first
-   guess on the straight line through code 16 and the end beyond zero. From
-   the guess the search steps one code at a time until the offset changes
-   sign, and keeps the better of the two codes on either side of the
-   crossing. The search runs in each range, because the trim reaches the
+   and the tap codes set. The offset at code 16 gives a first guess on a
+   line of 4.5 mV a code, and each later guess lies on the straight line
+   through measured codes, until two neighbouring codes have offsets of
+   opposite sign; the search keeps the better of the two, or an end code
+   when the offset lies beyond the trim's range. The search runs in each range, because the trim reaches the
    output only through tap1 and tap2.
 
 In the 200 Mb/s range only tap1 runs. Its code tap1_200 is set so that the
@@ -709,8 +710,8 @@ clean-clone CI run of the table (``signoff run signoff/coife.toml``,
 
 .. figure:: taps.png
 
-   Transconductance of each tap against its signed code at 10 MHz, tt
-   (``taps``).
+   Transconductance of each tap against its signed code, from two dc
+   points 2 mV apart at the tap's input, tt (``taps``).
 
 .. figure:: offset.png
 

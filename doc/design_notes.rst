@@ -1118,9 +1118,9 @@ Warm steps that fail at a code flip
    stepping on top. Making the new bits before breaking the old ones, by
    half-code points that hold the OR of both codes, failed 23 times. The
    sweep cost 151 CPU seconds a sample at ss_cold. A cold operating point
-   costs 380 to 510 iterations there, so the offset testbench keeps its
-   binary search in one pipe session and solves only the codes that the
-   search asks for, each cold. The trim code is now the value of one
+   costs 380 to 510 iterations there, so the offset testbench keeps a
+   search in one pipe session and solves only the codes that the search
+   asks for, each cold. The trim code is now the value of one
    testbench source (``vtrimcode``), whose bits are B-sources, so a step is
    an ``alter`` with no ``reset``, and the netlist is read once. The
    operating points run KLU, which halves the time of an iteration, and
@@ -1129,20 +1129,6 @@ Warm steps that fail at a code flip
    signoff/coife.toml offset --corner ss_cold --at mbps=200``, ten samples,
    2026-12-20), and its figures are those of the sweep to every printed
    digit.
-
-Tap table
-   An ac analysis solves its operating point from a cold start, whatever
-   came before it, so the tap table cannot step from a solved point.
-   Nodesets from a solved point of the table's own circuit cut the
-   iterations of a code from 111 to 24, but each iteration then took 12
-   times as long (ngspice scans the matrix row of every nodeset at each
-   load), ten codes took 18.9 s against 11.5 s without them, and KLU refuses
-   nodesets ("out of memory"). A gain from a dc sweep at two input levels
-   would step warm, but the decoders fail to converge at most code flips in
-   the same way as the trim. The table keeps one cold ac point a code, with
-   KLU and no direct iteration, which ngspice takes only as netlist options:
-   as a ``.control`` option KLU was ignored. A run takes 92 CPU seconds at
-   tt against 104 s (``signoff sim signoff/coife.toml taps --corner tt``).
 
 Eye transient cost
    The PRBS7 transient of the eye testbench took 276 s of CPU at tt, half of
@@ -1167,6 +1153,105 @@ FIR latency held at zero
    stopped at 0 ps, the figure read 3.10% where a free alignment reads
    1.95%, and it moved by 0.05 points with a 1 ps change of output timing.
    The search now starts at -0.5 ns, and the eye at tt reads 1.94%.
+
+Tap table
+   An ac analysis solves its operating point from a cold start, whatever
+   came before it, so a table of one ac point a code cannot step from a
+   solved point. Nodesets from a solved point of the table's own circuit cut
+   the iterations of a code from 111 to 24, but each iteration then took 12
+   times as long (ngspice scans the matrix row of every nodeset at each
+   load), ten codes took 18.9 s against 11.5 s without them, and KLU refuses
+   nodesets ("out of memory"). KLU and no direct iteration, which ngspice
+   takes only as netlist options (as a ``.control`` option KLU was ignored),
+   took a run from 104 to 92 CPU seconds at tt. Two later changes took it to
+   about a third of that.
+
+One decoder for the three taps
+   The table's circuit gave each tap its own decoder, as coife_core does:
+   486 of its 944 devices. The three taps step through the same code, and a
+   decoder's outputs load only gates and sit at the rails, so one decoder
+   now drives all three. Twelve codes took the same 1340 iterations, in 5.3
+   against 9.4 CPU seconds (scratch copy at tt). Every nominal figure at tt
+   and ss_cold stayed to the printed digit, except that tap0 and tap2, whose
+   tables are now equal to the last digit, tie for the largest DNL, and the
+   tie takes the lower tap. Under mismatch the circuit draws its samples in
+   another order, so each sample is another sample of the same spread: at tt
+   the first two samples read 0.1519 and 0.1721 LSB against 0.1392 and
+   0.1152 LSB before (``signoff sim signoff/coife.toml taps --corner tt
+   --samples 2``, 2026-12-20).
+
+Tap table from a dc sweep in Gray order
+   With one decoder, a dc sweep of the code steps from the last point: the
+   code is a testbench source whose bits are B-sources, and the sweep of it
+   sits inside a sweep of two input levels, 2 mV apart at each tap's
+   differential input. A gain from the two points agrees with the 10 MHz ac
+   gain to 2e-5 of full scale, where the pair's own curvature over 2 mV
+   accounts for 1e-5, and the DNL of each tap to 0.0003 LSB at tt, on two
+   tt samples and on an ss_cold sample. In counting order the sweep took
+   18348 iterations on the first tt sample, because every other step flips
+   several decoder inputs; with the magnitudes in reflected Gray order, one
+   input bit a step, it took 9825. The same sweep took 19798 iterations with
+   the input source written two lines earlier in the fixture, and twice as
+   few on another sample, so these counts carry a factor of two of chance.
+   The sweep allows 100 iterations a step (``itl2``) before it falls back to
+   gmin stepping, and solves each point to ``reltol`` 1e-5. The taps
+   testbench took 31, 54 and 26 CPU seconds at tt and its first two samples,
+   and 39, 39 and 49 at ss_cold, against 46, 77 and 69 at tt and 74 and 74
+   at ss_cold (the sample in a scratch copy) with the ac points and one
+   decoder, and 107 to 245 in the clean-clone run of
+   dc75c2d with three decoders (``signoff sim signoff/coife.toml taps
+   --corner tt --samples 2`` and the same at ss_cold, 2026-12-20). The
+   largest DNL at tt reads 0.0105 against 0.0104 LSB, and the planted tap
+   unit still reads 2.71 LSB at tt. The table goes to ``tap_table.txt`` in
+   the run folder, from which ``doc/plots.py`` draws it.
+
+Trim search from the mid code
+   The trim search measured both end codes first, to learn the sense of the
+   trim, and took five or six operating points a sample. The end offsets
+   serve only the trim's reach in ``make offset-record``, which now asks for
+   them (``COIFE_TRIM_ENDS=1``). The search starts at the mid code, which
+   the untrimmed offset needs anyway, steps by an assumed 4.5 mV a code, and
+   then goes along the straight line through measured codes until two
+   neighbours straddle zero: two to four operating points. The first four
+   samples at ss_cold and 200 Mb/s took 3, 2, 3 and 3 points and 15.7 to
+   19.3 CPU seconds against 25.7 to 27.9, with the same trim codes and
+   offsets to the printed digit (``signoff sim signoff/coife.toml offset
+   --corner ss_cold --at mbps=200 --samples 4``, 2026-12-20).
+
+Levels by dc sweeps of the inputs
+   The levels testbench solved 24 cold operating points a corner: both
+   ranges, three trim codes and four input states. The input currents carry
+   no logic, so each trim code now solves one cold point and steps the
+   inputs from it in a dc sweep, and the margins come from each device's
+   saved vds, vdsat and id at the four points of the six that are input
+   states. A run at tt took 53 CPU seconds, against 184 s in the clean-clone
+   run of dc75c2d. The smallest margin at tt is 90.4324 mV as before; points
+   reached by a step differ from their cold solutions by up to 0.48 mV
+   (137.909 against 138.392 mV), within the 1 mV that ngspice's relative
+   tolerance allows a node near 1 V (``signoff sim signoff/levels.toml
+   levels --corner tt``, 2026-12-20).
+
+Eye calibration in one session
+   The eye calibration read the receiver five times at 800 Mb/s, for the
+   delay table, three block responses and the trim, and four times at 200
+   Mb/s, at about 6.5 CPU seconds a reading, and measured the whole tap
+   table to pick two codes. The tap codes and the range are now fixture
+   sources, which the delay table, the responses and the trim step by
+   ``alter`` in one ngspice session, and the tap codes come by bisection in
+   a session of the table's circuit: 14 ac points at 800 Mb/s and 9 at 200
+   Mb/s, where the table took 127. Every printed figure of eye and eye_200
+   at tt stayed to the digit, and they took 221 and 279 CPU seconds against
+   390 and 446 s in the clean-clone run of dc75c2d (``signoff sim
+   signoff/coife.toml eye --corner tt``, the same for eye_200, 2026-12-20).
+   psrr, delay_ac, tia_ac, startup and power at tt and noise at ss_hot read
+   the same as in that run with the code sources.
+
+Logic flow on one core
+   ctrl_flow ran the OpenROAD flow with as many threads as the machine has
+   cores. On one core it took the same 3.9 minutes and gave the same slacks
+   and counts, in 240 CPU seconds against 515 (``NUM_CORES=1 signoff sim
+   signoff/coife.toml ctrl_flow``, 2026-12-20), and signoff runs the other
+   testbenches beside it, so it now runs on one core.
 
 Cost of the sign-off run
    The table gives the CPU time of each testbench and planted fault from the

@@ -270,8 +270,12 @@ netlists and runs beyond CI's ten samples.
      - ngspice's spe mode lets a dc sweep step from its last point, the
        extracted devices run the way round the schematic runs them, code
        steps are source alters without a reset, operating points run KLU
-       with no direct iteration, the trim search solves about six codes, and
-       the 800 Mb/s eye transient steps at most 50 ps.
+       with no direct iteration, the trim search starts at the mid code and
+       solves two to four codes, the tap table is one dc sweep in Gray order
+       with one decoder for the three taps, levels steps its inputs in dc
+       sweeps, the eye calibration reads the receiver once and bisects for
+       its tap codes, the logic flow runs on one core, and the 800 Mb/s eye
+       transient steps at most 50 ps.
      - CI core time in the README, ``doc/cost.py`` on the run folders
    * - R36
      - tia_ripple and code_buf sat last in coife_core so that the other

@@ -76,3 +76,21 @@ def test_codes_of_each_range():
     assert receiver.tap_codes(SPAN, {0: 5, 1: 40, 2: -3}) == {"tap0_code": 5, "tap1_code": 40, "tap2_code": -3}
     assert "alterparam amplitude=4e-05" in SPAN.settings({})
     assert not any("amplitude" in line for line in SPAN.settings({}, small_signal=False))
+
+
+def test_sources_follow_the_range_as_the_fixture_does():
+    codes = {"bank_code": 5, "tap0_code": -7, "tap1_code": 63, "tap2_code": -37, "tap1_200_code": 50}
+    fast = receiver.sources(receiver.RANGES[800], codes, 1.8)
+    assert fast == {"vrng": 1.8, "vtap0code": -7, "vtap1code": 63, "vtap2code": -37,
+                    "vbank0": 1.8, "vbank1": 0, "vbank2": 1.8}
+    slow = receiver.sources(receiver.RANGES[200], codes, 1.62)
+    assert slow["vrng"] == 0 and slow["vtap1code"] == 50 and slow["vtap0code"] == 0 and slow["vtap2code"] == 0
+    assert slow["vbank0"] == pytest.approx(1.62) and slow["vbank1"] == 0
+
+
+def test_response_codes_put_one_tap_at_full_scale():
+    codes = receiver.response_codes(receiver.RANGES[800], 3, 2)
+    assert codes["tap2_code"] == 63 and codes["tap0_code"] == 0 and codes["tap1_code"] == 0
+    assert receiver.sources(receiver.RANGES[800], codes, 1.8)["vtap2code"] == 63
+    slow = receiver.response_codes(receiver.RANGES[200], 3, 1)
+    assert receiver.sources(receiver.RANGES[200], slow, 1.8)["vtap1code"] == 63

@@ -55,3 +55,27 @@ def test_corner_never_borrows_another_corners_codes(tmp_path):
     (tmp_path / "ss_hot.spice").write_text(CODES.replace("tap1_200_code=53", ""))
     with pytest.raises(SpiceError, match="tap1_200_code"):
         spice.Corner(header, header, tmp_path / "run", "ss_hot", tmp_path)
+
+
+def test_collect_waits_for_every_name_and_fails_on_errors():
+    read = spice.collect(["a", "b"])
+    assert read("ngspice 3 -> echo \"a = $&x\"\n") is None
+    assert read("a = 1.5\n") is None
+    assert read("c = 2\n") is None
+    assert read("b = -2e-3\n") == {"a": 1.5, "b": -2e-3}
+    with pytest.raises(SpiceError):
+        spice.collect(["a"])("a = 1.5x\n")
+    with pytest.raises(SpiceError):
+        spice.collect(["a"])("Error: no such vector x0p\n")
+
+
+def test_pipe_answers_and_fails_when_ngspice_ends(tmp_path):
+    pipe = spice.Pipe(tmp_path, "probe", "probe\nv1 a 0 1\nr1 a 0 1k\n.end\n", timeout=60)
+    try:
+        found = pipe.ask(["op", "let i = -i(v1) * 1e3", 'echo "i_ma = $&i"'], spice.collect(["i_ma"]))
+        assert found["i_ma"] == pytest.approx(1.0)
+        with pytest.raises(SpiceError):
+            pipe.ask(["quit"], spice.collect(["never"]))
+    finally:
+        pipe.close()
+    assert (tmp_path / "probe.log").read_text()

@@ -134,14 +134,15 @@ PRBS7 on the whole receiver on transistors with those codes:
    to x0), the line (x0 to x1 and x2), each tap at full scale and the output
    stage (sum node and follower into the comparator input).
 3. tap0 and tap2 come from closed-form least squares on the pulse responses
-   sampled at the bit period, with tap1 at full scale, mapped to codes through
-   each tap's transconductance table (every code of both signs at 10 MHz).
+   sampled at the bit period, with tap1 at full scale, mapped to codes by
+   bisection on each tap's transconductance at 10 MHz over its full-scale
+   value.
    At 200 Mb/s tap1_200 gives the main pulse the peak that tap1 gives it at
    800 Mb/s at full scale.
 4. The trim is the one search, on the transistors with both inputs dark and
-   the tap codes set. The offsets at codes 0, 16 and 31 give a first guess,
-   and the search steps to the sign change and keeps the better code of the
-   two on either side.
+   the tap codes set. The offset at code 16 gives a first guess, straight
+   lines through the measured codes give the next ones, and the search keeps
+   the better of the two neighbouring codes whose offsets straddle zero.
 
 Every other testbench takes the codes of its own corner from
 `benches/codes/CORNER.spice` (bank, tap0, tap1, tap2 and tap1_200), which
