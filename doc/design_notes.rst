@@ -692,8 +692,9 @@ Trim reach
    The reach is the smallest distance, over the ten mismatch samples, from a
    sample's untrimmed output offset to the nearer of its offsets at trim codes
    0 and 31, in standard deviations of the ten untrimmed offsets. The offset
-   testbench prints both end offsets of each sample (``offset_trim0_mv`` and
-   ``offset_trim31_mv``), and ``python3 doc/reach.py RUN`` reduces a run
+   testbench printed both end offsets of each sample (``offset_trim0_mv`` and
+   ``offset_trim31_mv``; now only with ``COIFE_TRIM_ENDS=1``, as ``make
+   offset-record`` sets it), and ``python3 doc/reach.py RUN`` reduces a run
    folder to the table below. Both runs are ``signoff sim
    signoff/coife.toml offset --corner NAME --samples 10`` before and after
    the change above (2026-12-20), with ``--at mbps=800`` or ``--at
@@ -1252,6 +1253,32 @@ Logic flow on one core
    and counts, in 240 CPU seconds against 515 (``NUM_CORES=1 signoff sim
    signoff/coife.toml ctrl_flow``, 2026-12-20), and signoff runs the other
    testbenches beside it, so it now runs on one core.
+
+Operating points that depend on what came before
+   At ff_cold dynamic gmin stepping fails on every operating point of the
+   receiver, and ngspice goes on to true gmin stepping, which mostly
+   converges. On the 30-sample offset record, 7 of the operating points at
+   ff_cold (samples 16 and 29, both ranges) failed true gmin and source
+   stepping as well, and ngspice took the end of a transient run for the
+   operating point, which no testbench noticed. Sample 29 at 800 Mb/s read
+   37.14 mV at the mid code, where the point converged with 200 iterations a
+   gmin step reads 35.515 mV, and the earlier search, which solved codes 31
+   and 0 first, had read 35.52 mV from its own transient run. Every point
+   starts cold, yet whether it converges depends on what the process solved
+   before: sample 16 at code 24 failed after the search's earlier codes and
+   converged as the first point of a fresh process (8.086 mV, against 8.853
+   mV from the transient run), while sample 29 at the mid code failed as the
+   first point of a fresh process and converged there with 200 iterations a
+   gmin step. 200 iterations a gmin step for every point took the 60 ff_cold
+   runs of the record from 74 to 109 core-minutes and still left two points
+   to transient runs (``COIFE_TRIM_ENDS=1 signoff sim signoff/coife.toml
+   offset --corner ff_cold --samples 30``, scratch copies of single points,
+   2026-12-21). Every testbench now fails on the line in which ngspice
+   falls back to a transient run (``model/spice.py``), and the offset
+   testbench and the eye calibration solve such a point again in a fresh
+   ngspice process, first as it was and then with 200 iterations a gmin
+   step, and fail if neither converges. The offset testbench prints how
+   many fresh processes it took (``ngspice_restarts``).
 
 Cost of the sign-off run
    The table gives the CPU time of each testbench and planted fault from the

@@ -207,8 +207,8 @@ netlists and runs beyond CI's ten samples.
        which keeps the trim offset off x2, and the slow-path cascodes of
        every cell are wider, with longer series resistors that keep the
        spacings.
-     - ``levels`` (trim codes 16, 0 and 31), ``offset`` (offset_trim0_mv,
-       offset_trim31_mv)
+     - ``levels`` (trim codes 16, 0 and 31), ``offset`` under ``make
+       offset-record`` (offset_trim0_mv, offset_trim31_mv)
    * - R25
      - Offset, noise, power and levels ran with the tt codes at every corner.
        With its own codes ss_hot reads 171.5 nA against 167.0 nA.

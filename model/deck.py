@@ -18,7 +18,7 @@ import sys
 from pathlib import Path
 
 from model import cost
-from model.spice import ERROR, FIGURE, ROOT, Corner, SpiceError
+from model.spice import FIGURE, ROOT, Corner, SpiceError, failure
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -57,8 +57,8 @@ def check_log(log, need_figures=True):
     """Figures and '# ' notes of a deck's log; any ngspice error, or a log without figures where they
     are needed, fails."""
     for line in log.splitlines():
-        if ERROR.search(line):
-            raise SpiceError(line.strip())
+        if failure(line):
+            raise SpiceError(failure(line))
     found = [line.strip() for line in log.splitlines() if FIGURE.match(line.strip()) or line.startswith("# ")]
     figures = [line for line in found if FIGURE.match(line)]
     if not figures and need_figures:

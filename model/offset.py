@@ -13,7 +13,7 @@ import sys
 
 from model import cost
 from model.receiver import LEVELS
-from model.spice import ROOT, Corner, Pipe, SpiceError
+from model.spice import FALLBACK, FRESH, ROOT, ConvergenceError, Corner, Pipe, SpiceError, check
 from model.trim import BITS, MID, TrimError, search
 
 OFFSET = re.compile(r"^offset_v\s*=\s*(\S+)$")
@@ -34,6 +34,8 @@ def deck(corner, mbps, codes=None):
 
 def parse(line, code):
     """The offset in a line of ngspice output, None for other lines."""
+    if FALLBACK.search(line):
+        check(line)
     if re.search(r"error|not available", line, re.IGNORECASE):
         raise TrimError(f"ngspice at trim code {code}: {line.strip()}")
     found = OFFSET.match(line.strip())
@@ -46,7 +48,12 @@ def parse(line, code):
 
 
 class Session:
-    """One ngspice process in pipe mode that holds the sample while the trim code steps."""
+    """One ngspice process in pipe mode that holds the sample while the trim code steps.
+
+    An operating point that does not converge is solved again in fresh processes (FRESH), where
+    it starts from nothing that the process solved before (ff_cold, "Operating points that
+    depend on what came before" in the design notes); one that fails there too fails the run.
+    """
 
     def __init__(self, corner, mbps, codes=None, timeout=600):
         self.solved = []
@@ -55,11 +62,22 @@ class Session:
         except SpiceError as error:
             raise TrimError(str(error)) from None
 
+    @property
+    def restarts(self):
+        return self.pipe.starts - 1
+
     def offset(self, code):
         self.solved.append(code)
         commands = [f"alter vtrimcode dc={code}", "op", "let offset = v(outp) - v(outn)", 'echo "offset_v = $&offset"']
         try:
-            return self.pipe.ask(commands, lambda line: parse(line, code))
+            for extra in (None, *FRESH):
+                if extra is not None:
+                    self.pipe.restart()
+                try:
+                    return self.pipe.ask((extra or []) + commands, lambda line: parse(line, code))
+                except ConvergenceError as error:
+                    failed = error
+            raise TrimError(f"trim code {code}: {failed}, also in fresh ngspice processes ({len(FRESH)} tries)")
         except SpiceError as error:
             raise TrimError(f"trim code {code}: {error}") from None
 
@@ -109,6 +127,7 @@ def main():
         print(f"offset_trim0_mv = {offsets[0] * 1e3:.4f}")
         print(f"offset_trim{TOP}_mv = {offsets[TOP] * 1e3:.4f}")
     print(f"operating_points = {len(session.solved)}")
+    print(f"ngspice_restarts = {session.restarts}")
     return 0
 
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.prbs import PERIOD, prbs7
-from model.spice import Pipe, SpiceError, collect
+from model.spice import FRESH, ConvergenceError, Pipe, SpiceError, collect
 from model.waveform import WaveformError, read_table
 
 LEVELS = ["cells/coife.spice", "benches/fixture.spice", "benches/dut.spice"]
@@ -108,7 +108,8 @@ class Session:
     The delay table, the block responses and the trim search of a calibration set the range,
     the input and the codes by alter of the fixture's sources, so the circuit is read once. It
     is read in the 800 Mb/s range with the corner's committed codes, in which the delay table
-    is taken, so the delay table comes first.
+    is taken, so the delay table comes first. An analysis whose operating point does not
+    converge runs again in fresh processes (FRESH), with the last settings made again.
     """
 
     def __init__(self, corner, name, timeout=1800):
@@ -119,8 +120,31 @@ class Session:
         text = corner.deck("delay table, block responses and trim of the receiver",
                            LEVELS + ["benches/model/input_ac.spice"], settings + [".options klu noopiter"])
         self.pipe = Pipe(corner.workdir, name, text, timeout)
-        self.pipe.ask(["set num_threads=1", "set wr_singlescale", "save " + SAVED, 'echo "session_ready = 1"'],
-                      collect(["session_ready"]))
+        self.state = []
+        self.prepare()
+
+    def prepare(self):
+        """Output settings of the process, and the range, input and codes last set."""
+        lines = ["set num_threads=1", "set wr_singlescale", "save " + SAVED, *self.state, 'echo "session_ready = 1"']
+        self.pipe.ask(lines, collect(["session_ready"]))
+
+    def ask(self, lines, names, state=None):
+        """The named figures after the lines; state, when given, is the part of them that sets
+        the range, input and codes, which a fresh process must be given again."""
+        if state is not None:
+            self.state = list(state)
+        try:
+            return self.pipe.ask(lines, collect(names))
+        except ConvergenceError as error:
+            failed = error
+        for extra in FRESH:
+            self.pipe.restart()
+            self.prepare()
+            try:
+                return self.pipe.ask(extra + lines, collect(names))
+            except ConvergenceError as error:
+                failed = error
+        raise SpiceError(f"{failed}, also in fresh ngspice processes ({len(FRESH)} tries)")
 
     def set(self, span, codes, dark=False):
         """The range, its mean input (none when dark) and the codes, by alter."""
@@ -144,7 +168,7 @@ class Session:
                       f'echo "delay01_code{code}_ns = $&first"', f'echo "delay12_code{code}_ns = $&second"',
                       "destroy all"]
             names = [f"delay01_code{code}_ns", f"delay12_code{code}_ns"]
-            found = self.pipe.ask(lines, collect(names))
+            found = self.ask(lines, names)
             table[code] = tuple(found[name] for name in names)
         return table
 
@@ -154,24 +178,25 @@ class Session:
         for tap in tap_list or span.taps:
             name = f"response_{span.mbps}_tap{tap}"
             first = 1.0 / span.period
-            lines = self.set(span, response_codes(span, bank_code, tap))
-            lines += [f"ac lin {span.harmonics} {first:.9g} {span.harmonics * first:.9g}"]
+            state = self.set(span, response_codes(span, bank_code, tap))
+            lines = state + [f"ac lin {span.harmonics} {first:.9g} {span.harmonics * first:.9g}"]
             lines += [f"let {node} = {expression}" for node, expression in NODES.items()]
             lines += [f"wrdata {name}.txt " + " ".join(NODES), "destroy all", f'echo "{name} = 1"']
-            self.pipe.ask(lines, collect([name]))
+            self.ask(lines, [name], state)
             found[tap] = read_response(self.pipe.workdir / f"{name}.txt", span.harmonics)
         check_responses(found, tap_list or span.taps)
         return found
 
     def dark(self, span, codes):
         """Set the range and codes with no input, for the trim search."""
-        self.pipe.ask(self.set(span, codes, dark=True) + ['echo "dark = 1"'], collect(["dark"]))
+        state = self.set(span, codes, dark=True)
+        self.ask(state + ['echo "dark = 1"'], ["dark"], state)
 
     def offset(self, code):
         """Dark differential output in V at one trim code, after dark()."""
         lines = [f"alter vtrimcode dc={code}", "op", "let offset = v(outp) - v(outn)",
                  'echo "offset_v = $&offset"', "destroy all"]
-        return self.pipe.ask(lines, collect(["offset_v"]))["offset_v"]
+        return self.ask(lines, ["offset_v"])["offset_v"]
 
     def close(self):
         self.pipe.close()

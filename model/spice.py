@@ -15,10 +15,41 @@ ROOT = Path(__file__).resolve().parent.parent
 SPICEINIT = f"set ngbehavior=spe\nset ng_nomodcheck\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
 FIGURE = re.compile(r"^([A-Za-z_][\w]*) = (\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|.*\berror:)|not available|no such vector|simulation\(s\) aborted", re.IGNORECASE)
+# where gmin and source stepping both fail, ngspice takes an operating point from a transient
+# run, which need not have settled
+FALLBACK = re.compile(r"transient op started", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+class ConvergenceError(SpiceError):
+    """An operating point that gmin and source stepping could not solve."""
+
+
+# control lines of the fresh processes in which a testbench solves again an operating point that
+# did not converge: first as it was, then with 200 iterations a gmin step. At ff_cold some points
+# converge only in a fresh process and some only with the longer gmin steps (design notes,
+# "Operating points that depend on what came before")
+FRESH = ([], ["option itl2=200"])
+
+
+def check(line):
+    """Raise on a line of ngspice output that says that something went wrong."""
+    if FALLBACK.search(line):
+        raise ConvergenceError("an operating point did not converge, and ngspice fell back to a transient run")
+    if ERROR.search(line):
+        raise SpiceError(line.strip())
+
+
+def failure(line):
+    """What a line of ngspice output says went wrong, or None."""
+    if FALLBACK.search(line):
+        return "an operating point did not converge, and ngspice fell back to a transient run"
+    if ERROR.search(line):
+        return line.strip()
+    return None
 
 
 def parameter(text):
@@ -91,8 +122,8 @@ class Corner:
         if result.returncode != 0:
             raise SpiceError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
         for line in result.stdout.splitlines():
-            if ERROR.search(line):
-                raise SpiceError(f"{name}: {line.strip()}")
+            if failure(line):
+                raise SpiceError(f"{name}: {failure(line)}")
         return result.stdout
 
 
@@ -107,19 +138,35 @@ class Pipe:
         self.name = name
         self.timeout = timeout
         self.workdir = Path(workdir)
-        path = Path(workdir) / f"{name}.sp"
-        path.write_text(text)
-        self.log = open(Path(workdir) / f"{name}.log", "w")
+        self.path = self.workdir / f"{name}.sp"
+        self.path.write_text(text)
+        self.log = open(self.workdir / f"{name}.log", "w")
+        self.starts = 0
+        self._start()
+
+    def _start(self):
         try:
-            self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=workdir, text=True, bufsize=1,
+            self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.workdir, text=True, bufsize=1,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                             stderr=subprocess.STDOUT)
         except FileNotFoundError:
             self.log.close()
             raise SpiceError("ngspice is not installed") from None
+        self.starts += 1
         self.lines = queue.Queue()
         self.reader = threading.Thread(target=self._read, daemon=True)
         self.reader.start()
+
+    def restart(self):
+        """A fresh process on the same deck, for a question that the old one could not answer.
+
+        The convergence of a cold operating point can depend on what the process solved
+        before it, so a point that fails after others may converge in a fresh process. The
+        caller sets again whatever it had altered.
+        """
+        self._stop()
+        self.log.write(f"* {self.name}: ngspice started again\n")
+        self._start()
 
     def _read(self):
         for line in self.process.stdout:
@@ -145,7 +192,7 @@ class Pipe:
             if value is not None:
                 return value
 
-    def close(self):
+    def _stop(self):
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()
@@ -154,6 +201,9 @@ class Pipe:
             self.process.kill()
         # the reader may still be copying the last lines into the log
         self.reader.join(timeout=30)
+
+    def close(self):
+        self._stop()
         self.log.close()
 
 
@@ -165,8 +215,7 @@ def collect(names):
     found = {}
 
     def read(line):
-        if ERROR.search(line):
-            raise SpiceError(line.strip())
+        check(line)
         match = FIGURE.match(line.strip())
         if match and match.group(1) in names:
             try:

@@ -7,8 +7,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from model import cost
-from model.spice import FIGURE, Corner, Pipe, SpiceError
-from model.waveform import WaveformError, read_table
+from model.spice import FIGURE, FRESH, ConvergenceError, Corner, Pipe, SpiceError
+from model.spice import check as check_line
 
 TAPS = (0, 1, 2)
 FULL = 63
@@ -28,106 +28,63 @@ def bits(code):
     return [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)]
 
 
-# the two dc points of each code lie at vdiff = -HALF and +HALF, 2 mV apart at the tap's
-# differential input, where the pair's gm departs from its small-signal value by about 1e-5
-HALF = 0.5e-3
-# the order in which the sweep visits the codes: the magnitudes in reflected Gray order, from
-# -32 through -1, 0 and 1 to 32, so that each step flips one decoder input bit (two at 0)
-GRAY = [index ^ (index >> 1) for index in range(FULL + 1)]
-ORDER = [-magnitude for magnitude in reversed(GRAY[1:])] + GRAY
-
-
-def control():
-    """Netlist and control lines of one dc sweep of the three taps' code within two input levels.
-
-    The sweep steps a position, which a piecewise-linear source turns into the code of ORDER,
-    so each code steps from the last one with one decoder input changed, and each tap's output
-    current and input voltage at both input levels give its transconductance. A step takes up
-    to 100 iterations from the last point, which itl2 allows before ngspice would fall back to
-    gmin stepping, and reltol 1e-5 keeps each point's error far under the 2 mV that the gain is
-    taken over.
-    """
-    table = ", ".join(f"{position}, {code}" for position, code in enumerate(ORDER))
-    lines = ["vorder order 0 0", f"bcode code 0 v=pwl(v(order), {table})",
-             ".options klu noopiter itl2=100 reltol=1e-5", ".control", "set num_threads=1", "set wr_singlescale",
-             "save code " + " ".join(f"x{k}p x{k}n vm{k}p#branch vm{k}n#branch" for k in TAPS),
-             f"dc vorder 0 {len(ORDER) - 1} 1 vdiff {-HALF:g} {HALF:g} {2 * HALF:g}", "let code_at = v(code)"]
-    for tap in TAPS:
-        lines += [f"let i{tap} = i(vm{tap}p) - i(vm{tap}n)", f"let v{tap} = v(x{tap}p) - v(x{tap}n)"]
-    lines += ["wrdata tap_sweep.txt code_at " + " ".join(f"i{tap} v{tap}" for tap in TAPS), ".endc"]
-    return lines
-
-
 def code_name(code):
     return f"m{-code}" if code < 0 else f"p{code}"
 
 
-def gains(rows, codes=CODES):
-    """{tap: transconductance in S at each code} from the rows of the sweep.
-
-    Each row holds the sweep position, the code, then each tap's output current difference
-    and input voltage difference. The first half of the rows lies at the lower input level and
-    the second at the upper, each visiting every code once in some order.
-    """
-    codes = np.asarray(codes, dtype=float)
-    rows = np.asarray(rows, dtype=float)
-    if rows.ndim != 2 or rows.shape != (2 * len(codes), 2 + 2 * len(TAPS)):
-        raise TableError(f"the tap sweep holds {rows.shape} values, expected {2 * len(codes)} rows "
-                         f"of {2 + 2 * len(TAPS)}")
-    halves = []
-    for half in (rows[:len(codes)], rows[len(codes):]):
-        half = half[np.argsort(half[:, 1], kind="stable")]
-        if np.max(np.abs(half[:, 1] - codes)) > 1e-6:
-            raise TableError("the tap sweep does not visit each of the table's codes once")
-        halves.append(half)
-    low, high = halves
-    found = {}
-    for index, tap in enumerate(TAPS):
-        rise = high[:, 3 + 2 * index] - low[:, 3 + 2 * index]
-        if not np.all(rise > 0):
-            raise TableError(f"tap{tap}'s input does not rise from the lower input level to the upper")
-        found[tap] = (high[:, 2 + 2 * index] - low[:, 2 + 2 * index]) / rise
-    return found
-
-
 def measure(corner, codes=CODES):
-    """Transconductance in S of each tap at every code, from one ngspice run.
+    """Transconductance in S of each tap at every code, from one ngspice session.
 
     The table goes to tap_table.txt in the run folder, as 'gm<tap>_<code> = value' lines.
     """
-    corner.run("tap_table", "tap transconductance against code", ["benches/model/tap_table.spice"], control())
+    search = Search(corner)
     try:
-        rows = read_table(corner.workdir / "tap_sweep.txt", 2 + 2 * len(TAPS))
-    except WaveformError as error:
-        raise TableError(str(error)) from None
-    tables = {tap: check(codes, values) for tap, values in gains(rows, codes).items()}
+        tables = {tap: check(codes, [search.gain(int(code), tap) for code in codes]) for tap in TAPS}
+    finally:
+        search.close()
     lines = [f"gm{tap}_{code_name(code)} = {value:.6e}" for tap in TAPS for code, value in zip(codes, tables[tap])]
-    (corner.workdir / "tap_table.txt").write_text("# written by model.taps from tap_sweep.txt\n" + "\n".join(lines) + "\n")
-    return tables
+    (corner.workdir / "tap_table.txt").write_text("# written by model.taps\n" + "\n".join(lines) + "\n")
+    return tables, search.restarts
 
 
 class Search:
-    """Tap transconductances at the codes a calibration asks for, from one ngspice session of the
-    table's circuit: a calibration needs a few codes of each table, where the taps testbench
-    measures all of them."""
+    """Tap transconductances at 10 MHz at the codes asked for, from one ngspice session of the
+    table's circuit, which steps the three taps' code by alter.
+
+    An ac analysis solves its operating point from a cold start. One that does not converge is
+    solved again in fresh processes (FRESH), and one that fails there too fails the search.
+    """
 
     def __init__(self, corner, timeout=600):
         self.gains = {}
-        text = corner.deck("tap transconductance at chosen codes", ["benches/model/tap_table.spice"],
+        text = corner.deck("tap transconductance against code", ["benches/model/tap_table.spice"],
                            ["vcode code 0 0", ".options klu noopiter"])
-        self.pipe = Pipe(corner.workdir, "tap_search", text, timeout)
+        self.pipe = Pipe(corner.workdir, "tap_table", text, timeout)
+
+    @property
+    def restarts(self):
+        return self.pipe.starts - 1
 
     def gain(self, code, tap):
         """Transconductance in S of one tap at one code; the three taps are measured together."""
         if code not in self.gains:
             bits(code)
-            lines = [f"alter vcode dc={code}"]
-            lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+            lines = [f"alter vcode dc={code}", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
             for each in TAPS:
                 lines.append(f"let g = real((i(vm{each}p) - i(vm{each}n)) / (v(x{each}p) - v(x{each}n)))")
                 lines.append(f'echo "gm{each} = $&g"')
-            found = {}
-            self.pipe.ask(lines, lambda line: read_gain(line, found, code))
+            lines.append("destroy all")
+            for extra in (None, *FRESH):
+                if extra is not None:
+                    self.pipe.restart()
+                found = {}
+                try:
+                    self.pipe.ask((extra or []) + lines, lambda line: read_gain(line, found, code))
+                    break
+                except ConvergenceError as error:
+                    failed = error
+            else:
+                raise SpiceError(f"tap table at code {code}: {failed}, also in fresh ngspice processes")
             self.gains[code] = found
         return self.gains[code][tap]
 
@@ -137,16 +94,17 @@ class Search:
 
 def read_gain(line, found, code):
     """Collect the gm lines of one code; the found dict once all three taps are in, else None."""
+    check_line(line)
     if re.search(r"error|not available", line, re.IGNORECASE):
-        raise SpiceError(f"tap search at code {code}: {line.strip()}")
+        raise SpiceError(f"tap table at code {code}: {line.strip()}")
     match = FIGURE.match(line.strip())
     if match and re.fullmatch(r"gm[0-2]", match.group(1)):
         try:
             value = float(match.group(2))
         except ValueError:
-            raise SpiceError(f"tap search at code {code}: unreadable {line.strip()}") from None
+            raise SpiceError(f"tap table at code {code}: unreadable {line.strip()}") from None
         if not np.isfinite(value):
-            raise TableError(f"tap search at code {code}: {line.strip()} is not finite")
+            raise TableError(f"tap table at code {code}: {line.strip()} is not finite")
         found[int(match.group(1)[2])] = value
     return found if len(found) == len(TAPS) else None
 
@@ -324,7 +282,7 @@ def code_for(weight, codes, values):
 def main():
     try:
         corner = Corner.from_environment()
-        tables = measure(corner)
+        tables, restarts = measure(corner)
         steps = {tap: largest_step(CODES, tables[tap]) for tap in TAPS}
         negative = {tap: negative_steps(CODES, tables[tap]) for tap in TAPS}
     except (SpiceError, TableError) as error:
@@ -341,6 +299,7 @@ def main():
     print(f"tap_dnl_code = {code}")
     print(f"tap_dnl_lsb = {abs(value):.4f}")
     print(f"tap_negative_steps = {sum(negative.values())}")
+    print(f"ngspice_restarts = {restarts}")
     return 0
 
 

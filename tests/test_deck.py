@@ -58,6 +58,9 @@ def test_log_figures_are_kept_and_errors_fail():
         deck.check_log(log + "Error: measure current tran : failed\n")
     with pytest.raises(SpiceError):
         deck.check_log("Circuit: noise\n")
+    with pytest.raises(SpiceError, match="transient"):
+        deck.check_log("Warning: source stepping failed\nNote: Transient op started\n"
+                       "Note: Transient op finished successfully\n" + log)
     assert deck.check_log("Circuit: settling\n", need_figures=False) == []
     with pytest.raises(SpiceError):
         deck.check_log("Error: no such vector out\n", need_figures=False)

@@ -19,6 +19,8 @@ def run_folder(tmp_path, monkeypatch):
 
 def table_session(values):
     class Table:
+        restarts = 0
+
         def __init__(self, *args, **kwargs):
             self.solved = []
 
@@ -69,6 +71,8 @@ def test_output_lines_are_read_strictly():
         offset.parse("offset_v = nonsense\n", 16)
     with pytest.raises(TrimError):
         offset.parse("Error: no such vector outp\n", 16)
+    with pytest.raises(offset.ConvergenceError, match="transient"):
+        offset.parse("Note: Transient op started\n", 16)
 
 
 def test_deck_includes_the_corner_and_the_receiver(run_folder):
@@ -136,3 +140,50 @@ def test_garbled_end_setting_fails(run_folder, monkeypatch):
     monkeypatch.setenv(offset.ENDS, "yes")
     monkeypatch.setattr(offset, "Session", table_session([2.5e-3 * (code - 20.3) for code in range(32)]))
     assert offset.main() == 2
+
+
+class FlakyPipe:
+    """A pipe whose operating point fails to converge the first `failures` times it is asked."""
+
+    failures = 1
+
+    def __init__(self, *args, **kwargs):
+        self.starts = 1
+        self.asked = 0
+
+    def ask(self, commands, read):
+        self.asked += 1
+        if self.asked <= self.failures:
+            read("Note: Transient op started\n")
+        return read("offset_v = 1.5e-03\n")
+
+    def restart(self):
+        self.starts += 1
+
+    def close(self):
+        pass
+
+
+def test_an_operating_point_that_fails_is_solved_again_in_a_fresh_process(run_folder, monkeypatch):
+    monkeypatch.setattr(offset, "Pipe", FlakyPipe)
+    corner = Corner(run_folder / "header.spice", run_folder / "cells.spice", run_folder, "tt")
+    session = offset.Session(corner, 800)
+    assert session.offset(16) == pytest.approx(1.5e-3)
+    assert session.restarts == 1
+    assert session.offset(17) == pytest.approx(1.5e-3) and session.restarts == 1
+
+
+def test_a_point_that_converges_only_in_the_last_fresh_process_is_kept(run_folder, monkeypatch):
+    monkeypatch.setattr(FlakyPipe, "failures", 2)
+    monkeypatch.setattr(offset, "Pipe", FlakyPipe)
+    corner = Corner(run_folder / "header.spice", run_folder / "cells.spice", run_folder, "tt")
+    session = offset.Session(corner, 800)
+    assert session.offset(16) == pytest.approx(1.5e-3) and session.restarts == 2
+
+
+def test_an_operating_point_that_fails_in_every_process_fails_the_run(run_folder, monkeypatch):
+    monkeypatch.setattr(FlakyPipe, "failures", 3)
+    monkeypatch.setattr(offset, "Pipe", FlakyPipe)
+    corner = Corner(run_folder / "header.spice", run_folder / "cells.spice", run_folder, "tt")
+    with pytest.raises(TrimError, match="transient"):
+        offset.Session(corner, 800).offset(16)

@@ -95,58 +95,59 @@ def test_bad_tables_fail():
         taps.code_for(float("nan"), CODES, clean())
 
 
-def test_sweep_order_visits_every_code_once_with_one_bit_a_step():
-    assert sorted(taps.ORDER) == list(CODES)
-    assert taps.ORDER[0] == -32 and taps.ORDER[-1] == 32 and taps.ORDER[63] == 0
-    for first, second in zip(taps.ORDER, taps.ORDER[1:]):
-        flipped = sum(a != b for a, b in zip(taps.bits(first), taps.bits(second)))
-        assert flipped == (2 if 0 in (first, second) and -1 in (first, second) else 1), (first, second)
+class FlakyPipe:
+    """A pipe on the table's circuit whose operating point fails the first `failures` times."""
+
+    failures = 1
+
+    def __init__(self, *args, **kwargs):
+        self.starts = 1
+        self.asked = []
+
+    def ask(self, commands, read):
+        self.asked.append(commands)
+        if len(self.asked) <= self.failures:
+            read("Note: Transient op started\n")
+        code = int(next(line for line in commands if line.startswith("alter vcode")).split("=")[1])
+        for tap in taps.TAPS:
+            value = read(f"gm{tap} = {(tap + 1) * 1e-4 * code:.6e}\n")
+        return value
+
+    def restart(self):
+        self.starts += 1
+
+    def close(self):
+        pass
 
 
-def test_control_sweeps_the_order_within_two_input_levels():
-    lines = taps.control()
-    assert lines[0] == "vorder order 0 0"
-    assert lines[1].startswith("bcode code 0 v=pwl(v(order), 0, -32, 1, -33, ") and lines[1].endswith("126, 32)")
-    assert ".options klu noopiter itl2=100 reltol=1e-5" in lines
-    assert "dc vorder 0 126 1 vdiff -0.0005 0.0005 0.001" in lines
-    assert "wrdata tap_sweep.txt code_at i0 v0 i1 v1 i2 v2" in lines
+class FakeCorner:
+    workdir = Path(".")
+
+    def deck(self, title, levels, body):
+        return "\n".join([title, *levels, *body])
 
 
-def sweep_rows(order, table, half=taps.HALF, offset=1e-6):
-    """Rows of a sweep that visits codes in the given order, whose taps have table[tap][code]."""
-    rows = []
-    for level in (-half, half):
-        for position, code in enumerate(order):
-            row = [position, code]
-            for tap in taps.TAPS:
-                row += [offset + table[tap][code] * 2 * level, 2 * level]
-            rows.append(row)
-    return rows
-
-
-def test_gains_from_the_sweep_have_the_known_values_and_signs():
-    codes = list(range(-3, 4))
-    order = [-1, -3, -2, 0, 2, 3, 1]
-    table = [{c: 1e-3 * c for c in codes}, {c: -2e-3 * c for c in codes}, {c: 5e-4 * c * c for c in codes}]
-    found = taps.gains(sweep_rows(order, table), codes)
-    for tap in taps.TAPS:
-        assert found[tap] == pytest.approx([table[tap][c] for c in codes], abs=1e-12)
-
-
-def test_gains_fail_on_swapped_levels_missing_rows_or_other_codes():
-    codes = list(range(-3, 4))
-    table = [{c: 1e-3 * c for c in codes}] * 3
-    rows = sweep_rows(codes, table)
+def test_search_steps_the_code_and_reads_all_three_taps(monkeypatch):
+    monkeypatch.setattr(FlakyPipe, "failures", 0)
+    monkeypatch.setattr(taps, "Pipe", FlakyPipe)
+    search = taps.Search(FakeCorner())
+    assert search.gain(-5, 1) == pytest.approx(-1e-3)
+    assert search.gain(-5, 2) == pytest.approx(-1.5e-3)
+    assert len(search.pipe.asked) == 1 and "alter vcode dc=-5" in search.pipe.asked[0]
+    assert "ac lin 1 1e+07 1e+07" in search.pipe.asked[0]
     with pytest.raises(TableError):
-        taps.gains(rows[len(codes):] + rows[:len(codes)], codes)
-    with pytest.raises(TableError):
-        taps.gains(rows[:-1], codes)
-    with pytest.raises(TableError):
-        taps.gains(rows, list(range(-2, 5)))
-    with pytest.raises(TableError):
-        taps.gains(sweep_rows([-3, -2, -1, 0, 1, 2, 2], table), codes)
-    with pytest.raises(TableError):
-        taps.gains([row[:-1] for row in rows], codes)
+        search.gain(64, 0)
+
+
+def test_search_solves_a_failed_point_again_in_fresh_processes(monkeypatch):
+    monkeypatch.setattr(FlakyPipe, "failures", 2)
+    monkeypatch.setattr(taps, "Pipe", FlakyPipe)
+    search = taps.Search(FakeCorner())
+    assert search.gain(7, 0) == pytest.approx(7e-4) and search.restarts == 2
+    assert search.pipe.asked[2][0] == "option itl2=200"
+    monkeypatch.setattr(FlakyPipe, "failures", 3)
+    with pytest.raises(taps.SpiceError, match="transient"):
+        taps.Search(FakeCorner()).gain(7, 0)
 
 
 def test_value_at_a_code():

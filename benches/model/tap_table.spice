@@ -5,17 +5,14 @@ vtia ib_tia 0 0
 vpa ib_pa 0 0
 vdl ib_dl 0 0
 
-* inputs at the tap common mode, through the output resistance of a delay cell. vdiff moves the
-* p inputs up and the n inputs down by its value, for a gain from two dc points
+* inputs at the tap common mode, through the output resistance of a delay cell
 vcm cm 0 {0.815 * vdd}
-vdiff cmp cm 0
-bdiff cmn cm v=-v(cmp, cm)
-v0p s0p cmp dc 0 ac 0.5
-v0n s0n cmn dc 0 ac 0.5 180
-v1p s1p cmp dc 0 ac 0.5
-v1n s1n cmn dc 0 ac 0.5 180
-v2p s2p cmp dc 0 ac 0.5
-v2n s2n cmn dc 0 ac 0.5 180
+v0p s0p cm dc 0 ac 0.5
+v0n s0n cm dc 0 ac 0.5 180
+v1p s1p cm dc 0 ac 0.5
+v1n s1n cm dc 0 ac 0.5 180
+v2p s2p cm dc 0 ac 0.5
+v2n s2n cm dc 0 ac 0.5 180
 r0p s0p x0p 330
 r0n s0n x0n 330
 r1p s1p x1p 330
