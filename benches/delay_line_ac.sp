@@ -41,9 +41,12 @@ rtrim0 0 trim_0 1k
 xline x0p x0n x1p x1n x2p x2n bank_2 bank_1 bank_0 trim_4 trim_3 trim_2 trim_1 trim_0 vdd 0 ib delay_line
 
 * tap inputs at their codes, outputs held at the sum node level
-xcode0 k0_6 k0_5 k0_4 k0_3 k0_2 k0_1 k0_0 code_drive sign={tap0_code < 0 ? 1 : 0} magnitude={abs(tap0_code)}
-xcode1 k1_6 k1_5 k1_4 k1_3 k1_2 k1_1 k1_0 code_drive sign={tap1_code < 0 ? 1 : 0} magnitude={abs(tap1_code)}
-xcode2 k2_6 k2_5 k2_4 k2_3 k2_2 k2_1 k2_0 code_drive sign={tap2_code < 0 ? 1 : 0} magnitude={abs(tap2_code)}
+vkcode0 kc0 0 {tap0_code}
+vkcode1 kc1 0 {tap1_code}
+vkcode2 kc2 0 {tap2_code}
+xcode0 kc0 k0_6 k0_5 k0_4 k0_3 k0_2 k0_1 k0_0 code_drive
+xcode1 kc1 k1_6 k1_5 k1_4 k1_3 k1_2 k1_1 k1_0 code_drive
+xcode2 kc2 k2_6 k2_5 k2_4 k2_3 k2_2 k2_1 k2_0 code_drive
 xdecode0 k0_6 k0_5 k0_4 k0_3 k0_2 k0_1 k0_0 dac0_keep_a_s7 dac0_keep_a_s6 dac0_keep_a_s5
 + dac0_keep_a_s4 dac0_keep_a_s3 dac0_keep_a_s2 dac0_keep_a_s1 dac0_keep_a_2 dac0_keep_a_1
 + dac0_keep_a_0 dac0_keep_b_s7 dac0_keep_b_s6 dac0_keep_b_s5 dac0_keep_b_s4 dac0_keep_b_s3
