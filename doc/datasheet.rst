@@ -710,8 +710,8 @@ clean-clone CI run of the table (``signoff run signoff/coife.toml``,
 
 .. figure:: taps.png
 
-   Transconductance of each tap against its signed code, from two dc
-   points 2 mV apart at the tap's input, tt (``taps``).
+   Transconductance of each tap against its signed code at 10 MHz, tt
+   (``taps``).
 
 .. figure:: offset.png
 

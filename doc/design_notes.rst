@@ -1164,8 +1164,8 @@ Tap table
    load), ten codes took 18.9 s against 11.5 s without them, and KLU refuses
    nodesets ("out of memory"). KLU and no direct iteration, which ngspice
    takes only as netlist options (as a ``.control`` option KLU was ignored),
-   took a run from 104 to 92 CPU seconds at tt. Two later changes took it to
-   about a third of that.
+   took a run from 104 to 92 CPU seconds at tt. One decoder for the three
+   taps (below) took it to 48 s.
 
 One decoder for the three taps
    The table's circuit gave each tap its own decoder, as coife_core does:
@@ -1180,31 +1180,6 @@ One decoder for the three taps
    the first two samples read 0.1519 and 0.1721 LSB against 0.1392 and
    0.1152 LSB before (``signoff sim signoff/coife.toml taps --corner tt
    --samples 2``, 2026-12-20).
-
-Tap table from a dc sweep in Gray order
-   With one decoder, a dc sweep of the code steps from the last point: the
-   code is a testbench source whose bits are B-sources, and the sweep of it
-   sits inside a sweep of two input levels, 2 mV apart at each tap's
-   differential input. A gain from the two points agrees with the 10 MHz ac
-   gain to 2e-5 of full scale, where the pair's own curvature over 2 mV
-   accounts for 1e-5, and the DNL of each tap to 0.0003 LSB at tt, on two
-   tt samples and on an ss_cold sample. In counting order the sweep took
-   18348 iterations on the first tt sample, because every other step flips
-   several decoder inputs; with the magnitudes in reflected Gray order, one
-   input bit a step, it took 9825. The same sweep took 19798 iterations with
-   the input source written two lines earlier in the fixture, and twice as
-   few on another sample, so these counts carry a factor of two of chance.
-   The sweep allows 100 iterations a step (``itl2``) before it falls back to
-   gmin stepping, and solves each point to ``reltol`` 1e-5. The taps
-   testbench took 31, 54 and 26 CPU seconds at tt and its first two samples,
-   and 39, 39 and 49 at ss_cold, against 46, 77 and 69 at tt and 74 and 74
-   at ss_cold (the sample in a scratch copy) with the ac points and one
-   decoder, and 107 to 245 in the clean-clone run of
-   dc75c2d with three decoders (``signoff sim signoff/coife.toml taps
-   --corner tt --samples 2`` and the same at ss_cold, 2026-12-20). The
-   largest DNL at tt reads 0.0105 against 0.0104 LSB, and the planted tap
-   unit still reads 2.71 LSB at tt. The table goes to ``tap_table.txt`` in
-   the run folder, from which ``doc/plots.py`` draws it.
 
 Trim search from the mid code
    The trim search measured both end codes first, to learn the sense of the
@@ -1254,6 +1229,27 @@ Logic flow on one core
    signoff/coife.toml ctrl_flow``, 2026-12-20), and signoff runs the other
    testbenches beside it, so it now runs on one core.
 
+A tap table from a dc sweep, tried and dropped
+   With one decoder, a dc sweep of the code steps from the last point: the
+   code was a testbench source whose bits were B-sources, and its sweep sat
+   inside a sweep of two input levels, 2 mV apart at each tap's differential
+   input. A gain from the two points agreed with the 10 MHz ac gain to 2e-5
+   of full scale, where the pair's own curvature over 2 mV accounts for
+   1e-5, and the DNL of each tap to 0.0003 LSB at tt, on two tt samples and
+   on an ss_cold sample. In counting order the sweep took 18348 iterations
+   on the first tt sample, because every other step flips several decoder
+   inputs; with the magnitudes in reflected Gray order, one input bit a
+   step, it took 9825, and with the input source written two lines earlier
+   in the fixture 19798, so such counts carry a factor of two of chance. The
+   testbench took 31, 54 and 26 CPU seconds at tt and its first two samples,
+   against 46, 77 and 69 with one cold ac point a code. But where a step
+   failed and the sweep fell back to a cold operating point, that point
+   failed too at ss_hot, at ff_cold and on the first tt sample, and ngspice
+   took a transient run for it (next paragraph). A batch sweep cannot solve
+   one point again, so the table went back to one cold ac point a code, now
+   in a pipe session (``signoff sim signoff/coife.toml taps --corner
+   tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 2``, 2026-12-21).
+
 Operating points that depend on what came before
    At ff_cold dynamic gmin stepping fails on every operating point of the
    receiver, and ngspice goes on to true gmin stepping, which mostly
@@ -1273,12 +1269,17 @@ Operating points that depend on what came before
    runs of the record from 74 to 109 core-minutes and still left two points
    to transient runs (``COIFE_TRIM_ENDS=1 signoff sim signoff/coife.toml
    offset --corner ff_cold --samples 30``, scratch copies of single points,
-   2026-12-21). Every testbench now fails on the line in which ngspice
-   falls back to a transient run (``model/spice.py``), and the offset
-   testbench and the eye calibration solve such a point again in a fresh
-   ngspice process, first as it was and then with 200 iterations a gmin
-   step, and fail if neither converges. The offset testbench prints how
-   many fresh processes it took (``ngspice_restarts``).
+   2026-12-21). In the tap table's circuit code 63 failed in the same way at
+   ff_cold and on the first samples at tt and ss_hot, in the session and as
+   the first point of a fresh process, and converged with 200 iterations a
+   gmin step. Every testbench now fails on the line in which ngspice falls
+   back to a transient run (``model/spice.py``), and the offset testbench,
+   the tap table and the eye calibration solve such a point again in a
+   fresh ngspice process, first as it was and then with 200 iterations a
+   gmin step, and fail if neither converges. The offset and taps testbenches
+   print how many fresh processes they took (``ngspice_restarts``). The
+   fallback had not shown in the clean-clone run of dc75c2d, whose logs hold
+   no transient operating point.
 
 Cost of the sign-off run
    The table gives the CPU time of each testbench and planted fault from the

@@ -271,9 +271,8 @@ netlists and runs beyond CI's ten samples.
        extracted devices run the way round the schematic runs them, code
        steps are source alters without a reset, operating points run KLU
        with no direct iteration, the trim search starts at the mid code and
-       solves two to four codes, the tap table is one dc sweep in Gray order
-       with one decoder for the three taps, levels steps its inputs in dc
-       sweeps, the eye calibration reads the receiver once and bisects for
+       solves two to four codes, one decoder drives the tap table's three
+       taps, levels steps its inputs in dc sweeps, the eye calibration reads the receiver once and bisects for
        its tap codes, the logic flow runs on one core, and the 800 Mb/s eye
        transient steps at most 50 ps.
      - CI core time in the README, ``doc/cost.py`` on the run folders
