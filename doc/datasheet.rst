@@ -280,7 +280,7 @@ Electrical characteristics
 --------------------------
 
 The figures below were made by ``bash .ci/run`` on a clean clone of
-revision 9128806 (2026-12-20): ``signoff run signoff/coife.toml``, with the
+revision 1903eca (2026-12-21): ``signoff run signoff/coife.toml``, with the
 line alone from ``signoff run signoff/delay_line.toml`` and the levels margin
 from ``signoff run signoff/levels.toml`` in the same run. The receiver's run
 ended SIGNOFF OPEN. Its one failing row, supply_rejection at ss_cold, and the
@@ -408,8 +408,8 @@ simulated from its extracted layout (Magic, capacitance only, fingers merged).
      - schematic
    * - Tap transconductance DNL, ten samples at tt and ss_cold (own row)
      -
-     - 0.175
-     - 0.238 (ss_cold)
+     - 0.190
+     - 0.251 (ss_cold)
      - at most 0.5
      - LSB
      - schematic
@@ -644,8 +644,8 @@ testbench prints the largest difference between its fresh codes and the file
 
 The trim LSB at the output, each sample's span from code 0 to code 31 over 31
 steps, is 4.1 to 6.0 mV in the 800 Mb/s range and 3.3 to 5.6 mV in the
-200 Mb/s range, and the chosen trim codes of CI's ten samples lie between 6
-and 27 of the range 0 to 31. Over 30 samples the trim's range falls short in
+200 Mb/s range over the 30 samples of ``make offset-record``, and the chosen
+trim codes of CI's ten samples lie between 6 and 27 of the range 0 to 31. Over 30 samples the trim's range falls short in
 the 200 Mb/s range: 4 of 300 samples at tt, ss_cold and ss_hot stop at code
 0 with 3.81 to 19.08 mV left (``doc/records.rst``, "Offset trim over 30
 samples"). A die whose offset lies beyond the trim's range in that range
@@ -768,21 +768,23 @@ Two stretch rows are missed, and they gate nothing:
 * The input-referred noise is 165.7 nA at ss_hot against the stretch limit of
   120 nA. The TIA's signal half and the first two delay cells make the largest
   shares, as the design notes show under "Noise above its limit".
-* The output offset sigma before trim is 14.2 to 25.6 mV against the stretch
-  limit of 5 mV. The spread grows through the line and the taps, and the trim
-  removes it, so every sample meets the 3 mV limit after trim.
+* The output offset sigma before trim is 16.1 to 31.2 mV over CI's ten
+  samples against the stretch limit of 5 mV. The spread grows through the
+  line and the taps, and the trim removes it, so each of CI's ten samples
+  meets the 3 mV limit after trim; over 30 samples four in the 200 Mb/s range
+  do not.
 
-The shorter side of the trim's span, on the weakest of the ten samples,
-reaches 3.1 to 4.4 standard deviations of the untrimmed offset at 800 Mb/s
-and 2.3 to 3.4 at 200 Mb/s. The design target of four standard deviations is
-met only at ff_hot at 800 Mb/s. It is not a limit row. The LSB varies by a
-factor of up to 1.5 over the samples of one corner, so a wider reach would
-leave the strongest samples more than 3 mV after trim. Closing it needs a
-smaller untrimmed spread or a sixth trim bit, and it is not done in this
-revision.
+The shorter side of the trim's span, on the weakest of the 30 samples of
+the offset record, reaches 2.0 to 3.1 standard deviations of the untrimmed
+offset at 800 Mb/s and 1.6 to 2.6 at 200 Mb/s (``doc/records.rst``), against
+4.5 aimed at. It is not a limit row, and it stands in ``signoff/pending`` as
+``trim_reach``. The LSB varies by a factor of up to 1.5 over the samples of
+one corner, so a wider reach would leave the strongest samples more than 3 mV
+after trim. Closing it needs a smaller untrimmed spread or a sixth trim bit,
+and it is not done in this revision.
 
 The segmented tap DACs read at most 0.042 LSB of differential nonlinearity on
-nominal devices at every corner, and at most 0.175 LSB at tt and 0.238 LSB at
+nominal devices at every corner, and at most 0.190 LSB at tt and 0.251 LSB at
 ss_cold over ten mismatch samples, with no step against a table's direction.
 
 Long records (eye and estimated bit error ratio against input amplitude up to

@@ -1281,21 +1281,41 @@ Operating points that depend on what came before
    fallback had not shown in the clean-clone run of dc75c2d, whose logs hold
    no transient operating point.
 
+Device bypass and fewer harmonics, measured and not adopted
+   ngspice's device bypass, which reuses a device's currents while its
+   voltages stay within tolerance, took the 800 Mb/s eye transient at tt
+   from 149 to 121 CPU seconds, but moved the eye from 257.592 to 257.879 mV
+   and the main cursor by -0.29 mV (scratch copy of ``eye_800.sp``,
+   2026-12-21), where the methods kept above hold both to the printed
+   0.001 mV at tt, so it is not used. The
+   block responses run to 10 GHz; cut at 5 GHz the model's eye moves by
+   0.0003 mV at most at tt and ff_cold in both ranges (the saved responses
+   of ``eye`` and ``eye_200``, 2026-12-21), which would save about half of
+   their ac points, but it was measured too late for this revision's run
+   and is not adopted.
+
 Cost of the sign-off run
    The table gives the CPU time of each testbench and planted fault from the
-   clean-clone ``.ci/run`` of revision 9128806 (``time bash .ci/run`` and
-   ``python3 doc/cost.py`` on its three run folders, 2026-12-20), beside the
-   run of revision 0eeeaed. The whole run took 236 core-minutes (230.7 user,
-   5.3 system) and 38.2 minutes on 8 cores, against 474 and 74.5. The
-   remaining 4 core-minutes went into the Python environment, the unit
+   clean-clone ``.ci/run`` of revision 1903eca (``time bash .ci/run`` and
+   ``python3 doc/cost.py`` on its three run folders, 2026-12-21), beside the
+   runs of revisions 0eeeaed and 9128806. The whole run took 205
+   core-minutes (198.2 user, 6.7 system) and 35.6 minutes on 8 cores,
+   against 236 and 38.2 for 9128806 and 474 and 74.5 for 0eeeaed; the
+   remaining 5 core-minutes went into the Python environment, the unit
    tests, the layout and its extraction, DRC and LVS. Both the 180
-   core-minutes and the 25 minutes aimed at are missed. A second clean-clone
-   run of revision dc75c2d, with the same figures, took 284 core-minutes and
-   48.5 minutes, each testbench about a fifth more than in the table, so the
-   table's figures vary by that much from run to run on one machine. The taps and offset
-   testbenches are bound by one cold operating point a code, because a warm
-   step fails at most code flips and an ac analysis always starts cold, and
-   the eye testbenches by their tables and transients.
+   core-minutes and the 25 minutes aimed at are still missed. A clean-clone
+   run of dc75c2d, with the same figures as 9128806, took 284 core-minutes,
+   so the totals of two runs of one revision differ by a fifth on this
+   machine. Part of that is load: among the run's eight testbenches at once
+   a testbench takes more CPU time than alone (the taps testbench at tt: 68
+   CPU seconds in this run and 77 in the run of d61f79c, against 48 alone;
+   the eye 234 and 273 against 221),
+   and eight offset samples at tt took 206, 190 and 175 CPU seconds with 8,
+   4 and 2 at once, in 65, 81 and 105 seconds (``signoff sim
+   signoff/coife.toml offset --corner tt --at mbps=800 --samples 8 -j N``,
+   2026-12-21). The run's clean-clone predecessor of this revision,
+   d61f79c, failed in the line's own testbench, whose code drivers had not
+   followed the fixture's, and took 207 core-minutes and 32.7 minutes.
 
    .. list-table::
       :header-rows: 1
@@ -1303,64 +1323,81 @@ Cost of the sign-off run
       * - Testbench or fault
         - Runs
         - Core-minutes, 0eeeaed
-        - Core-minutes, 9128806
+        - 9128806
+        - 1903eca
       * - taps
         - 25
         - 84
         - 51.5
+        - 48.3
       * - offset
         - 100
         - 151
         - 50.3
+        - 38.7
       * - eye_200
         - 5
         - 61
         - 36.7
+        - 33.5
       * - eye
         - 5
         - 79
         - 33.3
+        - 21.6
       * - levels (``signoff/levels.toml``)
         - 5
-        - 
+        -
         - 15.2
+        - 8.9
       * - loops
         - 5
         - 24
         - 11.1
+        - 11.8
       * - ctrl_flow
         - 1
-        - 
+        -
         - 6.5
+        - 4.7
       * - delay_ac, receiver and line alone
         - 10
-        - 
+        -
         - 7.7
+        - 10.6
       * - startup, psrr, tia_ac, power, noise, ctrl_bench
         - 18
-        - 
+        -
         - 9.5
+        - 10.7
       * - the rest of 0eeeaed's testbenches together
-        - 
+        -
         - about 35
-        - 
-      * - faults (tap unit 6.5, supply filter 2.2, range switch 1.3, logic 0.0)
+        -
+        -
+      * - faults (tap unit, supply filter, range switch, logic)
         - 16
         - about 40
         - 10.0
+        - 11.0
       * - all testbenches and faults
         - 190
-        - 
+        -
         - 231.8
+        - 200.0
 
-   With the 1.6 Gb/s mode's eyes and trims (30 core-minutes) and the drawn
-   blocks' checks (30) that the plan adds, the run would take about 300
-   core-minutes against the 240 budgeted.
+   The taps and offset testbenches remain bound by one cold operating point
+   a code, the eye testbenches by their PRBS7 transients (about 150 and 200
+   CPU seconds at tt alone), and every receiver testbench by reading the
+   receiver, about 6.5 CPU seconds and 1.2 GB a process, where the kit's
+   models alone read in 0.3 s and 20 MB. With the 1.6 Gb/s mode's eyes and trims (about 30
+   core-minutes) and the drawn blocks' checks (about 30) that the plan adds,
+   the run would take about 265 core-minutes against the 240 budgeted.
 
 Figures before and after
    None of these methods may move a figure by more than its own noise. The
-   table compares the clean-clone runs of revisions 0eeeaed and 9128806 at
-   tt, to the digits that the earlier run's tables printed. Before the
+   table compares the clean-clone runs of revisions 0eeeaed, 9128806 and
+   1903eca at tt, to the digits that the earlier run's tables printed. Before the
    change of instance order, the offset testbench gave the same ten samples
    at tt and 800 Mb/s to every printed digit with the old and the new
    method (0.1511 to 2.4106 mV after trim, -48.053 to 18.408 mV before,
@@ -1372,37 +1409,49 @@ Figures before and after
       * - Figure at tt
         - 0eeeaed
         - 9128806
+        - 1903eca
       * - Transimpedance, 800 Mb/s range (dBohm)
+        - 66.05
         - 66.05
         - 66.05
       * - Phase margins, TIA halves and other loops (deg)
         - 88.1, 73.3
         - 88.1, 73.3
+        - 88.1, 73.3
       * - Supply to output, following and quiet cathode (dB)
+        - -12.95, 16.47
         - -12.95, 16.47
         - -12.95, 16.47
       * - Tap spacings in the receiver (ns)
         - 0.925, 0.925
         - 0.925, 0.925
+        - 0.925, 0.925
       * - Tap DNL, nominal (LSB)
+        - 0.010
         - 0.010
         - 0.010
       * - Supply power, both ranges (mW)
         - 23.20, 23.26
         - 23.20, 23.26
+        - 23.20, 23.26
       * - Eye at 800 and 200 Mb/s (mV)
+        - 257.6, 315.3
         - 257.6, 315.3
         - 257.6, 315.3
       * - Model eye error (%)
         - 3.0
         - 3.0
+        - 3.0
       * - FIR comparison (%)
         - 3.1
         - 1.9, after the latency fix above
+        - 1.9
       * - Levels margin (mV)
         - 90.4
         - 90.4
+        - 90.4
       * - Noise at ss_hot (nA)
+        - 165.7
         - 165.7
         - 165.7
 
@@ -1488,8 +1537,10 @@ Three attempts
    because the trim current flows through the same devices whatever offset
    it cancels.
 
-   The built 5-bit mirror stays. On the record of this revision 296 of the
-   300 samples trim to 3 mV or less. The other four lie beyond the trim's
+   The built 5-bit mirror stays. On the record (``doc/records.rst``, with
+   its ff_cold rows from a rerun) 295 of the 299 samples whose operating
+   points converge trim to 3 mV or less; sample 29 at ff_cold and 200 Mb/s
+   has no converged operating point at the mid code. The other four lie beyond the trim's
    range in the 200 Mb/s range and stop at code 0 (62.0 to 86.1 mV before
    trim, 3.81 to 19.08 mV after), the reach is 1.6 to 3.1 standard
    deviations, and the worst residual inside the range is 2.72 mV

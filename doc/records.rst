@@ -326,9 +326,22 @@ Offset trim over 30 samples
 
 ``make offset-record`` runs the offset testbench over 30 fixed mismatch
 samples at every corner and in both ranges, on the schematic blocks with the
-extracted line, and reduces the run folders with ``python3 doc/reach.py
---samples 30`` (revision 9128806, 2026-12-20, 300 runs, about 150
-core-minutes). The first ten samples are CI's. The reach is the smallest
+extracted line, with each sample's offsets at both end codes
+(``COIFE_TRIM_ENDS=1``), and reduces the run folders with ``python3
+doc/reach.py --samples 30``. The table comes from the record of revision
+40ef02d (2026-12-20, 300 runs, 175 core-minutes), whose rows equal those of
+revision 9128806's record to every digit but at ff_cold, and its ff_cold rows
+from a rerun at ff_cold on revision 1903eca (``COIFE_TRIM_ENDS=1 signoff sim
+signoff/coife.toml offset --corner ff_cold --samples 30``, 2026-12-21), whose
+testbench fails where ngspice falls back to a transient operating point and
+first solves such a point again in fresh processes (design notes,
+"Operating points that depend on what came before"). In that rerun sample 29
+at ff_cold and 200 Mb/s has no converged operating point at the mid code in
+any of the three processes, so its run fails, and the 200 Mb/s row at ff_cold
+stands over the other 29 samples (``doc/runs.reach`` on them, by hand, since
+``doc/reach.py`` refuses a corner with a failed sample). The 800 Mb/s row at
+ff_cold, with samples 16 and 29 solved in fresh processes, equals that of
+revision 9128806's record. The first ten samples are CI's. The reach is the smallest
 distance over the samples from a sample's untrimmed offset to the nearer of
 its offsets at codes 0 and 31, in standard deviations of the 30 untrimmed
 offsets. The LSB is a sample's span over 31 steps.
@@ -393,9 +406,9 @@ offsets. The LSB is a sample's span over 31 steps.
      - 2.71
      - 0
    * - ff_cold
-     - 200
-     - 29.00
-     - 2.09
+     - 200, 29 samples
+     - 28.77
+     - 2.11
      - 4.04 to 5.59
      - 2.57
      - 0

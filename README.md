@@ -54,7 +54,7 @@ decoder (tap_decode) sits beside it in coife_core.
 | Tap spacings in the receiver, bank code (ns) | 0.893 to 0.987 | 0.925, 0.925 (3) | 0.915, 0.919 (1) | 0.944, 0.956 (0) | 0.918, 0.907 (6) | 0.933, 0.929 (5) | transistors |
 | Tap spacings of the line alone, bank code (ns) | 0.893 to 0.987 | 0.922, 0.922 (3) | 0.965, 0.966 (2) | 0.939, 0.951 (0) | 0.917, 0.906 (6) | 0.933, 0.929 (5) | extracted |
 | Tap DNL, largest of three tables (LSB) | at most 0.5 (own row) | 0.010 | 0.042 | 0.032 | 0.037 | 0.031 | transistors |
-| Tap DNL, worst of ten mismatch samples (LSB) | at most 0.5 (own row) | 0.175 | 0.238 | | | | transistors |
+| Tap DNL, worst of ten mismatch samples (LSB) | at most 0.5 (own row) | 0.190 | 0.251 | | | | transistors |
 | Steps against a tap table's direction, ten samples | 0 (own row) | 0 | 0 | | | | transistors |
 | Offset after trim, worst of 10 samples and both ranges (mV) | at most 3 | 2.56 | 2.70 | 2.49 | 2.57 | 2.17 | transistors |
 | Offset before trim, range over samples (mV) | reported | -44.4 to 38.5 | -55.4 to 47.7 | -43.4 to 33.0 | -41.8 to 41.1 | -28.5 to 27.5 | transistors |
@@ -63,7 +63,7 @@ decoder (tap_decode) sits beside it in coife_core.
 | Phase margin, TIA halves, smallest (deg) | at least 45 | 88.1 | 87.4 | 90.5 | 81.9 | 91.6 | transistors |
 | Phase margin, cm, sum and reference loops, smallest (deg) | at least 60 | 73.3 | 73.8 | 76.7 | 69.2 | 72.5 | transistors |
 | Bias after a 1 us supply ramp, over its operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | transistors |
-| Smallest Vds - Vdsat at the mean, peak, trough and dark input, trim codes 0, 16 and 31 (mV) | at least 50 (own row) | 90.4 | 63.7 | 58.1 | 136.2 | 93.4 | schematic line |
+| Smallest Vds - Vdsat at the mean, peak, trough and dark input, trim codes 0, 16 and 31 (mV) | at least 50 (own row) | 90.4 | 63.7 | 58.1 | 136.2 | 92.8 | schematic line |
 | Supply power, both ranges (mW) | at most 36 | 23.20, 23.26 | | | | | transistors |
 | Supply to output, cathode following the supply, worse range (dB) | at most -12 (own row) | -12.95 | -10.72 | -12.83 | -14.32 | -16.90 | transistors |
 | Supply to output, quiet cathode, worse range (dB) | reported | 16.47 | 19.69 | 15.41 | 18.29 | 10.52 | transistors |
@@ -76,8 +76,8 @@ delay line, which is simulated from its extracted layout (Magic, capacitance
 only, fingers merged by `make extract`, with one-finger units kept as devices
 of their own). "Model" figures come from the Python model in `model/`, fed by
 block simulations that the same testbench runs at the same corner. The
-figures were made by `bash .ci/run` on a clean clone of revision 9128806
-(2026-12-20), whose `signoff run signoff/coife.toml` ended SIGNOFF OPEN. Its
+figures were made by `bash .ci/run` on a clean clone of revision 1903eca
+(2026-12-21), whose `signoff run signoff/coife.toml` ended SIGNOFF OPEN. Its
 one failing row, supply_rejection at ss_cold (-10.72 dB against -12 dB), and
 the planted fault aimed at that row, which signoff cannot count while the row
 is missed without it, stand in `signoff/pending`. signoff labels the rows "on
@@ -105,16 +105,14 @@ wiring capacitance. DRC (KLayout and Magic) and LVS are clean, and
 
 The trim's LSB at the output, each sample's span from code 0 to code 31 over
 31 steps, is 4.1 to 6.0 mV in the 800 Mb/s range and 3.3 to 5.6 mV in the
-200 Mb/s range. The shorter side of the span, on the weakest of the ten
-samples, reaches 2.3 to 3.7 standard deviations of the untrimmed offset in the
-800 Mb/s range and 1.9 to 3.1 in the 200 Mb/s range. Instances are now placed
-as the circuit reads and the extracted trim units draw their own mismatch, so
-the samples differ from the previous revision's, and ten samples fix a sigma
-only to about 25%. `make offset-record` runs 30 samples at every corner and
-range. On that record 4 of the 300 samples keep more than 3 mV after trim,
+200 Mb/s range over the 30 samples of `make offset-record`, whose first ten
+are CI's; CI's offset testbench no longer solves the end codes. Ten samples
+fix a sigma only to about 25%. On that record 4 of the 300 samples keep more than 3 mV after trim,
 all in the 200 Mb/s range at code 0 (3.81 mV at tt, 4.12 and 19.08 mV at
 ss_cold, 5.57 mV at ss_hot), and the reach is 1.6 to 3.1 standard deviations
-against the 4.5 aimed at. Both stand in `signoff/pending` as `trim_reach`
+against the 4.5 aimed at. Sample 29 at ff_cold and 200 Mb/s has no
+converged operating point at the mid code and is not counted. These stand in
+`signoff/pending` as `trim_reach`
 (`doc/records.rst`, "Offset trim over 30 samples", and
 `doc/design_notes.rst`, "Trim reach on fresh samples"). The two
 stretch rows, noise (165.7 nA against 120 nA) and offset sigma before trim
@@ -191,10 +189,11 @@ and the unit tests of the measurement, model and calibration scripts with
 
 Each command first makes a Python environment in `build/venv` from
 `requirements.txt`, and every receiver testbench first draws and extracts the
-delay line (`make extract`, about half a minute). `make eye` took 7.0 minutes
-(`time make eye`, 6.7 minutes of user time) on a fresh clone with an empty
-HOME, with a record running on six other cores (2026-12-20), against 13.5
-minutes for the previous revision and an aim of 5 minutes. It prints the
+delay line (`make extract`, about half a minute). `make eye` took 6.5 minutes
+(`time make eye`, 6.4 minutes of user time) on a fresh clone of revision
+d61f79c with an empty HOME and nothing else running (2026-12-21), against 7.0
+minutes for revision dc75c2d, 13.5 minutes before that and an aim of 5
+minutes. It prints the
 transistor eye, the model's eye and their difference, the FIR comparison and
 the chosen bank, tap and trim codes,
 and it exits 0 when every row of the testbench is met. `make BENCH
@@ -202,19 +201,19 @@ CORNER=ss_hot` runs any testbench at one corner (`make taps` prints the tap
 tables' nonlinearity), `make block BENCH=tia_dev_ac` runs a development
 testbench of one block (`benches/blocks`), `make layout-png` redraws
 `doc/delay_line.png`, and `bash .ci/run` runs the whole check that CI runs.
-Its last clean-clone run (`time bash .ci/run`, revision 9128806) took 38.2
-minutes on 8 cores and 236 core-minutes of user and system time, against
-74.5 minutes and 474 core-minutes for the previous revision. A second
-clean-clone run of revision dc75c2d, whose code differs only in where the
-receiver decks' node list is built, gave the same figures in 48.5 minutes and
-284 core-minutes, every testbench taking about a fifth more CPU time on the
-same machine. Both runs miss the aims of 25 minutes and 180 core-minutes,
-which stand in `signoff/pending` as `ci_cost`. `python3 doc/cost.py build/signoff/coife build/signoff/delay_line
+Its last clean-clone run (`time bash .ci/run`, revision 1903eca,
+2026-12-21) took 35.6 minutes on 8 cores and 205 core-minutes of user and
+system time, against 38.2 minutes and 236 core-minutes for revision 9128806
+and 74.5 minutes and 474 core-minutes before that. It misses the aims of 25
+minutes and 180 core-minutes, which stand in `signoff/pending` as `ci_cost`.
+A testbench takes up to 1.6 times the CPU time among the run's eight at once
+that it takes alone (the taps testbench at tt: 77 against 48 CPU seconds). `python3 doc/cost.py build/signoff/coife build/signoff/delay_line
 build/signoff/levels` gives the core-minutes of each testbench and fault from
 the notes that every command testbench prints, and `doc/design_notes.rst`
 ("Sign-off cost") gives the table of that run. `make offset-record` runs the
-offset testbench over 30 mismatch samples at every corner and range (about
-150 core-minutes) and prints the reach table of `doc/reach.py`.
+offset testbench over 30 mismatch samples at every corner and range, with
+each sample's offsets at both end codes (about 175 core-minutes), and prints
+the reach table of `doc/reach.py`.
 `make datasheet` draws the datasheet's plots from the folders of the
 last `signoff run signoff/coife.toml` (`RUN=DIR/spec` takes another), and
 `make records` makes the long records of `doc/records.rst` in about 40
