@@ -677,8 +677,9 @@ The plots are generated files. ``make datasheet`` draws them with
 of the first run or file that is missing. ``PLOTS`` selects some of them.
 
 The plots below were drawn by ``make datasheet`` from the run folders of the
-clean-clone CI run of the table (``signoff run signoff/coife.toml``,
-2026-12-20).
+clean-clone CI run of the table (``signoff run signoff/coife.toml``, revision
+1903eca, 2026-12-21); of them only the tap plot changed in its pixels, from
+the table that the taps testbench now writes to ``tap_table.txt``.
 
 .. figure:: eye.png
 
