@@ -678,8 +678,8 @@ of the first run or file that is missing. ``PLOTS`` selects some of them.
 
 The plots below were drawn by ``make datasheet`` from the run folders of the
 clean-clone CI run of the table (``signoff run signoff/coife.toml``, revision
-1903eca, 2026-12-21); of them only the tap plot changed in its pixels, from
-the table that the taps testbench now writes to ``tap_table.txt``.
+1903eca, 2026-12-21, for the tap, offset and eye plots, of which only the
+tap plot changed, and revision 9128806, 2026-12-20, for the others).
 
 .. figure:: eye.png
 
