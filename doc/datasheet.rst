@@ -594,7 +594,11 @@ code 16 at every corner and in both ranges.
 Calibration and trim
 --------------------
 
-The codes are found for each corner and range. The Python model
+The codes are found for each corner and range. The rows are met with codes
+found at the die's present temperature. A bank code or a trim found at one
+end of the temperature range and held at the other fails the tap spacing and
+the trimmed offset limits, so both must be found again after the die's
+temperature moves, the trim with both inputs dark. The Python model
 (``model/``) chooses the bank and tap codes from block simulations at the same
 corner, and the trim is searched on the transistors. The procedure is:
 

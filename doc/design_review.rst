@@ -284,3 +284,9 @@ netlists and runs beyond CI's ten samples.
      - Instances are placed as the circuit reads, and every row is judged on
        the draws that result.
      - ``offset`` and ``make offset-record`` on the resulting draws
+   * - R37
+     - A bank code or trim found at -20 C and held at 85 C, or the reverse,
+       fails the spacing and trimmed offset limits.
+     - medium
+     - The datasheet has both found again when the die's temperature moves.
+     - Datasheet text; no testbench
