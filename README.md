@@ -201,10 +201,12 @@ CORNER=ss_hot` runs any testbench at one corner (`make taps` prints the tap
 tables' nonlinearity), `make block BENCH=tia_dev_ac` runs a development
 testbench of one block (`benches/blocks`), `make layout-png` redraws
 `doc/delay_line.png`, and `bash .ci/run` runs the whole check that CI runs.
-Its last clean-clone run (`time bash .ci/run`, revision 1903eca,
-2026-12-21) took 35.6 minutes on 8 cores and 205 core-minutes of user and
-system time, against 38.2 minutes and 236 core-minutes for revision 9128806
-and 74.5 minutes and 474 core-minutes before that. It misses the aims of 25
+Its last clean-clone run (`time bash .ci/run`, revision 5b73625,
+2026-12-21) took 34.1 minutes on 8 cores and 201 core-minutes of user and
+system time. Revision 1903eca, with the same circuits, benches and model,
+took 35.6 minutes and 205 core-minutes, against 38.2 minutes and 236
+core-minutes for revision 9128806 and 74.5 minutes and 474 core-minutes
+before that. It misses the aims of 25
 minutes and 180 core-minutes, which stand in `signoff/pending` as `ci_cost`.
 A testbench takes up to 1.6 times the CPU time among the run's eight at once
 that it takes alone (the taps testbench at tt: 77 against 48 CPU seconds). `python3 doc/cost.py build/signoff/coife build/signoff/delay_line
